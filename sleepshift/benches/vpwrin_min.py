@@ -27,7 +27,6 @@ LOAD_F       = 5e-15
 EDGE_S       = 50e-12    # edges of the ideal sources
 TRAN_STEP_S  = 100e-12   # largest time step
 START_S      = 1e-9
-HIGH_VPWR    = 1.95      # V, the second VPWR of the worst case
 SKEWED       = "sf"
 DRIVER       = "sky130_fd_sc_hd__inv_1"
 TIME_LIMIT_S = 900
@@ -308,14 +307,11 @@ def run(cell, out, header_path, netlist, vdd, vin, process, temp=None):
         raise BenchError(f"{hrhc} has ports {hrhc_ports}, sign-off's netlist {ports}")
     levels = steps(vin)
 
-    corner = [Case("kit inv_1 on A", True, vdd), Case("ideal A", False, vdd),
-              Case(f"kit inv_1 on A, VPWR {HIGH_VPWR:g} V", True, HIGH_VPWR),
-              Case(f"ideal A, VPWR {HIGH_VPWR:g} V", False, HIGH_VPWR)]
+    # sign-off runs the bench once for each VPWR of the row, so VPWR is the corner's here
+    corner = [Case("kit inv_1 on A", True, vdd), Case("ideal A", False, vdd)]
     found = search(cell, hrhc_ports, model_header(header, None), hrhc, corner, levels, out, "search_corner")
     if process != SKEWED:
-        skewed = [Case(f"kit inv_1 on A, {SKEWED}", True, vdd), Case(f"ideal A, {SKEWED}", False, vdd),
-                  Case(f"kit inv_1 on A, {SKEWED}, VPWR {HIGH_VPWR:g} V", True, HIGH_VPWR),
-                  Case(f"ideal A, {SKEWED}, VPWR {HIGH_VPWR:g} V", False, HIGH_VPWR)]
+        skewed = [Case(f"kit inv_1 on A, {SKEWED}", True, vdd), Case(f"ideal A, {SKEWED}", False, vdd)]
         found |= search(cell, hrhc_ports, model_header(header, SKEWED), hrhc, skewed, levels, out, "search_sf")
     return header, found
 
@@ -356,7 +352,7 @@ def main(argv=None):
     for name, values in figures:
         if values and None not in values:
             print(f"{name} = {max(values):.3f}")
-    print(f"note: the worst figures (VPWR {HIGH_VPWR:g} V and {SKEWED} models) are reported, no row judges them")
+    print(f"note: the worst figures take the {SKEWED} models too; they are reported, no row judges them")
     if undecided:
         print(f"vpwrin_min: no step passed for {', '.join(undecided)}; no floor is given for them",
               file=sys.stderr)
