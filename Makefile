@@ -12,7 +12,7 @@ SHELL   := /bin/bash
 
 CELLS   := sleepshift__iso0p_1 sleepshift__iso1p_1 sleepshift__lsup_1 sleepshift__lsupiso0_1
 
-.PHONY: all venv cells lib block views test signoff check clean
+.PHONY: all venv cells lib block views docs test signoff check clean
 
 all: cells lib
 
@@ -59,6 +59,11 @@ views: all
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/lib/input_load.rst doc/input_load.rst
+
+# Datasheets from the committed views, the last sign-off run and the comparison
+docs: $(VENV)/.installed
+	$(PYTHON) -m sleepshift.views.datasheet --spec $(BUILD)/signoff/sleepshift/spec/values.csv \
+		--comparison doc/comparison.csv --out doc/cells
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,942 @@
+# ----------------------------------------------------------------------------
+# datasheet.py  cell datasheets from Liberty, LEF and sign-off figures
+# ----------------------------------------------------------------------------
+"""Command line: python3 -m sleepshift.views.datasheet [--spec CSV] [--comparison CSV] [CELL ...]"""
+
+import argparse
+import bisect
+import csv
+import datetime
+import fnmatch
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sleepshift.char import sim
+from sleepshift.char.__main__ import CELLS, interpolate
+from sleepshift.logic import Function, LogicError
+from sleepshift.rules import ROOT
+
+LIBERTY = (("tt", ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"),
+           ("ss", ROOT / "lib" / "sleepshift__ss_100C_1v60.lib"))
+CONFIG  = ROOT / "signoff" / "sleepshift.toml"
+PENDING = ROOT / "signoff" / "pending"
+SPEC    = ROOT / "build" / "signoff" / "sleepshift" / "spec" / "values.csv"
+COMPARE = ROOT / "doc" / "comparison.csv"
+LOADS   = ROOT / "doc" / "input_load.rst"
+OUT     = ROOT / "doc" / "cells"
+
+# Timing points (input transition ns, load pF)
+POINTS = ((0.01, 0.0005), (0.1, 0.005), (1.5, 0.13))
+
+SPEC_COLUMNS    = ["row", "where", "value", "unit", "netlist"]
+COMPARE_COLUMNS = ["cell", "kit_cell", "figure", "condition", "ours", "kit", "unit", "run"]
+KIT_CONDITIONS  = (("tt_25C", "tt, 25 C"), ("tt_100C", "tt, 100 C"), ("ss_100C", "ss, 100 C"),
+                   ("ff_100C_1v95", "ff, 100 C, 1.95 V"))
+POWER_UNITS     = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3}
+
+PG_WORDS = {
+    "primary_power":  "power",
+    "primary_ground": "ground",
+    "nwell":          "nwell bias",
+    "pwell":          "pwell bias",
+}
+
+
+class DatasheetError(ValueError):
+    """An input of a datasheet that is missing or cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------------
+_TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([(){}:;,])|([^\s(){}:;,"]+))')
+_END   = re.compile(r"\s*\Z")
+
+
+@dataclass
+class Group:
+    name:       str
+    args:       list
+    simple:     dict = field(default_factory=dict)
+    complex:    dict = field(default_factory=dict)
+    groups:     list = field(default_factory=list)
+
+    def children(self, name):
+        return [group for group in self.groups if group.name == name]
+
+    def need(self, name, where):
+        if name not in self.simple:
+            raise DatasheetError(f"{where}: no '{name}' attribute")
+        return self.simple[name]
+
+
+def _tokens(text, path):
+    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+    text = re.sub(r"\\\n", " \n", text)
+    starts = [0] + [match.end() for match in re.finditer("\n", text)]
+    tokens, position = [], 0
+    while not _END.match(text, position):
+        match = _TOKEN.match(text, position)
+        line = bisect.bisect_right(starts, position)
+        if not match:
+            raise DatasheetError(f"{path}:{line}: cannot read '{text[position:position + 20].strip()}'")
+        line = bisect.bisect_right(starts, match.start(match.lastindex))
+        tokens.append((match.group(match.lastindex), match.lastindex == 2, line))
+        position = match.end()
+    return tokens
+
+
+def _word(token):
+    text = token[0]
+    return text[1:-1] if text.startswith('"') else text
+
+
+def _parse(tokens, position, path, closing):
+    simple, complex_, groups = {}, {}, []
+    while position < len(tokens):
+        text, mark, line = tokens[position]
+        if text == "}" and closing:
+            return simple, complex_, groups, position + 1
+        if mark:
+            raise DatasheetError(f"{path}:{line}: unexpected '{text}'")
+        name = text
+        if position + 1 >= len(tokens):
+            raise DatasheetError(f"{path}:{line}: '{name}' ends the file")
+        after = tokens[position + 1][0]
+        if after == ":":
+            if position + 3 >= len(tokens) or tokens[position + 3][0] != ";":
+                raise DatasheetError(f"{path}:{line}: attribute '{name}' has no value and ';'")
+            simple[name] = _word(tokens[position + 2])
+            position += 4
+        elif after == "(":
+            args, position = [], position + 2
+            while position < len(tokens) and tokens[position][0] != ")":
+                if tokens[position][0] != ",":
+                    args.append(_word(tokens[position]))
+                position += 1
+            if position + 1 >= len(tokens):
+                raise DatasheetError(f"{path}:{line}: '{name} (' is never closed")
+            ending = tokens[position + 1][0]
+            if ending == "{":
+                inner = _parse(tokens, position + 2, path, True)
+                groups.append(Group(name, args, *inner[:3]))
+                position = inner[3]
+            elif ending == ";":
+                complex_.setdefault(name, []).append(args)
+                position += 2
+            else:
+                raise DatasheetError(f"{path}:{line}: '{name} (...)' is followed by '{ending}', not '{{' or ';'")
+        else:
+            raise DatasheetError(f"{path}:{line}: '{name}' is followed by '{after}'")
+    if closing:
+        raise DatasheetError(f"{path}: a group is not closed at the end of the file")
+    return simple, complex_, groups, position
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def _numbers(text, where):
+    return [_number(word.strip(), where) for word in text.split(",")]
+
+
+@dataclass
+class Pin:
+    name:       str
+    direction:  str
+    rise_cap:   float = None
+    fall_cap:   float = None
+    power:      str = ""
+    level:      str = ""
+
+
+@dataclass
+class Arc:
+    pin:        str
+    sense:      str
+    tables:     dict
+
+
+@dataclass
+class Cell:
+    name:       str
+    area:       float
+    output:     str
+    function:   str
+    pins:       dict
+    pg_pins:    dict
+    leakage:    list
+    arcs:       dict
+    shifter:    bool
+    isolation:  bool
+    library:    object = None
+
+
+@dataclass
+class Library:
+    path:        Path
+    name:        str
+    temperature: float
+    voltage:     float
+    voltages:    dict
+    cells:       dict
+
+
+def _index(group, template, key, where):
+    if key in group.complex:
+        return _numbers(group.complex[key][0][0], where)
+    if template is None or key not in template.complex:
+        raise DatasheetError(f"{where}: no {key}")
+    return _numbers(template.complex[key][0][0], where)
+
+
+def _table(group, templates, where):
+    template = templates.get(group.args[0] if group.args else "")
+    slews = _index(group, template, "index_1", f"{where} index_1")
+    loads = _index(group, template, "index_2", f"{where} index_2")
+    if "values" not in group.complex:
+        raise DatasheetError(f"{where}: no values")
+    rows = [_numbers(text, f"{where} values") for text in group.complex["values"][0]]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise DatasheetError(f"{where}: values are not {len(slews)} by {len(loads)}")
+    return slews, loads, rows
+
+
+def _cell(group, templates, scale, path):
+    name = group.args[0]
+    where = f"{path}: cell {name}"
+    pins, output, function, arcs = {}, None, None, {}
+    for pin_group in group.children("pin"):
+        pin_name = pin_group.args[0]
+        pin_where = f"{where} pin {pin_name}"
+        direction = pin_group.need("direction", pin_where)
+        pin = Pin(pin_name, direction, power=pin_group.simple.get("related_power_pin", ""),
+                  level=pin_group.simple.get("input_signal_level", ""))
+        if direction == "input":
+            pin.rise_cap = _number(pin_group.need("rise_capacitance", pin_where), f"{pin_where} rise_capacitance")
+            pin.fall_cap = _number(pin_group.need("fall_capacitance", pin_where), f"{pin_where} fall_capacitance")
+        elif direction == "output":
+            if output:
+                raise DatasheetError(f"{where}: two outputs, {output} and {pin_name}")
+            output, function = pin_name, pin_group.need("function", pin_where)
+            for timing in pin_group.children("timing"):
+                related = timing.need("related_pin", f"{pin_where} timing")
+                tables = {}
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    found = timing.children(kind)
+                    if len(found) != 1:
+                        raise DatasheetError(f"{pin_where} timing from {related}: {len(found)} {kind} tables, not 1")
+                    tables[kind] = _table(found[0], templates, f"{pin_where} {related} {kind}")
+                if related in arcs:
+                    raise DatasheetError(f"{pin_where}: two timing groups from {related}")
+                arcs[related] = Arc(related, timing.need("timing_sense", f"{pin_where} {related}"), tables)
+        pins[pin_name] = pin
+    if not output:
+        raise DatasheetError(f"{where}: no output pin")
+    pg_pins = {pg.args[0]: pg.need("pg_type", f"{where} pg_pin {pg.args[0]}") for pg in group.children("pg_pin")}
+    leakage = []
+    for entry in group.children("leakage_power"):
+        value = _number(entry.need("value", f"{where} leakage_power"), f"{where} leakage_power value")
+        pg = entry.need("related_pg_pin", f"{where} leakage_power")
+        if pg not in pg_pins:
+            raise DatasheetError(f"{where}: leakage_power related to {pg}, which is no pg_pin")
+        leakage.append((entry.need("when", f"{where} leakage_power"), pg, value * scale))
+    if not leakage:
+        raise DatasheetError(f"{where}: no leakage_power groups")
+    return Cell(name, _number(group.need("area", where), f"{where} area"), output, function, pins, pg_pins,
+                leakage, arcs, group.simple.get("is_level_shifter") == "true",
+                group.simple.get("is_isolation_cell") == "true")
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such Liberty file")
+    tokens = _tokens(path.read_text(), path)
+    simple, complex_, groups, _ = _parse(tokens, 0, path, False)
+    if len(groups) != 1 or groups[0].name != "library":
+        raise DatasheetError(f"{path}: holds no single library group")
+    library = groups[0]
+    where = f"{path}: library"
+    if library.need("time_unit", where) != "1ns":
+        raise DatasheetError(f"{where}: time_unit {library.simple['time_unit']}, not 1ns")
+    if library.complex.get("capacitive_load_unit", [[None, None]])[0][1:] != ["pf"]:
+        raise DatasheetError(f"{where}: capacitive_load_unit is not in pf")
+    unit = library.need("leakage_power_unit", where)
+    if unit not in POWER_UNITS:
+        raise DatasheetError(f"{where}: leakage_power_unit {unit} is none of {', '.join(POWER_UNITS)}")
+    voltages = {args[0]: _number(args[1], f"{where} voltage_map {args[0]}")
+                for args in library.complex.get("voltage_map", [])}
+    templates = {group.args[0]: group for group in library.children("lu_table_template")}
+    conditions = library.children("operating_conditions")
+    if len(conditions) != 1:
+        raise DatasheetError(f"{where}: {len(conditions)} operating_conditions groups, not 1")
+    cells = {}
+    for group in library.children("cell"):
+        cell = _cell(group, templates, POWER_UNITS[unit], path)
+        cells[cell.name] = cell
+    return Library(path, library.args[0], _number(conditions[0].need("temperature", where), f"{where} temperature"),
+                   _number(conditions[0].need("voltage", where), f"{where} voltage"), voltages, cells)
+
+
+def library_cell(library, name):
+    if name not in library.cells:
+        raise DatasheetError(f"{library.path}: no cell {name}")
+    return library.cells[name]
+
+
+# ----------------------------------------------------------------------------
+# Figures from the Liberty
+# ----------------------------------------------------------------------------
+def leakage_currents(library, cell):
+    """{when: {pg pin: pA}} from leakage power over the pin's voltage."""
+    states = {}
+    for when, pg, nanowatts in cell.leakage:
+        if pg not in library.voltages:
+            raise DatasheetError(f"{library.path}: cell {cell.name}: no voltage_map for {pg}")
+        volts = library.voltages[pg]
+        if volts <= 0:
+            raise DatasheetError(f"{library.path}: cell {cell.name}: {pg} at {volts} V draws no power")
+        currents = states.setdefault(when, {})
+        if pg in currents:
+            raise DatasheetError(f"{library.path}: cell {cell.name}: two leakage_power groups for {when} on {pg}")
+        currents[pg] = nanowatts / volts * 1000
+    return states
+
+
+def timing_point(library, cell, pin, kind, slew, load):
+    if pin not in cell.arcs:
+        raise DatasheetError(f"{library.path}: cell {cell.name}: no timing from {pin}")
+    slews, loads, table = cell.arcs[pin].tables[kind]
+    try:
+        return interpolate(table, slews, loads, slew, load)
+    except sim.CharError as error:
+        raise DatasheetError(f"{library.path}: cell {cell.name} {pin} {kind}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# LEF and template
+# ----------------------------------------------------------------------------
+@dataclass
+class Abstract:
+    width:  float
+    height: float
+    site:   str
+    pins:   dict
+
+
+def read_lef(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such LEF")
+    text = path.read_text()
+    macro = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.S | re.M)
+    if not macro:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    body = macro.group(1)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+    site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+    if not size or not site:
+        raise DatasheetError(f"{path}: MACRO {name} lacks SIZE or SITE")
+    pins = {}
+    for pin in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", body, re.S | re.M):
+        direction = re.search(r"DIRECTION (\S+) ;", pin.group(2))
+        layers = re.findall(r"LAYER (\S+) ;", pin.group(2))
+        if not direction or not layers:
+            raise DatasheetError(f"{path}: pin {pin.group(1)} lacks DIRECTION or LAYER")
+        pins[pin.group(1)] = (direction.group(1), sorted(set(layers)))
+    return Abstract(_number(size.group(1), f"{path} SIZE"), _number(size.group(2), f"{path} SIZE"),
+                    site.group(1), pins)
+
+
+def read_template(path=ROOT / "rules" / "template.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such template")
+    data = tomllib.loads(path.read_text())
+    try:
+        return {data[key]["name"]: (data[key]["width"], data[key]["height"]) for key in ("site", "double_site")}
+    except KeyError as error:
+        raise DatasheetError(f"{path}: no {error} in a site") from None
+
+
+# ----------------------------------------------------------------------------
+# Specification rows, sign-off values and the pending list
+# ----------------------------------------------------------------------------
+@dataclass
+class SpecRow:
+    name:    str
+    figure:  str
+    unit:    str
+    about:   str
+    stretch: bool
+    least:   float = None
+    most:    float = None
+    layout:  bool = False
+
+    def margin(self, value):
+        found = [sign * (value - bar) for sign, bar in ((1, self.least), (-1, self.most)) if bar is not None]
+        if not found:
+            raise DatasheetError(f"row {self.name} has no limit")
+        return min(found)
+
+    @property
+    def limit(self):
+        return " and ".join(f"{word} {bar:g}" for word, bar in (("at least", self.least), ("at most", self.most))
+                            if bar is not None)
+
+
+def spec_rows(config=CONFIG):
+    """({cell: [SpecRow]} of the rows whose bench or size names the cell, {corner: (vdd, temp)})."""
+    config = Path(config)
+    if not config.is_file():
+        raise DatasheetError(f"{config}: no such configuration")
+    data = tomllib.loads(config.read_text())
+    limits = config.parent.parent / data["include"] if "include" in data else None
+    if limits is None or not limits.is_file():
+        raise DatasheetError(f"{config}: its included limits file is missing")
+    locked = tomllib.loads(limits.read_text())
+    corners = {entry["name"]: (float(entry["vdd"]), float(entry["temp"])) for entry in locked.get("corner", [])}
+    benches = {bench["name"]: bench for bench in data.get("bench", []) if "cell" in bench}
+    cells = set(data.get("library", {}).get("cells", []))
+    found = {}
+    for entry in locked.get("spec", []) + data.get("spec", []):
+        source = entry.get("figure", "").rpartition(".")[0]
+        cell = benches[source]["cell"] if source in benches else source if source in cells else None
+        if cell is None:
+            continue
+        if "min" not in entry and "max" not in entry:
+            raise DatasheetError(f"{limits}: row {entry.get('name')} has no min or max")
+        found.setdefault(cell, []).append(SpecRow(entry["name"], entry["figure"], entry.get("unit", ""),
+                                                  entry.get("about", ""), bool(entry.get("stretch", False)),
+                                                  entry.get("min"), entry.get("max"),
+                                                  "no_corners" in benches.get(source, {})))
+    return found, corners
+
+
+def where_words(where, corners, timeless=False):
+    """'ss temp=-40 vdd=1.95' as 'ss, 1.95 V, -40 C'."""
+    words = where.split()
+    if not words or words[0] not in corners:
+        raise DatasheetError(f"sign-off point '{where}' names no corner of the specification")
+    if timeless:
+        return "layout"
+    vdd, temp = corners[words[0]]
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        if name not in ("vdd", "temp") or not value:
+            raise DatasheetError(f"sign-off point '{where}': cannot read '{word}'")
+        if name == "vdd":
+            vdd = _number(value, f"sign-off point '{where}'")
+        else:
+            temp = _number(value, f"sign-off point '{where}'")
+    return f"{words[0]}, {vdd:.2f} V, {temp:g} C"
+
+
+def read_values(path):
+    """{row: [(value, where)]} from a sign-off run's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no sign-off values; run 'signoff run signoff/sleepshift.toml' first")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != SPEC_COLUMNS:
+            raise DatasheetError(f"{path}: header {header}, not {SPEC_COLUMNS}")
+        values = {}
+        for number, record in enumerate(reader, start=2):
+            if len(record) != len(SPEC_COLUMNS):
+                raise DatasheetError(f"{path}:{number}: {len(record)} fields, not {len(SPEC_COLUMNS)}")
+            row, where, value, _, netlist = record
+            if netlist != "layout":
+                raise DatasheetError(f"{path}:{number}: row {row} was simulated on the {netlist}, not the layout")
+            values.setdefault(row, []).append((_number(value, f"{path}:{number}"), where))
+    return values
+
+
+def read_run(values_path):
+    """(date, verdict, checks left out) of the sign-off run that wrote values_path."""
+    values_path = Path(values_path)
+    report = values_path.parent.parent / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: no report, so the sign-off run that wrote {values_path} did not finish")
+    try:
+        data = json.loads(report.read_text())
+        verdict, left_out = data["verdict"], list(data.get("not_run") or [])
+    except (ValueError, KeyError) as error:
+        raise DatasheetError(f"{report}: cannot read its verdict ({error})") from None
+    stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d"), verdict, left_out
+
+
+def read_pending(path=PENDING):
+    """[(key, reason)] of the pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no pending list")
+    found = []
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            found.append((key, reason.strip()))
+    return found
+
+
+def pending_reason(pending, key):
+    for pattern, reason in pending:
+        if fnmatch.fnmatchcase(key, pattern):
+            return reason
+    return None
+
+
+@dataclass
+class Margin:
+    row:    SpecRow
+    value:  float = None
+    where:  str = ""
+    margin: float = None
+    status: str = ""
+    reason: str = ""
+    stale:  bool = False
+
+
+def margins(rows, values, pending, corners):
+    """A Margin for each row: its worst value over the run's points and whether it is met."""
+    found = []
+    for row in rows:
+        reason = None if row.stretch else pending_reason(pending, f"sleepshift:spec:{row.name}")
+        if row.name not in values:
+            if not row.stretch and not reason:
+                raise DatasheetError(f"row {row.name} has no value in the sign-off run and no pending row")
+            found.append(Margin(row, status="not measured", reason=reason or ""))
+            continue
+        value, where = min(values[row.name], key=lambda pair: row.margin(pair[0]))
+        margin = row.margin(value) + 0.0
+        status = "met" if margin >= 0 else "pending" if reason else "not met"
+        found.append(Margin(row, value, where_words(where, corners, row.layout), margin, status,
+                            reason if margin < 0 and reason else "", margin >= 0 and bool(reason)))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the kit and input load
+# ----------------------------------------------------------------------------
+def read_comparison(path, cell):
+    """(kit cell, {(figure, condition): (ours, kit, unit, run)}) of the rows a datasheet needs."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no comparison with the kit; run the comparison generator first")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != COMPARE_COLUMNS:
+            raise DatasheetError(f"{path}: header {header}, not {COMPARE_COLUMNS}")
+        rows = {}
+        for number, record in enumerate(reader, start=2):
+            if len(record) != len(COMPARE_COLUMNS):
+                raise DatasheetError(f"{path}:{number}: {len(record)} fields, not {len(COMPARE_COLUMNS)}")
+            entry = dict(zip(COMPARE_COLUMNS, record))
+            if entry["cell"] == cell:
+                rows[(entry["figure"], entry["condition"])] = entry
+    wanted = [("area_um2", "")] + [("static_max_pa", condition) for condition, _ in KIT_CONDITIONS]
+    found, kits = {}, set()
+    for key in wanted:
+        if key not in rows:
+            raise DatasheetError(f"{path}: no row of {cell} with figure {key[0]} and condition '{key[1]}'")
+        entry = rows[key]
+        where = f"{path}: {cell} {key[0]} {key[1]}".rstrip()
+        ours, kit = _number(entry["ours"], where), _number(entry["kit"], where)
+        if kit <= 0:
+            raise DatasheetError(f"{where}: kit figure {kit} gives no ratio")
+        if not entry["run"].strip():
+            raise DatasheetError(f"{where}: no run named")
+        found[key] = (ours, kit, entry["unit"], entry["run"].strip())
+        kits.add(entry["kit_cell"])
+    if len(kits) != 1:
+        raise DatasheetError(f"{path}: {cell} is compared with {sorted(kits)}, not one kit cell")
+    return kits.pop(), found
+
+
+def read_input_load(path, cell):
+    """{corner: [(pin, slew ns, rising fF, falling fF)]} of doc/input_load.rst."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no input load table")
+    lines = path.read_text().splitlines()
+    found = {}
+    for k, line in enumerate(lines):
+        match = re.fullmatch(rf"{re.escape(cell)}, (\w+)", line)
+        if not match:
+            continue
+        rows, rules = [], 0
+        for text in lines[k + 2:]:
+            if text.startswith("==="):
+                rules += 1
+                if rules == 3:
+                    break
+                continue
+            if rules == 2:
+                words = text.split()
+                if len(words) != 4:
+                    raise DatasheetError(f"{path}: {cell}, {match.group(1)}: cannot read '{text}'")
+                rows.append((words[0], *(_number(word, f"{path}: {cell}") for word in words[1:])))
+        if rules != 3 or not rows:
+            raise DatasheetError(f"{path}: {cell}, {match.group(1)}: the table is not complete")
+        found[match.group(1)] = rows
+    if not found:
+        raise DatasheetError(f"{path}: no input load of {cell}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# reStructuredText
+# ----------------------------------------------------------------------------
+def table(header, rows):
+    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return [rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
+
+
+def heading(number, title):
+    text = f"{number}. {title}"
+    return [text, "-" * len(text), ""]
+
+
+def _fF(picofarads):
+    return f"{picofarads * 1000:.3f}"
+
+
+def _pA(value):
+    return f"{0.0 if abs(value) < 0.0005 else value:.3f}"
+
+
+def _point(slew, load):
+    return f"{slew:g} ns and {load * 1000:g} fF"
+
+
+def _edge(arc, output_edge):
+    rises = (arc.sense == "positive_unate") == (output_edge == "rise")
+    return f"{arc.pin} {'rises' if rises else 'falls'}"
+
+
+# ----------------------------------------------------------------------------
+# One datasheet
+# ----------------------------------------------------------------------------
+@dataclass
+class Sources:
+    libraries:  list
+    lef:        Path
+    template:   dict
+    rows:       dict
+    corners:    dict
+    spec:       Path
+    values:     dict
+    run:        tuple
+    pending:    list
+    comparison: Path
+    input_load: Path
+
+
+def _function_section(number, cells):
+    tt = cells["tt"]
+    try:
+        function = Function(tt.function)
+    except LogicError as error:
+        raise DatasheetError(f"{tt.name}: function '{tt.function}': {error}") from None
+    lines = heading(number, "Function")
+    sentence = f"The cell computes {tt.output} = {tt.function.strip('()')}"
+    if tt.shifter:
+        lines.append(sentence + ", with A taken from the input domain VPWRIN and X driven on VPWR.")
+    else:
+        lines.append(sentence + ", with every signal on VPWR.")
+    if "SLEEP" in function.inputs:
+        held = {function({**state, "SLEEP": 1}) for state in function.states()}
+        if len(held) != 1:
+            raise DatasheetError(f"{tt.name}: X follows A while SLEEP is high")
+        lines.append(f"While SLEEP is high, X is held at {held.pop()} whatever the level of A.")
+    lines += ["", "The truth table is given below.", ""]
+    rows = [[*(str(state[name]) for name in function.inputs), str(function(state))] for state in function.states()]
+    return lines + table([*function.inputs, tt.output], rows)
+
+
+def _pin_section(number, cells, abstract):
+    lines = heading(number, "Pins")
+    lines += ["The pins are listed below with their layer in the LEF, their supply domain and, for inputs, the "
+              "rising and falling capacitance of the Liberty at tt and ss.", ""]
+    rows = []
+    for name, (direction, layers) in sorted(abstract.pins.items()):
+        tt, ss = cells["tt"], cells["ss"]
+        if name in tt.pg_pins:
+            domain = PG_WORDS.get(tt.pg_pins[name], tt.pg_pins[name])
+            if tt.pg_pins[name] == "primary_power":
+                domain += f", {tt.library.voltages[name]:.2f} V at tt, {ss.library.voltages[name]:.2f} V at ss"
+            rows.append([name, direction.lower(), ", ".join(layers), domain, "", ""])
+            continue
+        if name not in tt.pins or name not in ss.pins:
+            raise DatasheetError(f"{tt.name}: LEF pin {name} is in neither Liberty's pins")
+        pin, pin_ss = tt.pins[name], ss.pins[name]
+        if pin.direction != direction.lower():
+            raise DatasheetError(f"{tt.name}: pin {name} is {direction} in the LEF and {pin.direction} in the Liberty")
+        caps = ["", ""]
+        if pin.direction == "input":
+            caps = [f"{_fF(pin.rise_cap)} / {_fF(pin.fall_cap)}", f"{_fF(pin_ss.rise_cap)} / {_fF(pin_ss.fall_cap)}"]
+        rows.append([name, pin.direction, ", ".join(layers), pin.level or pin.power or "VPWR", *caps])
+    missing = sorted(set(cells["tt"].pins) - set(abstract.pins))
+    if missing:
+        raise DatasheetError(f"{cells['tt'].name}: Liberty pins {missing} are not in the LEF")
+    return lines + table(["pin", "direction", "layer", "domain", "tt rise / fall (fF)", "ss rise / fall (fF)"], rows)
+
+
+def _size_section(number, name, abstract, template):
+    if abstract.site not in template:
+        raise DatasheetError(f"{name}: site {abstract.site} is not in the row template")
+    site_width, site_height = template[abstract.site]
+    sites = abstract.width / site_width
+    if abs(sites - round(sites)) > 1e-6 or abs(abstract.height - site_height) > 1e-6:
+        raise DatasheetError(f"{name}: {abstract.width} by {abstract.height} um does not fit site {abstract.site}")
+    lines = heading(number, "Size and placement")
+    lines.append(f"The cell is {abstract.width:.2f} um wide and {abstract.height:.2f} um high "
+                 f"({abstract.width * abstract.height:.4f} um2), {round(sites)} sites of {abstract.site} "
+                 f"({site_width:.2f} um by {site_height:.2f} um).")
+    if site_height > 2.72 + 1e-6:
+        lines.append("It spans two rows, with VGND at y = 0 and 5.44 um and VPWR at y = 2.72 um, and is placed with "
+                     f"``initialize_floorplan -additional_sites {abstract.site}``.")
+        lines.append("VPWRIN is a vertical met2 pin on a met2 track inside the cell.")
+    else:
+        lines.append("It has VGND at y = 0 and VPWR at y = 2.72 um and abuts the cells of sky130_fd_sc_hd in a row.")
+    lines.append("The cell contains no taps, so ``sky130_fd_sc_hd__tapvpwrvgnd_1`` must be placed in the rows.")
+    return lines + [""]
+
+
+def _timing_section(number, cells):
+    lines = heading(number, "Timing")
+    points = ", ".join(f"({k + 1}) {_point(*point)}" for k, point in enumerate(POINTS))
+    lines += [f"Delays and output transitions are read from the committed Liberty (written by ``make lib``) at "
+              f"three points of input transition and load: {points}.",
+              "Point 2 lies between grid points and is interpolated bilinearly, as the Verilog specify delays are.",
+              "Delays are taken at 50% of each swing and transitions from 20% to 80%.", ""]
+    for corner, cell in cells.items():
+        lines += [f"The figures at {corner} ({_corner_words(cell)}) are given below in ns.", ""]
+        rows = []
+        for pin, arc in sorted(cell.arcs.items()):
+            for edge, delay, slew in (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")):
+                figures = []
+                for point in POINTS:
+                    figures += [f"{timing_point(cell.library, cell, pin, delay, *point):.4f}",
+                                f"{timing_point(cell.library, cell, pin, slew, *point):.4f}"]
+                rows.append([_edge(arc, edge), f"X {edge}s", *figures])
+        header = ["input", "output"] + [f"{word} {k + 1}" for k in range(len(POINTS)) for word in ("delay", "slew")]
+        lines += table(header, rows)
+    return lines
+
+
+def _corner_words(cell):
+    words = f"{cell.library.voltage:.2f} V, {cell.library.temperature:g} C"
+    if "VPWRIN" in cell.pg_pins:
+        words += f", VPWRIN {cell.library.voltages['VPWRIN']:.2f} V"
+    return words
+
+
+def _leakage_section(number, cells):
+    lines = heading(number, "Static current")
+    lines += ["The current drawn from each supply pin in each input state is the Liberty leakage power of that pin "
+              "divided by its voltage.",
+              "The column VPWR + VPB is the sum that the static bench of sign-off judges at its largest over the "
+              "states.", ""]
+    for corner, cell in cells.items():
+        states = leakage_currents(cell.library, cell)
+        pgs = [pg for pg in ("VPWR", "VPB", "VPWRIN") if any(pg in currents for currents in states.values())]
+        lines += [f"The currents at {corner} ({_corner_words(cell)}) are given below in pA.", ""]
+        rows = []
+        for when, currents in sorted(states.items()):
+            if not {"VPWR", "VPB"} <= currents.keys():
+                raise DatasheetError(f"{cell.library.path}: cell {cell.name}: state {when} lacks VPWR or VPB")
+            rows.append([when, *(_pA(currents.get(pg, 0.0)) for pg in pgs), _pA(currents["VPWR"] + currents["VPB"])])
+        lines += table(["state", *pgs, "VPWR + VPB"], rows)
+    return lines
+
+
+def _margin_section(number, name, sources):
+    date, verdict, left_out = sources.run
+    found = margins(sources.rows.get(name, []), sources.values, sources.pending, sources.corners)
+    binding = [m for m in found if not m.row.stretch]
+    stretch = [m for m in found if m.row.stretch]
+    if not binding:
+        raise DatasheetError(f"{name}: no binding specification row")
+    lines = heading(number, "Specification margins")
+    run = f"the sign-off run of {date} (``signoff run signoff/sleepshift.toml``, verdict {verdict})"
+    if left_out:
+        run += f", which left out {', '.join(left_out)}"
+    lines += [f"The binding rows of the specification are listed below with the worst value of {run}.",
+              "The margin is the distance of that value from the limit, negative where the limit is missed.",
+              "A missed row is pending when the pending list gives its reason.", ""]
+    lines += table(["row", "worst", "at", "limit", "margin", "status"], [_margin_row(m) for m in binding])
+    for m in binding:
+        if m.stale:
+            print(f"note: {m.row.name} is met in the sign-off run, so its pending row should be removed", file=sys.stderr)
+    reasons = [m for m in binding if m.reason]
+    if reasons:
+        lines += ["The pending rows carry the reasons below.", ""]
+        lines += [f"* {m.row.name}: {m.reason}" for m in reasons] + [""]
+    if stretch:
+        lines += ["The stretch rows, which gate nothing, are listed apart below.", ""]
+        lines += table(["row", "worst", "at", "limit", "margin", "status"], [_margin_row(m) for m in stretch])
+    return lines
+
+
+def _margin_row(margin):
+    row = margin.row
+    if margin.value is None:
+        return [row.name, "", "", f"{row.limit} {row.unit}".strip(), "", margin.status]
+    return [row.name, f"{margin.value:.4g} {row.unit}".strip(), margin.where, f"{row.limit} {row.unit}".strip(),
+            f"{margin.margin:+.4g}", margin.status]
+
+
+def _kit_section(number, name, sources):
+    kit, figures = read_comparison(sources.comparison, name)
+    runs = sorted({figure[3] for figure in figures.values()})
+    lines = heading(number, "Comparison with the kit")
+    lines += [f"The cell is compared below with {kit}, from ``doc/comparison.csv`` (run {', '.join(runs)}).",
+              "A ratio below 1 is in favour of this cell.", ""]
+    rows = []
+    ours, theirs, unit, _ = figures[("area_um2", "")]
+    rows.append(["area", "", f"{ours:.4g} {unit}", f"{theirs:.4g} {unit}", f"{ours / theirs:.3f}"])
+    for condition, words in KIT_CONDITIONS:
+        ours, theirs, unit, _ = figures[("static_max_pa", condition)]
+        rows.append(["static current, VPWR + VPB", words, f"{ours:.4g} {unit}", f"{theirs:.4g} {unit}",
+                     f"{ours / theirs:.3f}"])
+    return lines + table(["figure", "condition", "this cell", "kit", "ratio"], rows)
+
+
+def _input_load_section(number, name, sources):
+    loads = read_input_load(sources.input_load, name)
+    lines = heading(number, "Input load")
+    lines += ["A of a shifter draws the contention charge of the input stage, which grows with a slower edge.",
+              "The load at each input transition of the grid is given below, from ``doc/input_load.rst`` "
+              "(written by ``make lib``), as charge over swing at the lightest load, in fF.", ""]
+    corners = sorted(loads)
+    rows = {}
+    for corner in corners:
+        for pin, slew, rising, falling in loads[corner]:
+            rows.setdefault((pin, slew), {})[corner] = (rising, falling)
+    body = []
+    for (pin, slew), by_corner in sorted(rows.items()):
+        if set(by_corner) != set(corners):
+            raise DatasheetError(f"{sources.input_load}: {name} {pin} at {slew} ns is not given at every corner")
+        body.append([pin, f"{slew:g}", *(f"{value:.3f}" for corner in corners for value in by_corner[corner])])
+    return lines + table(["pin", "transition (ns)", *(f"{c} {edge}" for c in corners for edge in ("rising", "falling"))],
+                         body)
+
+
+def off_domain_currents(spec_folder, name):
+    """{(corner, vdd, temp): pA} of i_off_domain_pa in the static bench logs of a sign-off run."""
+    folder = Path(spec_folder) / f"static_{name.removeprefix('sleepshift__')}"
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise DatasheetError(f"{folder}: no static bench logs in the sign-off run")
+    found = {}
+    for log in logs:
+        text = log.read_text()
+        header = re.search(rf"^static bench of {re.escape(name)} at (\S+) C, VPWR (\S+) V", text, re.M)
+        figure = re.findall(r"^i_off_domain_pa = (\S+)$", text, re.M)
+        if not header or len(figure) != 1:
+            raise DatasheetError(f"{log}: no bench header or no single i_off_domain_pa")
+        corner = log.parent.name.split("_")[0]
+        point = (corner, _number(header.group(2), str(log)), _number(header.group(1), str(log)))
+        found[point] = _number(figure[0], str(log))
+    return found
+
+
+def _power_down_section(number, name, cells, sources):
+    lines = heading(number, "Input domain power-down")
+    if "SLEEP" in cells["tt"].pins:
+        lines.append("Before the input domain powers down, SLEEP must be asserted, so that the input path is cut, "
+                     "the pair is set to its A-low state and X is held low.")
+        lines.append("SLEEP must stay high until VPWRIN and A are valid again.")
+        lines.append("The static figures of section 6 include the states with VPWRIN at 0 V and SLEEP high.")
+        return lines + [""]
+    currents = off_domain_currents(Path(sources.spec).parent, name)
+    lines.append("With VPWRIN at 0 V the pair of this cell is held only by leakage, and its output stage can draw "
+                 "far more than in operation.")
+    lines.append("An input domain that powers down therefore needs sleepshift__lsupiso0_1 with SLEEP asserted "
+                 "in place of this cell.")
+    lines += ["", f"The largest current from VPWR and VPB over both pair states with VPWRIN and A at 0 V is given "
+              f"below, as the static bench of the sign-off run of {sources.run[0]} printed it (i_off_domain_pa, "
+              f"reported and not judged).", ""]
+    rows = [[f"{corner}, {vdd:.2f} V, {temp:g} C", f"{value:.1f}"] for (corner, vdd, temp), value in
+            sorted(currents.items())]
+    return lines + table(["condition", "VPWR + VPB (pA)"], rows)
+
+
+def datasheet(name, sources):
+    cells = {}
+    for corner, library in sources.libraries:
+        cell = library_cell(library, name)
+        cell.library = library
+        cells[corner] = cell
+    abstract = read_lef(sources.lef / f"{name}.lef", name)
+    lines = [f".. Generated by sleepshift.views.datasheet from the Liberty, LEF, sign-off values and "
+             f"doc/comparison.csv; do not edit.", "", "=" * len(name), name, "=" * len(name), ""]
+    sections = [lambda n: _function_section(n, cells),
+                lambda n: _pin_section(n, cells, abstract),
+                lambda n: _size_section(n, name, abstract, sources.template),
+                lambda n: _timing_section(n, cells),
+                lambda n: _leakage_section(n, cells),
+                lambda n: _margin_section(n, name, sources),
+                lambda n: _kit_section(n, name, sources)]
+    if cells["tt"].shifter:
+        sections += [lambda n: _input_load_section(n, name, sources), lambda n: _power_down_section(n, name, cells, sources)]
+    for number, section in enumerate(sections, start=1):
+        lines += section(number)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sleepshift.views.datasheet")
+    parser.add_argument("--spec", default=str(SPEC), help="spec/values.csv of a finished sign-off run")
+    parser.add_argument("--comparison", default=str(COMPARE), help="comparison with the kit (CSV)")
+    parser.add_argument("--pending", default=str(PENDING), help="pending list")
+    parser.add_argument("--input-load", default=str(LOADS), help="input load table (reStructuredText)")
+    parser.add_argument("--lef", default=str(ROOT / "lef"), help="folder of LEF views")
+    parser.add_argument("--out", default=str(OUT), help="folder of datasheets")
+    parser.add_argument("cells", nargs="*", help="cells (default: every release-1 cell)")
+    args = parser.parse_args(argv)
+
+    try:
+        sources = Sources([(corner, read_liberty(path)) for corner, path in LIBERTY], Path(args.lef),
+                          read_template(), *spec_rows(), Path(args.spec), read_values(args.spec), read_run(args.spec),
+                          read_pending(args.pending), Path(args.comparison), Path(args.input_load))
+        texts = {name: datasheet(name, sources) for name in args.cells or CELLS}
+    except DatasheetError as error:
+        print(f"sleepshift.views.datasheet: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (out / f"{name}.rst").write_text(text)
+        print(f"{out / name}.rst: {len(text.splitlines())} lines")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
