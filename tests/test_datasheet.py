@@ -126,6 +126,14 @@ def test_leakage_without_voltage_fails(tmp_path):
         datasheet.leakage_currents(library, library.cells["small__iso0p_1"])
 
 
+def test_leakage_with_a_state_missing_fails():
+    library = datasheet.read_liberty(TT_LIB)
+    cell = library.cells["sleepshift__iso1p_1"]
+    cell.leakage = [entry for entry in cell.leakage if entry[0] != "A&SLEEP"]
+    with pytest.raises(DatasheetError, match="no leakage_power for A&SLEEP"):
+        datasheet.leakage_currents(library, cell)
+
+
 # ----------------------------------------------------------------------------
 # Timing points
 # ----------------------------------------------------------------------------
@@ -143,6 +151,15 @@ def test_point_outside_grid_fails():
     library = datasheet.read_liberty(SMALL)
     with pytest.raises(DatasheetError, match="outside"):
         datasheet.timing_point(library, library.cells["small__iso0p_1"], "A", "cell_rise", 0.21, 0.002)
+
+
+def test_missing_arc_fails(tmp_path):
+    library = datasheet.read_liberty(SMALL)
+    cell = library.cells["small__iso0p_1"]
+    cell.library = library
+    del cell.arcs["SLEEP"]
+    with pytest.raises(DatasheetError, match="no timing from SLEEP"):
+        datasheet._timing_section(4, {"tt": cell})
 
 
 def test_edges_follow_the_sense():
@@ -215,7 +232,7 @@ def test_binding_row_without_value_or_pending_fails():
 
 def test_binding_row_without_value_but_pending_is_not_measured():
     found, = datasheet.margins([row()], {}, [("sleepshift:spec:x_static_tt25", "not built")], CORNERS)
-    assert found.status == "not measured" and found.reason == "not built"
+    assert found.status == "not measured, pending" and found.reason == "not built"
 
 
 @pytest.mark.parametrize("where", ["nokit", "tt temp", "tt seed=3", ""])

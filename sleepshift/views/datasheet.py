@@ -18,6 +18,7 @@ from pathlib import Path
 
 from sleepshift.char import sim
 from sleepshift.char.__main__ import CELLS, interpolate
+from sleepshift import logic
 from sleepshift.logic import Function, LogicError
 from sleepshift.rules import ROOT
 
@@ -214,12 +215,18 @@ def _table(group, templates, where):
     return slews, loads, rows
 
 
+def _name(group, where):
+    if len(group.args) != 1 or not group.args[0]:
+        raise DatasheetError(f"{where}: a {group.name} group without one name")
+    return group.args[0]
+
+
 def _cell(group, templates, scale, path):
-    name = group.args[0]
+    name = _name(group, path)
     where = f"{path}: cell {name}"
     pins, output, function, arcs = {}, None, None, {}
     for pin_group in group.children("pin"):
-        pin_name = pin_group.args[0]
+        pin_name = _name(pin_group, where)
         pin_where = f"{where} pin {pin_name}"
         direction = pin_group.need("direction", pin_where)
         pin = Pin(pin_name, direction, power=pin_group.simple.get("related_power_pin", ""),
@@ -245,7 +252,7 @@ def _cell(group, templates, scale, path):
         pins[pin_name] = pin
     if not output:
         raise DatasheetError(f"{where}: no output pin")
-    pg_pins = {pg.args[0]: pg.need("pg_type", f"{where} pg_pin {pg.args[0]}") for pg in group.children("pg_pin")}
+    pg_pins = {_name(pg, where): pg.need("pg_type", f"{where} pg_pin {pg.args[0]}") for pg in group.children("pg_pin")}
     leakage = []
     for entry in group.children("leakage_power"):
         value = _number(entry.need("value", f"{where} leakage_power"), f"{where} leakage_power value")
@@ -300,19 +307,29 @@ def library_cell(library, name):
 # ----------------------------------------------------------------------------
 # Figures from the Liberty
 # ----------------------------------------------------------------------------
+def function_of(cell):
+    try:
+        return Function(cell.function)
+    except LogicError as error:
+        raise DatasheetError(f"{cell.name}: function '{cell.function}': {error}") from None
+
+
 def leakage_currents(library, cell):
     """{when: {pg pin: pA}} from leakage power over the pin's voltage."""
     states = {}
-    for when, pg, nanowatts in cell.leakage:
+    for condition, pg, nanowatts in cell.leakage:
         if pg not in library.voltages:
             raise DatasheetError(f"{library.path}: cell {cell.name}: no voltage_map for {pg}")
         volts = library.voltages[pg]
         if volts <= 0:
             raise DatasheetError(f"{library.path}: cell {cell.name}: {pg} at {volts} V draws no power")
-        currents = states.setdefault(when, {})
+        currents = states.setdefault(condition, {})
         if pg in currents:
-            raise DatasheetError(f"{library.path}: cell {cell.name}: two leakage_power groups for {when} on {pg}")
+            raise DatasheetError(f"{library.path}: cell {cell.name}: two leakage_power groups for {condition} on {pg}")
         currents[pg] = nanowatts / volts * 1000
+    missing = [logic.when(state) for state in function_of(cell).states() if logic.when(state) not in states]
+    if missing:
+        raise DatasheetError(f"{library.path}: cell {cell.name}: no leakage_power for {', '.join(missing)}")
     return states
 
 
@@ -520,7 +537,7 @@ def margins(rows, values, pending, corners):
         if row.name not in values:
             if not row.stretch and not reason:
                 raise DatasheetError(f"row {row.name} has no value in the sign-off run and no pending row")
-            found.append(Margin(row, status="not measured", reason=reason or ""))
+            found.append(Margin(row, status="not measured" + ", pending" * bool(reason), reason=reason or ""))
             continue
         value, where = min(values[row.name], key=lambda pair: row.margin(pair[0]))
         margin = row.margin(value) + 0.0
@@ -655,10 +672,7 @@ class Sources:
 
 def _function_section(number, cells):
     tt = cells["tt"]
-    try:
-        function = Function(tt.function)
-    except LogicError as error:
-        raise DatasheetError(f"{tt.name}: function '{tt.function}': {error}") from None
+    function = function_of(tt)
     lines = heading(number, "Function")
     sentence = f"The cell computes {tt.output} = {tt.function.strip('()')}"
     if tt.shifter:
@@ -729,9 +743,13 @@ def _timing_section(number, cells):
     points = ", ".join(f"({k + 1}) {_point(*point)}" for k, point in enumerate(POINTS))
     lines += [f"Delays and output transitions are read from the committed Liberty (written by ``make lib``) at "
               f"three points of input transition and load: {points}.",
-              "Point 2 lies between grid points and is interpolated bilinearly, as the Verilog specify delays are.",
+              "Point 2 lies between grid points and is interpolated bilinearly, and it is the point at which the "
+              "Verilog specify delays are taken.",
               "Delays are taken at 50% of each swing and transitions from 20% to 80%.", ""]
     for corner, cell in cells.items():
+        missing = sorted(set(function_of(cell).inputs) - set(cell.arcs))
+        if missing:
+            raise DatasheetError(f"{cell.library.path}: cell {cell.name}: no timing from {', '.join(missing)}")
         lines += [f"The figures at {corner} ({_corner_words(cell)}) are given below in ns.", ""]
         rows = []
         for pin, arc in sorted(cell.arcs.items()):
@@ -783,7 +801,8 @@ def _margin_section(number, name, sources):
     run = f"the sign-off run of {date} (``signoff run signoff/sleepshift.toml``, verdict {verdict})"
     if left_out:
         run += f", which left out {', '.join(left_out)}"
-    lines += [f"The binding rows of the specification are listed below with the worst value of {run}.",
+    lines += [f"The binding rows of the locked specification, which describes each of them, are listed below "
+              f"with the worst value of {run}.",
               "The margin is the distance of that value from the limit, negative where the limit is missed.",
               "A missed row is pending when the pending list gives its reason.", ""]
     lines += table(["row", "worst", "at", "limit", "margin", "status"], [_margin_row(m) for m in binding])
@@ -792,8 +811,8 @@ def _margin_section(number, name, sources):
             print(f"note: {m.row.name} is met in the sign-off run, so its pending row should be removed", file=sys.stderr)
     reasons = [m for m in binding if m.reason]
     if reasons:
-        lines += ["The pending rows carry the reasons below.", ""]
-        lines += [f"* {m.row.name}: {m.reason}" for m in reasons] + [""]
+        lines += ["The reasons that the pending list gives for those rows are quoted below.", ""]
+        lines += table(["row", "reason"], [[m.row.name, m.reason] for m in reasons])
     if stretch:
         lines += ["The stretch rows, which gate nothing, are listed apart below.", ""]
         lines += table(["row", "worst", "at", "limit", "margin", "status"], [_margin_row(m) for m in stretch])

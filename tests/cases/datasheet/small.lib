@@ -31,6 +31,36 @@ library ("small_tt") {
             when : "!A&!SLEEP";
             related_pg_pin : "VPB";
         }
+        leakage_power () {
+            value : 0.0009;
+            when : "!A&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.0009;
+            when : "!A&SLEEP";
+            related_pg_pin : "VPB";
+        }
+        leakage_power () {
+            value : 0.0009;
+            when : "A&!SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.0009;
+            when : "A&!SLEEP";
+            related_pg_pin : "VPB";
+        }
+        leakage_power () {
+            value : 0.0009;
+            when : "A&SLEEP";
+            related_pg_pin : "VPWR";
+        }
+        leakage_power () {
+            value : 0.0009;
+            when : "A&SLEEP";
+            related_pg_pin : "VPB";
+        }
         pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
         pg_pin ("VNB") { pg_type : "pwell"; voltage_name : "VNB"; }
         pg_pin ("VPB") { pg_type : "nwell"; voltage_name : "VPB"; }
