@@ -691,8 +691,9 @@ def _function_section(number, cells):
 
 def _pin_section(number, cells, abstract):
     lines = heading(number, "Pins")
-    lines += ["The pins are listed below with their layer in the LEF, their supply domain and, for inputs, the "
-              "rising and falling capacitance of the Liberty at tt and ss.", ""]
+    lines += ["The pins are listed below with their layer in the committed LEF (written by ``make cells``), their "
+              "supply domain and, for inputs, the rising and falling capacitance of the committed Liberty (written "
+              "by ``make lib``) at tt and ss.", ""]
     rows = []
     for name, (direction, layers) in sorted(abstract.pins.items()):
         tt, ss = cells["tt"], cells["ss"]
@@ -726,8 +727,9 @@ def _size_section(number, name, abstract, template):
         raise DatasheetError(f"{name}: {abstract.width} by {abstract.height} um does not fit site {abstract.site}")
     lines = heading(number, "Size and placement")
     lines.append(f"The cell is {abstract.width:.2f} um wide and {abstract.height:.2f} um high "
-                 f"({abstract.width * abstract.height:.4f} um2), {round(sites)} sites of {abstract.site} "
-                 f"({site_width:.2f} um by {site_height:.2f} um).")
+                 f"({abstract.width * abstract.height:.4f} um2) in the committed LEF.")
+    lines.append(f"Its width is {round(sites)} sites of {abstract.site}, which is {site_width:.2f} um by "
+                 f"{site_height:.2f} um.")
     if site_height > 2.72 + 1e-6:
         lines.append("It spans two rows, with VGND at y = 0 and 5.44 um and VPWR at y = 2.72 um, and is placed with "
                      f"``initialize_floorplan -additional_sites {abstract.site}``.")
@@ -773,8 +775,8 @@ def _corner_words(cell):
 
 def _leakage_section(number, cells):
     lines = heading(number, "Static current")
-    lines += ["The current drawn from each supply pin in each input state is the Liberty leakage power of that pin "
-              "divided by its voltage.",
+    lines += ["The current drawn from each supply pin in each input state is the leakage power of that pin in the "
+              "committed Liberty (written by ``make lib``) divided by the pin's voltage.",
               "The column VPWR + VPB is the sum that the static bench of sign-off judges at its largest over the "
               "states.", ""]
     for corner, cell in cells.items():
