@@ -348,3 +348,56 @@ def test_two_columns_by_hand():
     by_hand = near + 1 / (1 / cut + 1 / (between + cut))
     planned = calc.calculate(plan, techfile, ("ngspice()",))[("XA", "s")]["ngspice()"]["terminal"]
     assert planned == pytest.approx(by_hand, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# A strip landing on a rail by hand: the junction is the overlap's middle
+# ----------------------------------------------------------------------------
+def strip_on_rail_plan():
+    """An nfet source whose li1 strip (0.2 um wide) runs down onto a li1 rail
+    over a met1 rail, the pin, with two rail mcons: one under the strip at
+    x 1.0, one at x 1.9."""
+    strip, rail = [0.9, 0.0, 1.1, 1.0], [0.0, -0.1, 2.0, 0.1]
+    metal = [0.0, -0.2, 2.0, 0.2]
+    return {
+        "terminals": [{
+            "device": "XA", "terminal": "s", "net": "VGND", "row": "n",
+            "cuts": {"type": "ndc", "count": 1, "columns": 1, "positions": [[1.0, 0.9]]},
+            "diffusion": {"gate_edge_x": 1.25, "y": [0.69, 1.11], "w": 0.42, "height": 0.42, "step": 0.075},
+            "li1": strip, "reaches": {"kind": "rail", "name": "VGND"}}],
+        "nets": {"VGND": {"li1": [rail, strip], "met1": [metal],
+                          "mcon": [[0.915, -0.085, 1.085, 0.085], [1.815, -0.085, 1.985, 0.085]]}},
+        "pins": {"VGND": [{"layer": "met1", "rect": metal}]},
+    }
+
+
+def test_strip_lands_on_the_rail_at_the_overlap_by_hand():
+    """The rail mcon share of the source, with li1 at 10 ohm per square and
+    10 ohm per mcon (Flat).
+
+    The strip overlaps the rail over x 0.9 to 1.1, y 0 to 0.1, which gives
+    the middle M (1.0, 0.05) and the ends E1 (0.9, 0.05) and E2 (1.1, 0.05).
+    P1 (1.0, 0) and P2 (1.9, 0) are the li1 ends of the two mcons; the met1
+    rail is the pin, so both mcons end on the port G.
+
+    Strip, along y, 0.2 um across: M to the cut 0.85 / 0.2 squares, P1 to M
+    0.05 / 0.2 = 0.25 squares (2.5 ohm), and each end hangs off M across
+    half the width, 0.5 squares (5 ohm).
+    Rail, along x, 0.2 um across: M hangs off P1 by 0.05 / 0.2 squares
+    (2.5 ohm), E1 to P1 and P1 to E2 are 0.1 / 0.2 + 0.05 / 0.2 = 0.75
+    squares (7.5 ohm), E2 to P2 is 0.8 / 0.2 + 0.05 / 0.8 = 4.0625 squares
+    (40.625 ohm).
+
+    M to P1: 2.5 || 2.5 || (5 + 7.5) = 1.25 || 12.5 = 1.13636 ohm.
+    The triangle M, P1, E2 (1.13636, 7.5 and 5 ohm, 13.63636 in all) as a
+    star: M 1.13636 * 5 / 13.63636 = 0.41667, P1 1.13636 * 7.5 / 13.63636
+    = 0.625 and E2 5 * 7.5 / 13.63636 = 2.75 ohm.
+    M to G with the mcons: 0.41667 + (0.625 + 10) || (2.75 + 40.625 + 10)
+    = 0.41667 + 10.625 || 53.375 = 9.27775 ohm.
+    With the mcons at zero, which the solver keeps as 1 mohm each:
+    0.41667 + 0.626 || 43.376 = 1.03376 ohm.
+    The rail share is 9.27775 - 1.03376 = 8.24399 ohm, and the mcon under
+    the strip carries 53.375 / 64 = 83% of the current.
+    """
+    value = calc.calculate(strip_on_rail_plan(), Flat(), ("ngspice()",))[("XA", "s")]["ngspice()"]
+    assert value["arrays"]["mcon"] == pytest.approx(8.24399, rel=1e-5)

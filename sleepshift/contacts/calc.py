@@ -10,9 +10,10 @@ each region to the terminal: across the gap to the gate edge, through the
 slot's full height except one poly.4 step beside a narrower gate, and along
 W, as a ladder step, where the column sits off the middle. A farther column
 is reached across the nearer one. li1, mcon and met1 carry the current
-to the port or rail, taken as its whole pin shape, or to the other drains
-of the net; via and met2 join in where the plan draws them (the met2 pin
-of a double-height cell).
+along each rectangle's centre line, which a strip joins at the middle of
+its overlap with a rail, to the port or rail, taken as its whole pin
+shape, or to the other drains of the net; via and met2 join in where the
+plan draws them (the met2 pin of a double-height cell).
 """
 
 from sleepshift.contacts import magic
@@ -65,13 +66,32 @@ def _wire(builder, layer, rects, points, sheet):
             continue
         width, height = rect[2] - rect[0], rect[3] - rect[1]
         along_x = width >= height
-        on.sort(key=lambda p: p[0] if along_x else p[1])
         across = height if along_x else width
-        for (x0, y0, a), (x1, y1, b) in zip(on, on[1:]):
-            run = abs(x1 - x0) if along_x else abs(y1 - y0)
-            side = abs(y1 - y0) if along_x else abs(x1 - x0)
+        centre = (rect[1] + rect[3]) / 2 if along_x else (rect[0] + rect[2]) / 2
+
+        def place(point):
+            return point[0] if along_x else point[1]
+
+        def offset(point):
+            return point[1] if along_x else point[0]
+
+        # points at one place along the axis hang off the one nearest the
+        # centre line, so a strip lands on a rail at the middle of the overlap
+        stations = {}
+        for point in on:
+            stations.setdefault(round(place(point), 4), []).append(point)
+        chain = []
+        for key in sorted(stations):
+            first, *others = sorted(stations[key], key=lambda p: (abs(offset(p) - centre), p[0], p[1]))
+            for point in others:
+                builder.resistor(first[2], point[2], sheet * abs(offset(point) - offset(first)) / across)
+            chain.append(first)
+
+        for a, b in zip(chain, chain[1:]):
+            run = abs(place(b) - place(a))
+            side = abs(offset(b) - offset(a))
             squares = run / across + side / max(run, across)
-            builder.resistor(a, b, sheet * squares)
+            builder.resistor(a[2], b[2], sheet * squares)
 
 
 def _overlaps(rects):
