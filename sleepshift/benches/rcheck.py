@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from sleepshift import cdl
-from sleepshift.contacts import calc, check, measured, techfile
+from sleepshift.contacts import calc, census, check, measured, techfile
 from sleepshift.contacts.magic import MagicError, NetworkError
 from sleepshift.rules import ROOT
 
@@ -82,7 +82,11 @@ def run(cell, out, netlist=None, folder=None):
     plan_path = folder / f"{cell}.plan.json"
     if not gds.is_file() or not plan_path.is_file():
         raise check.CheckError(f"{cell}: no GDS or terminal plan under {folder} (run make cells)")
-    plan = json.loads(plan_path.read_text())
+    try:
+        plan = json.loads(plan_path.read_text())
+    except json.JSONDecodeError as error:
+        raise check.CheckError(f"{plan_path}: not a terminal plan ({error})") from None
+    misses = census.census(plan, gds, cell)
     if netlist:
         # the layout measured here must be the one that sign-off extracted
         subckt = cdl.read(ROOT / "cells" / f"{cell}.cdl", cell)
@@ -91,7 +95,7 @@ def run(cell, out, netlist=None, folder=None):
     planned = calc.calculate(plan, techfile)
     extracted = measured.measure(gds, cell, plan, calc.STYLES, out)
     pairs = check.elements(planned, extracted)
-    return pairs, check.worst(pairs, check.TOLERANCE), check.worst(pairs, check.TIGHT)
+    return pairs, check.worst(pairs, check.TOLERANCE), check.worst(pairs, check.TIGHT), misses
 
 
 def main(argv=None):
@@ -102,8 +106,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else ROOT / "build" / "rcheck" / args.cell
     try:
-        pairs, loose, tight = run(args.cell, out, os.environ.get("SIGNOFF_NETLIST"), args.gds)
-    except (check.CheckError, calc.CalcError, MagicError, NetworkError, techfile.TechError,
+        pairs, loose, tight, misses = run(args.cell, out, os.environ.get("SIGNOFF_NETLIST"), args.gds)
+    except (check.CheckError, census.CensusError, calc.CalcError, MagicError, NetworkError, techfile.TechError,
             measured.MeasureError, measured.MatchError, cdl.CdlError, OSError) as error:
         print(f"rcheck: {error}", file=sys.stderr)
         return 1
@@ -113,6 +117,9 @@ def main(argv=None):
     print(f"worst element: {loose}")
     print(f"tol_ratio = {loose.ratio:.4f}")
     print(f"tight_ratio = {tight.ratio:.4f}")
+    for miss in misses:
+        print(f"cut {miss}")
+    print(f"cut_errors = {len(misses)}")
     return 0
 
 

@@ -197,6 +197,7 @@ def draw_diode(cell, x, y, net):
     c.rect("diff", x - across, y - along, x + across, y + along, net)
     c.rect("areaid_diode", x - across, y - along, x + across, y + along, net)
     c.rect("licon1", x - half, y - half, x + half, y + half, net)
+    cell.diode_cuts.append((net, round(x, 4), round(y, 4)))
     cell.li(x - half, y - half - r["li.5"], x + half, y + half + r["li.5"], net)
     return cell.mcon(x, y, net, across=False)
 

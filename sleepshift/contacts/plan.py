@@ -9,6 +9,7 @@ from sleepshift.draw.row import RAILS
 
 STYLES = ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)")
 CUT_TYPES = {"n": "ndc", "p": "pdc"}
+DIODE_CUT = "ndc"
 LONGEST_LI1_UM = 2.0
 
 
@@ -102,8 +103,10 @@ def build(cell, tech=None, budget=None):
     for net, layer, shape in canvas.pins:
         if shape is not None and layer in ("li1", "met1"):
             pins.setdefault(net, []).append({"layer": layer, "rect": _rect(shape)})
+    diodes = [{"net": net, "cuts": {"type": DIODE_CUT, "count": 1, "positions": [[x, y]]}}
+              for net, x, y in cell.diode_cuts]
     return {"cell": cell.subckt.name, "width": cell.width, "height": cell.height,
-            "terminals": terminals, "nets": nets, "pins": pins}
+            "terminals": terminals, "nets": nets, "pins": pins, "diodes": diodes}
 
 
 def _mirror_terminal(term, mirror):
@@ -155,8 +158,9 @@ def build_double(cell, tech=None, budget=None):
     for term in terminals[:len(lower["terminals"])]:
         if term["terminal"] == "g" and term["device"] in through:
             term["poly"] = [_rect(shape) for shape in canvas.on("poly", term["net"])]
+    diodes = lower["diodes"] + [_mirror_terminal(d, cell.mirror_y) for d in upper["diodes"]]
     return {"cell": cell.subckt.name, "width": cell.width, "height": cell.height,
-            "terminals": terminals, "nets": nets, "pins": pins}
+            "terminals": terminals, "nets": nets, "pins": pins, "diodes": diodes}
 
 
 def _destination_of(subckt, net):

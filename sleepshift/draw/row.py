@@ -54,6 +54,7 @@ class RowCell:
         self.min_gate_x0 = min_gate_x0 or {}
         self.site = template["site"]["name"]
         self.poly_cuts = {}
+        self.diode_cuts = []
         self._check_placement()
         self._derive()
         self._choose_columns()
