@@ -32,6 +32,11 @@ Where a terminal has two columns, only the nearer column is joined to the gate e
 The farther column is joined to the nearer one through the slot's full height across the column pitch, because the current to the farther column must cross the diffusion between the gate edge and the nearer column, which both columns share.
 ``test_two_columns_by_hand`` in ``tests/test_rcheck.py`` checks this against a hand calculation for one two-column source.
 li1, mcon and met1 carry the current along each rectangle's long axis to the port or rail, taken as the whole pin shape, or to the other drains of an internal net.
+Where two rectangles of one layer overlap, the middle and both ends of the overlap are nodes of both.
+Each rectangle is wired as a chain along its centre line.
+Of the nodes at one place along the axis, the one nearest the centre line is the link of the chain, and the others hang off it across the width.
+A li1 strip that lands on a rail across its width therefore joins the rail at the middle of the overlap, over the rail mcon under the strip, and the ends of the overlap carry part of the current into the rail on either side.
+``test_strip_lands_on_the_rail_at_the_overlap_by_hand`` in ``tests/test_rcheck.py`` checks this against a hand calculation of a strip on a rail with two mcons, one of them under the strip.
 A gate terminal is a node at the channel's centre, joined through poly to its poly contact.
 An array's share of a terminal is the terminal's resistance less the same with that contact type at zero.
 
@@ -43,6 +48,13 @@ Magic writes no contact as a resistor of its own, so an array's share is read as
 Plan terminals are tied to Magic's terminal nodes by device size and position, and sources and drains by the side of the gate edge, because Magic's source and drain labels are arbitrary.
 A plan terminal without a Magic node, a Magic device without a plan device, or a net that Magic did not extract is a failure.
 The bench ``rcheck_CELL`` (``python3 -m sleepshift.benches.rcheck CELL``) prints ``tol_ratio``, the worst error over the larger of 20% and 2 ohm, ``tight_ratio`` with 10% and 1 ohm, and the worst element.
+
+The checker also takes a census of the cuts (``sleepshift/contacts/census.py``).
+Every licon cut of the terminals and diodes of the plan and every mcon and via shape of its nets must be drawn in the GDS as a rectangle of the same size at the same place, and every licon, mcon and via rectangle of the GDS must be one of them.
+Coordinates are compared in whole nanometres with no tolerance.
+The bench prints each cut that is missing, extra or drawn twice, and their number as ``cut_errors``.
+A plan entry that cannot be read, a coordinate off the 1 nm grid, a cut that is not a rectangle, or a GDS without a cut layer that the plan lists stops the bench with an error instead of giving a count.
+The plan lists the licon cut of the antenna diode of the shifters under ``diodes``, since the diode has no terminal.
 
 5. Probe cases
 ==============
@@ -67,18 +79,37 @@ The calculator was not run on the probe layouts, which have no plan.
 6. Results
 ==========
 
-The results below were made by ``make cells`` followed by ``build/venv/bin/python -m sleepshift.benches.rcheck CELL`` for each cell, with the two-column ladder of section 3, on the clamps with 0.42 um output nfets.
+The results below were made on 2026-12-20 by ``make cells`` followed by ``build/venv/bin/python -m sleepshift.benches.rcheck CELL`` for each cell, with the junction rule of section 3.
 
-===========  =========  ===========  ==================================================================
-cell         tol_ratio  tight_ratio  worst element
-===========  =========  ===========  ==================================================================
-iso0p_1      1.25       2.50         mcon share of XMN3's source contact, ngspice(hrhc): 8.6 ohm planned, 11.5 ohm extracted
-iso1p_1      1.17       2.34         mcon share of the VGND contact of XMN1, ngspice(hrhc): 11.5 ohm planned, 15.0 ohm extracted
-===========  =========  ===========  ==================================================================
+=============  =========  ===========  ==========  ====================================================================================
+cell           tol_ratio  tight_ratio  cut_errors  worst element
+=============  =========  ===========  ==========  ====================================================================================
+iso0p_1        0.41       0.81         0           XMP3 drain, ngspice(lrlc): 144.4 ohm planned, 157.2 ohm extracted
+iso1p_1        0.86       1.73         0           XMP2 drain, ngspice(lrlc): 144.4 ohm planned, 174.6 ohm extracted
+lsup_1         0.47       0.95         0           XN2 gate, ngspice(lrlc): 224.4 ohm planned, 205.0 ohm extracted
+lsupiso0_1     0.58       1.17         0           ndc share of the source of XNI, ngspice(lrlc): 47.5 ohm planned, 53.8 ohm extracted
+=============  =========  ===========  ==========  ====================================================================================
 
-Both binding rows miss their limit of 1.0 and stand in the pending list.
-On the earlier layout with 0.54 um output nfets, the two-column source of XMN0 in iso1p_1 came within 0.04 of its tolerance with the ladder of section 3 (121.0 ohm planned, 122.0 ohm extracted in ngspice(lrlc)); on the present layout that source has one column and reads 174.6 ohm planned against 169.9 ohm.
-The remaining errors of both cells come from li1 spreading into the rails through the rail mcons.
+Every cell meets its limit of 1.0 on ``tol_ratio`` and of 0 on ``cut_errors``.
+iso1p_1 and lsupiso0_1 miss the stretch limit of 1.0 on ``tight_ratio``, on the elements named in the table.
+The calculator of the previous revision, which joined the strip to the rail at the end of the overlap that sorted last, gave ``tol_ratio`` 1.25, 1.17, 1.34 and 1.34 and ``tight_ratio`` 2.50, 2.34, 2.68 and 2.68 for the four cells with the same bench on the same build, each on the rail mcon share of a source.
+The rail mcon share of the source of XMN1 in iso1p_1 in ngspice(hrhc) went from 11.5 ohm to 14.8 ohm against Magic's 15.0 ohm, and the source of XN2 in lsup_1 in ngspice(lrlc) went from 0.30 to 0.13 of its tolerance.
+Of the elements that the bench prints, the largest rise is the gate of XP3 in lsup_1 in ngspice(lrlc), from 0.28 to 0.37 of its tolerance (347.6 ohm planned, 375.6 ohm extracted).
+
+Four cut faults of a random draw on copies of the built GDS are kept as cases in ``tests/test_census.py``, which removes each cut from a copy of the generated GDS and runs the bench on it.
+The figures below come from ``build/venv/bin/python -m pytest -s tests/test_census.py``.
+
+=======================================================  ==========  =========  ==========
+cut removed                                              cell        tol_ratio  cut_errors
+=======================================================  ==========  =========  ==========
+licon of the drain of XMP2 at x 1.895 um, y 1.560 um     iso1p_1     1.99       1
+VGND rail mcon at x 0.605 um, y -0.085 um                iso0p_1     0.41       1
+VGND rail mcon at x 1.985 um, y -0.085 um                iso0p_1     0.63       1
+top VGND rail mcon at x 2.445 um, y 5.355 um             lsup_1      0.47       1
+=======================================================  ==========  =========  ==========
+
+Only the first case is caught by ``tol_ratio``, and the census catches all four.
+The coordinates are the lower left corners of the 0.17 um cuts.
 
 7. Up-shifter lsup_1
 ====================
@@ -90,16 +121,15 @@ The two VGND rails are not joined inside the cell, and ``extract unique`` gives 
 The antenna diode XD1 is read from Magic's network and from the extracted netlist by its model, with its area and perimeter, and is paired with the schematic's diode, but it has no terminal in the plan.
 In the extracted netlist a device of any other model fails, and in Magic's network any other device line without W and L fails.
 
-The figures below were made by ``make cells`` followed by ``build/venv/bin/python -m sleepshift.benches.rcheck sleepshift__lsup_1``.
-The fault figures come from ``pytest -s tests/test_faults_lsup.py``, which plants each patch of ``tests/faults`` in a copy of the tree.
+The figures below were made on 2026-12-20 by ``make cells`` followed by ``build/venv/bin/python -m sleepshift.benches.rcheck sleepshift__lsup_1``.
+The fault figures come from ``build/venv/bin/python -m pytest -s tests/test_faults_lsup.py`` on the same day, which plants each patch of ``tests/faults`` in a copy of the tree.
 
-==============================  =========  ===========  ==========================================================
-layout                          tol_ratio  tight_ratio  worst element
-==============================  =========  ===========  ==========================================================
-lsup_1                          1.34       2.68         mcon share of the VPWR contact of XP1 and XP2, ngspice(hrhc): 8.2 ohm planned, 11.3 ohm extracted
-lsup_1, one source cut of XP3   3.54       7.07         XP3 source, ngspice(lrlc): 168.4 ohm planned, 575.5 ohm extracted
-lsup_1, one VPWR rail mcon      3.21       6.41         mcon share of the VPWR contact of XP1 and XP2, ngspice(hrhc): 8.2 ohm planned, 23.0 ohm extracted
-==============================  =========  ===========  ==========================================================
+===================================  =========  ===========  ==========  ==========================================================================
+layout                               tol_ratio  tight_ratio  cut_errors  worst element
+===================================  =========  ===========  ==========  ==========================================================================
+lsup_1                               0.47       0.95         0           XN2 gate, ngspice(lrlc): 224.4 ohm planned, 205.0 ohm extracted
+lsup_1, one source cut of XP3        3.55       7.10         2           XP3 source, ngspice(lrlc): 167.0 ohm planned, 575.5 ohm extracted
+lsup_1, one VPWR rail mcon kept      2.72       5.45         14          mcon share of the VPWR contact of XP1 and XP2, ngspice(hrhc): 10.5 ohm planned, 23.0 ohm extracted
+===================================  =========  ===========  ==========  ==========================================================================
 
-All other elements of lsup_1 are within 0.93 of their tolerance.
-The remaining error is the same li1 spreading into the rail as in iso0p_1.
+Both faults are caught by ``tol_ratio`` and by the census.

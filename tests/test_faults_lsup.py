@@ -51,13 +51,14 @@ def build(folder):
 
 
 def rcheck(folder, out):
-    """tol_ratio, tight_ratio and the worst element of rcheck run in the copy."""
+    """tol_ratio, tight_ratio, the worst element and cut_errors of rcheck run in the copy."""
     result = run([sys.executable, "-m", "sleepshift.benches.rcheck", CELL, "--out", str(out)], folder)
     assert result.returncode == 0, result.stderr
-    figures = dict(re.findall(r"^(tol_ratio|tight_ratio) = ([0-9.]+)$", result.stdout, re.M))
+    figures = dict(re.findall(r"^(tol_ratio|tight_ratio|cut_errors) = ([0-9.]+)$", result.stdout, re.M))
     worst = re.search(r"^worst element: (.*)$", result.stdout, re.M)
-    assert set(figures) == {"tol_ratio", "tight_ratio"} and worst, result.stdout
-    return float(figures["tol_ratio"]), float(figures["tight_ratio"]), worst.group(1)
+    assert set(figures) == {"tol_ratio", "tight_ratio", "cut_errors"} and worst, result.stdout
+    return (float(figures["tol_ratio"]), float(figures["tight_ratio"]), worst.group(1),
+            int(figures["cut_errors"]))
 
 
 @pytest.fixture(scope="module")
@@ -128,9 +129,15 @@ def test_one_source_cut_still_matches_in_lvs(copies):
 
 @pytest.mark.parametrize("name, element", [("one_source_cut", "XP3.s"), ("one_mcon", "mcon array")])
 def test_fault_raises_rcheck(copies, name, element):
-    clean_tol, clean_tight, _ = copies[None][1]
-    tol, tight, worst = copies[name][1]
+    clean_tol, clean_tight, _, _ = copies[None][1]
+    tol, tight, worst, _ = copies[name][1]
     print(f"{name}: tol_ratio {clean_tol:.4f} -> {tol:.4f}, tight_ratio {clean_tight:.4f} -> {tight:.4f}; "
           f"worst element {worst}")
     assert tol > clean_tol and tight > clean_tight
+    assert clean_tol <= 1.0 < tol
     assert element in worst
+
+
+@pytest.mark.parametrize("name, errors", [(None, 0), ("one_source_cut", 2), ("one_mcon", 14)])
+def test_fault_is_counted_by_the_census(copies, name, errors):
+    assert copies[name][1][3] == errors
