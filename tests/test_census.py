@@ -230,7 +230,7 @@ def test_survivor_is_caught_by_the_bench(generated, tmp_path, capsys, name):
     print(f"{name}: tol_ratio {figures['tol_ratio']}, cut_errors {figures['cut_errors']}")
     assert figures["cut_errors"] == "1"
     x0, y0, x1, y1 = rect
-    assert f"cut missing {layer} cut at x {x0:.3f}..{x1:.3f}, y {y0:.3f}..{y1:.3f} um" in printed
+    assert f"census: missing {layer} cut at x {x0:.3f}..{x1:.3f}, y {y0:.3f}..{y1:.3f} um" in printed
     if name == "iso1p_1_drain_licon":
         assert float(figures["tol_ratio"]) > 1.0
 

@@ -118,7 +118,7 @@ def main(argv=None):
     print(f"tol_ratio = {loose.ratio:.4f}")
     print(f"tight_ratio = {tight.ratio:.4f}")
     for miss in misses:
-        print(f"cut {miss}")
+        print(f"census: {miss}")
     print(f"cut_errors = {len(misses)}")
     return 0
 

@@ -14,7 +14,8 @@ from sleepshift import rules
 LAYERS    = ("licon1", "mcon", "via")
 CUT_TYPES = {"ndc": "licon1", "pdc": "licon1", "pc": "licon1"}
 NM_PER_UM = 1000
-GRID_NM   = 1e-6
+# float noise of a coordinate that lies on the 1 nm grid
+NOISE_NM  = 1e-6
 
 
 class CensusError(ValueError):
@@ -40,7 +41,7 @@ def _nm(value, where):
         raise CensusError(f"{where}: {value!r} is not a coordinate")
     scaled = value * NM_PER_UM
     whole = round(scaled)
-    if abs(scaled - whole) > GRID_NM:
+    if abs(scaled - whole) > NOISE_NM:
         raise CensusError(f"{where}: {value} um is off the 1 nm grid")
     return whole
 
@@ -88,10 +89,10 @@ def planned(plan, table=None):
     diodes = plan.get("diodes", [])
     if not isinstance(diodes, list):
         raise CensusError("the terminal plan's diodes are not a list")
-    half = _nm(table["licon.1"], "licon.1") / 2
-    if half != int(half):
+    size = _nm(table["licon.1"], "licon.1")
+    if size % 2:
         raise CensusError(f"licon.1 of {table['licon.1']} um has no centre on the 1 nm grid")
-    half = int(half)
+    half = size // 2
 
     found = set()
     for term in terminals:
@@ -150,8 +151,8 @@ def census(plan, gds, cell, table=None):
     counts = drawn(gds, cell, table)
     for layer in sorted({layer for layer, _ in wanted}):
         if not any(drawn_layer == layer for drawn_layer, _ in counts):
-            raise CensusError(f"{Path(gds).name}: no {layer} shape, where the plan lists "
-                              f"{sum(1 for l, _ in wanted if l == layer)} cuts")
+            listed = sum(1 for kind, _ in wanted if kind == layer)
+            raise CensusError(f"{Path(gds).name}: no {layer} shape, where the plan lists {listed} cuts")
 
     misses = [Miss("missing", layer, rect) for layer, rect in wanted if counts[(layer, rect)] == 0]
     for (layer, rect), count in counts.items():
