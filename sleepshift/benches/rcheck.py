@@ -107,8 +107,8 @@ def main(argv=None):
     out = Path(args.out) if args.out else ROOT / "build" / "rcheck" / args.cell
     try:
         pairs, loose, tight, misses = run(args.cell, out, os.environ.get("SIGNOFF_NETLIST"), args.gds)
-    except (check.CheckError, census.CensusError, calc.CalcError, MagicError, NetworkError, techfile.TechError,
-            measured.MeasureError, measured.MatchError, cdl.CdlError, OSError) as error:
+    except (check.CheckError, census.CensusError, calc.CalcError, MagicError, NetworkError,
+            techfile.TechError, measured.MeasureError, measured.MatchError, cdl.CdlError, OSError) as error:
         print(f"rcheck: {error}", file=sys.stderr)
         return 1
     for name, style, plan, magic in pairs:
