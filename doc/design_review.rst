@@ -558,17 +558,31 @@ reading the plan.
        16.96 ohm, Magic 15.01 ohm and the calculator 11.50 ohm, below the
        mesh on exactly the failing elements.
      - Serious
-     - Join at the overlap (issue of the contact checker).
-     - None yet (pending rows sleepshift:spec:*_rcheck).
+     - Fixed. The calculator chains each rectangle through the point
+       nearest its centre line, and the other points at the same place along
+       it hang off that point across the width, so a strip lands on its rail
+       at the middle of the overlap. No parameter was fitted. The rail share
+       of iso1p_1 XMN1's source is now 14.8 ohm, and the mcon under the strip
+       carries 67% of the current, as in the mesh.
+     - ``test_strip_lands_on_the_rail_at_the_overlap_by_hand`` in
+       ``tests/test_rcheck.py`` (fails on the old network with 7.22 ohm
+       against 8.24 ohm). The rcheck rows read 0.41, 0.86, 0.47 and 0.58 and
+       both lsup_1 faults are caught (3.55 and 2.72) in the rcheck bench and
+       sign-off run of 2026-12-20.
    * - V2
      - A random layout fault draw of ten faults on built GDS copies left
        four that no check caught: a licon of a 3-cut drain of iso1p_1, two
        rail mcons of iso0p_1 and lsup_1, and the mcon under iso0p_1's VGND
        pin.
      - Serious
-     - A cut census against the terminal plan (locked rows ``<cell>_cuts``),
-       and the four cases as fixed tests.
-     - None yet (pending rows sleepshift:spec:*_cuts).
+     - Fixed. A cut census compares every cut of the terminal plan, the
+       shifters' diode included, with the GDS in whole nanometres, and the
+       rcheck bench prints it as ``cut_errors`` (locked rows
+       ``<cell>_cuts``).
+     - ``tests/test_census.py``: the four cases on edited copies of the
+       built GDS each give one census error; the mcon under iso0p_1's VGND
+       pin is caught by the census alone (rcheck 0.63 after the fix of V1).
+       All four cells read 0.
    * - V3
      - The shifters' LEF has no antenna diffusion area on A, so ORFS's gcd
        wrapped with the cells stops in global routing (ODB-0373 on a
@@ -586,3 +600,11 @@ reading the plan.
      - Steps write to a temporary name, move into place on success and
        remove their outputs on failure (issue of bad input).
      - None yet.
+   * - V5
+     - After the fix of V1 the largest error left is the drain of iso1p_1's
+       XMP2 in ngspice(lrlc), 144.4 ohm planned against 174.6 ohm from
+       Magic. It is 0.86 of its tolerance, inside the binding row, and it is
+       the reason the tight row of iso1p_1 misses (1.73).
+     - Minor
+     - Not investigated yet.
+     - None yet (pending row release1:stretch:iso1p_1_rcheck_tight).
