@@ -119,32 +119,37 @@ def _edges(arc):
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
+def edge_figures(arc, side, point, edge, corner, currents, settle_base=sim.SETTLE_NS):
+    """Output edge, and delay (ns), slew (ns) and energy (pJ) of one input edge at one point."""
+    output_edge = _edges(arc)[edge]
+    delay = (point.t_out[edge] - point.t_in[edge]) * 1e9
+    settled = point.settled[edge]
+    want_high = output_edge == "rise"
+    if want_high and settled < (1 - SETTLE_SHARE) * corner.vdd or \
+       not want_high and settled > SETTLE_SHARE * corner.vdd:
+        raise sim.CharError(f"{arc.pin} -> {arc.output} {output_edge} at slew {point.slew} ns, "
+                            f"load {point.load} pF: X ended at {settled:.3f} V")
+    after = {**side, arc.pin: 1 if edge == 0 else 0}
+    leak = currents[tuple(sorted(after.items()))]
+    leak_power = corner.vdd * (leak["VPWR"] + leak["VPB"])
+    for name, amps in leak.items():
+        if name not in sim.SUPPLIES:
+            leak_power += sim.level(corner, name.lower()) * amps
+    window = sim.settle_ns(point.load, settle_base) * 1e-9 + point.slew * sim.RAMP * 1e-9
+    energy = point.energy[edge] - leak_power * window
+    if want_high:
+        energy -= point.load * 1e-12 * corner.vdd ** 2
+    return output_edge, (delay, point.slew_out[edge] * 1e9, energy * 1e12)
+
+
 def arc_tables(arc, readings, corner, currents, slews, loads, settle_base=sim.SETTLE_NS):
     """Delay, transition and energy tables of one arc from its side states."""
-    first, second = _edges(arc)
     per_edge = {"rise": {}, "fall": {}}
     for key, (side, points) in readings.items():
         for (i, j), point in points.items():
-            for edge, output_edge in ((0, first), (1, second)):
-                delay = (point.t_out[edge] - point.t_in[edge]) * 1e9
-                settled = point.settled[edge]
-                want_high = output_edge == "rise"
-                if want_high and settled < (1 - SETTLE_SHARE) * corner.vdd or \
-                   not want_high and settled > SETTLE_SHARE * corner.vdd:
-                    raise sim.CharError(f"{arc.pin} -> {arc.output} {output_edge} at slew {slews[i]} ns, "
-                                        f"load {loads[j]} pF: X ended at {settled:.3f} V")
-                after = {**side, arc.pin: 1 if edge == 0 else 0}
-                leak = currents[tuple(sorted(after.items()))]
-                leak_power = corner.vdd * (leak["VPWR"] + leak["VPB"])
-                for name, amps in leak.items():
-                    if name not in sim.SUPPLIES:
-                        leak_power += sim.level(corner, name.lower()) * amps
-                window = sim.settle_ns(loads[j], settle_base) * 1e-9 + slews[i] * sim.RAMP * 1e-9
-                energy = point.energy[edge] - leak_power * window
-                if want_high:
-                    energy -= loads[j] * 1e-12 * corner.vdd ** 2
-                per_edge[output_edge].setdefault(key, {})[(i, j)] = (delay, point.slew_out[edge] * 1e9,
-                                                                    energy * 1e12)
+            for edge in (0, 1):
+                output_edge, values = edge_figures(arc, side, point, edge, corner, currents, settle_base)
+                per_edge[output_edge].setdefault(key, {})[(i, j)] = values
     tables = {}
     for output_edge, results in per_edge.items():
         chosen = slowest({key: {p: v[:2] for p, v in table.items()} for key, table in results.items()})
@@ -153,6 +158,11 @@ def arc_tables(arc, readings, corner, currents, slews, loads, settle_base=sim.SE
         energy = [[results[chosen[(i, j)][2]][(i, j)][2] for j in range(len(loads))] for i in range(len(slews))]
         tables[output_edge] = (delay, tran, energy)
     return tables
+
+
+def capacitance(point, swing):
+    """Rising and falling input capacitance (pF): charge drawn from the driver over the swing."""
+    return abs(point.charge_in[0]) / swing * 1e12, abs(point.charge_in[1]) / swing * 1e12
 
 
 def cell_data(cell, corner, shapes, results, area):
@@ -172,8 +182,7 @@ def cell_data(cell, corner, shapes, results, area):
         first = next(iter(readings.values()))[1][(0, 0)]
         swing = sim.level(corner, LEVELS.get(cell, {}).get(arc.pin, "vdd"))
         role = roles(cell, function.inputs).get(arc.pin, "")
-        pins[arc.pin] = liberty.InputPin(arc.pin, abs(first.charge_in[0]) / swing * 1e12,
-                                         abs(first.charge_in[1]) / swing * 1e12, role,
+        pins[arc.pin] = liberty.InputPin(arc.pin, *capacitance(first, swing), role,
                                          supply if arc.pin in LEVELS.get(cell, {}) else "VPWR")
     inputs = [pins[name] for name in function.inputs if name in pins]
     shifter = None
@@ -198,9 +207,7 @@ def input_loads(cell, corner, shapes, results):
         points = sim.read_arc(job.log, corner, input_supply=supply)
         swing = sim.level(corner, LEVELS.get(cell, {}).get(arc.pin, "vdd"))
         for i, slew in enumerate(sim.SLEWS):
-            point = points[(i, 0)]
-            rows.append((arc.pin, slew, abs(point.charge_in[0]) / swing * 1e12,
-                         abs(point.charge_in[1]) / swing * 1e12))
+            rows.append((arc.pin, slew, *capacitance(points[(i, 0)], swing)))
     return rows
 
 

@@ -108,10 +108,26 @@ class Point:
     settled:   tuple
 
 
+def grid_points(slews=SLEWS, loads=LOADS, points=None):
+    """(i, j) of the points to run, every point of the grid by default."""
+    if points is None:
+        return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    points = list(points)
+    if not points:
+        raise CharError("no grid point is chosen")
+    if len(set(points)) != len(points):
+        raise CharError("a grid point is chosen twice")
+    for i, j in points:
+        if not (0 <= i < len(slews) and 0 <= j < len(loads)):
+            raise CharError(f"point {i} {j} lies outside the {len(slews)} x {len(loads)} grid")
+    return points
+
+
 def arc_deck(cell, ports, netlist, corner, options, pin, side, slews=SLEWS, loads=LOADS,
-             levels=None, input_supply=None, settle_base=SETTLE_NS):
+             levels=None, input_supply=None, settle_base=SETTLE_NS, points=None):
     """levels maps an input to the parameter of its high level (default vdd)."""
     check_grid(slews, loads)
+    points = grid_points(slews, loads, points)
     levels = levels or {}
     high = levels.get(pin, "vdd")
     lines = [f"* sleepshift characterisation of {cell}, {pin} with {side or 'no side input'}, corner {corner.name}",
@@ -124,38 +140,38 @@ def arc_deck(cell, ports, netlist, corner, options, pin, side, slews=SLEWS, load
     lines += ["cload x 0 {cl}", OPTIONS, ".control", "set num_threads=1"]
     half = corner.vdd / 2
     half_in = level(corner, high) / 2
-    for i, slew in enumerate(slews):
+    for i, j in points:
+        slew, load = slews[i], loads[j]
         ramp = slew * RAMP * 1e-9
-        for j, load in enumerate(loads):
-            t1 = START_NS * 1e-9
-            t2 = t1 + ramp + settle_ns(load, settle_base) * 1e-9
-            stop = t2 + ramp + settle_ns(load, settle_base) * 1e-9
-            step = max(ramp / 50, 1e-13)
-            tmax = max(1e-12, min(ramp / 10, output_slew_ns(load) * 1e-9 / 20))
-            lines += [f"alterparam ramp={ramp:.6e}", f"alterparam t1={t1:.6e}", f"alterparam t2={t2:.6e}",
-                      f"alterparam cl={load * 1e-12:.6e}", "reset",
-                      f"tran {step:.4e} {stop:.6e} 0 {tmax:.4e}"]
-            measures = []
-            for edge, (start, end) in enumerate(((t1, t2), (t2, stop)), 1):
-                td = f"{start:.6e}"
-                lines += [
-                    f"meas tran tin{edge} when v({pin.lower()})={half_in:.6g} cross=1 td={td}",
-                    f"meas tran tout{edge} when v(x)={half:.6g} cross=1 td={td}",
-                    f"meas tran xa{edge} when v(x)={0.2 * corner.vdd:.6g} cross=1 td={td}",
-                    f"meas tran xb{edge} when v(x)={0.8 * corner.vdd:.6g} cross=1 td={td}",
-                    f"meas tran qin{edge} integ i(v{pin.lower()}) from={td} to={end:.6e}",
-                    f"meas tran qpwr{edge} integ i(vvpwr) from={td} to={end:.6e}",
-                    f"meas tran qpb{edge} integ i(vvpb) from={td} to={end:.6e}",
-                    f"meas tran xend{edge} find v(x) at={end - 1e-12:.6e}",
-                ]
-                measures += [f"tin{edge}", f"tout{edge}", f"xa{edge}", f"xb{edge}", f"qin{edge}",
-                             f"qpwr{edge}", f"qpb{edge}", f"xend{edge}"]
-                if input_supply:
-                    source = f"v{input_supply.lower()}"
-                    lines.append(f"meas tran qin_supply{edge} integ i({source}) from={td} to={end:.6e}")
-                    measures.append(f"qin_supply{edge}")
-            lines.append(f'echo "point {i} {j} ' + " ".join(f"{m}=$&{m}" for m in measures) + '"')
-            lines.append("destroy all")
+        t1 = START_NS * 1e-9
+        t2 = t1 + ramp + settle_ns(load, settle_base) * 1e-9
+        stop = t2 + ramp + settle_ns(load, settle_base) * 1e-9
+        step = max(ramp / 50, 1e-13)
+        tmax = max(1e-12, min(ramp / 10, output_slew_ns(load) * 1e-9 / 20))
+        lines += [f"alterparam ramp={ramp:.6e}", f"alterparam t1={t1:.6e}", f"alterparam t2={t2:.6e}",
+                  f"alterparam cl={load * 1e-12:.6e}", "reset",
+                  f"tran {step:.4e} {stop:.6e} 0 {tmax:.4e}"]
+        measures = []
+        for edge, (start, end) in enumerate(((t1, t2), (t2, stop)), 1):
+            td = f"{start:.6e}"
+            lines += [
+                f"meas tran tin{edge} when v({pin.lower()})={half_in:.6g} cross=1 td={td}",
+                f"meas tran tout{edge} when v(x)={half:.6g} cross=1 td={td}",
+                f"meas tran xa{edge} when v(x)={0.2 * corner.vdd:.6g} cross=1 td={td}",
+                f"meas tran xb{edge} when v(x)={0.8 * corner.vdd:.6g} cross=1 td={td}",
+                f"meas tran qin{edge} integ i(v{pin.lower()}) from={td} to={end:.6e}",
+                f"meas tran qpwr{edge} integ i(vvpwr) from={td} to={end:.6e}",
+                f"meas tran qpb{edge} integ i(vvpb) from={td} to={end:.6e}",
+                f"meas tran xend{edge} find v(x) at={end - 1e-12:.6e}",
+            ]
+            measures += [f"tin{edge}", f"tout{edge}", f"xa{edge}", f"xb{edge}", f"qin{edge}",
+                         f"qpwr{edge}", f"qpb{edge}", f"xend{edge}"]
+            if input_supply:
+                source = f"v{input_supply.lower()}"
+                lines.append(f"meas tran qin_supply{edge} integ i({source}) from={td} to={end:.6e}")
+                measures.append(f"qin_supply{edge}")
+        lines.append(f'echo "point {i} {j} ' + " ".join(f"{m}=$&{m}" for m in measures) + '"')
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -167,8 +183,8 @@ KEYS = [f"{name}{edge}" for edge in (1, 2) for name in
         ("tin", "tout", "xa", "xb", "qin", "qpwr", "qpb", "xend")]
 
 
-def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None):
-    """Grid of points from an arc run's log; any missing measure fails."""
+def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None, chosen=None):
+    """Points of an arc run's log (the chosen points, else the grid); any missing measure fails."""
     keys = KEYS + ([f"qin_supply{edge}" for edge in (1, 2)] if input_supply else [])
     points = {}
     for line in log.splitlines():
@@ -190,7 +206,10 @@ def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None):
         if missing:
             raise CharError(f"point {i} {j}: no value of {', '.join(missing)}")
         points[(i, j)] = _point(values, slews[i], loads[j], corner, input_supply)
-    expected = {(i, j) for i in range(len(slews)) for j in range(len(loads))}
+    expected = set(grid_points(slews, loads, chosen))
+    extra = sorted(set(points) - expected)
+    if extra:
+        raise CharError(f"point {extra[0][0]} {extra[0][1]} was read but not run")
     if set(points) != expected:
         raise CharError(f"{len(expected - set(points))} grid points have no reading")
     return points
