@@ -221,10 +221,15 @@ def judge(cell, start, table, vdd, clamp, loose=()):
     return Sweep(start, held, drawn[worst_i], a_values[end + worst_i], errors[worst_x], a_values[end + worst_x])
 
 
-def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True, False)):
-    if cell_name not in CLAMPS or cell_name not in static.CELLS:
-        raise BenchError(f"{cell_name}: no clamp level is defined for this cell")
-    cell = static.CELLS[cell_name]
+def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True, False), cell=None, clamp=None,
+        loose=None):
+    """Sweeps of a clamp of CLAMPS, or of a cell, clamp level and loose nodes given by the caller."""
+    if cell is None or clamp is None:
+        if cell_name not in CLAMPS or cell_name not in static.CELLS:
+            raise BenchError(f"{cell_name}: no clamp level is defined for this cell")
+        cell, clamp = static.CELLS[cell_name], CLAMPS[cell_name]
+    if loose is None:
+        loose = FLOAT_NODES.get(cell_name, ())
     if set(cell.inputs) != {SWEPT, ENABLE}:
         raise BenchError(f"{cell_name}: inputs {cell.inputs}, the bench drives {SWEPT} and {ENABLE} only")
     header = static.read_header(header_path, temp)
@@ -239,8 +244,7 @@ def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True,
     text, shown = sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd)
     static.run_ngspice(text, out, "floating")
     table = read_table(Path(out) / "floating.txt", shown)
-    return header, [judge(cell, start, table, vdd, CLAMPS[cell_name], FLOAT_NODES.get(cell_name, ()))
-                    for start in chosen]
+    return header, [judge(cell, start, table, vdd, clamp, loose) for start in chosen]
 
 
 def greatest(sweeps, part):

@@ -54,6 +54,8 @@ class Cell:
     input_domain: tuple = None
     # levels of the VPWR-domain inputs while the input domain is off
     off_levels:   dict = field(default_factory=dict)
+    # False where the enable does not reach the pair, which then keeps either state
+    enable_sets:  bool = True
 
     def __post_init__(self):
         unknown = {node for nodes in self.undriven.values() for node in nodes} - set(self.internal)
@@ -107,7 +109,7 @@ def states(cell):
         # with the input domain off its inputs sit at 0 V and the pair keeps
         # either state, unless an enable sets it
         low = {name: cell.off_levels.get(name, 0) for name in cell.inputs}
-        held = cell.pair_high.get(tuple(low.values())) if cell.off_levels else None
+        held = cell.pair_high.get(tuple(low.values())) if cell.off_levels and cell.enable_sets else None
         pairs = (held,) if held is not None else (True, False) if cell.pair else (None,)
         for pair_high in pairs:
             found.append(State(f"s{len(found)}", low, False, pair_high))
@@ -327,10 +329,12 @@ class Result:
     domain:   float = 0.0      # |input supply| + |inputs|, A
 
 
-def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=True):
-    if cell_name not in CELLS:
-        raise BenchError(f"{cell_name}: no static states are defined for this cell")
-    cell = CELLS[cell_name]
+def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=True, cell=None):
+    """States of a cell of CELLS, or of a cell described by the caller."""
+    if cell is None:
+        if cell_name not in CELLS:
+            raise BenchError(f"{cell_name}: no static states are defined for this cell")
+        cell = CELLS[cell_name]
     header = read_header(header_path, temp)
     if abs(header.gmin - GMIN) > GMIN * 1e-6:
         raise BenchError(f"{header.path}: gmin is {header.gmin:g}, the static current needs {GMIN:g}")

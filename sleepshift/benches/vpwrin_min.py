@@ -297,15 +297,20 @@ def search(cell, ports, header_text, netlist, cases, levels, folder, name):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def run(cell, out, header_path, netlist, vdd, vin, process, temp=None):
+def run(cell, out, header_path, netlist, vdd, vin, process, temp=None, slow=True):
+    """Searches on the slow extraction of the cell's layout; with slow False, on netlist itself."""
     out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
     header = read_header(header_path, temp)
     ports = subckt_ports(netlist, cell)
-    hrhc = hrhc_netlist(cell, out / "hrhc")
-    same_devices(hrhc, netlist)
-    hrhc_ports = subckt_ports(hrhc, cell)
-    if sorted(hrhc_ports) != sorted(ports):
-        raise BenchError(f"{hrhc} has ports {hrhc_ports}, sign-off's netlist {ports}")
+    if slow:
+        hrhc = hrhc_netlist(cell, out / "hrhc")
+        same_devices(hrhc, netlist)
+        hrhc_ports = subckt_ports(hrhc, cell)
+        if sorted(hrhc_ports) != sorted(ports):
+            raise BenchError(f"{hrhc} has ports {hrhc_ports}, sign-off's netlist {ports}")
+    else:
+        hrhc, hrhc_ports = netlist, ports
     levels = steps(vin)
 
     corner = [Case("kit inv_1 on A", True, vdd), Case("ideal A", False, vdd),
@@ -318,6 +323,16 @@ def run(cell, out, header_path, netlist, vdd, vin, process, temp=None):
                   Case(f"ideal A, {SKEWED}, VPWR {HIGH_VPWR:g} V", False, HIGH_VPWR)]
         found |= search(cell, hrhc_ports, model_header(header, SKEWED), hrhc, skewed, levels, out, "search_sf")
     return header, found
+
+
+def figures(found, vdd):
+    """(name, highest floor of its cases) of each figure; None where a case has no floor."""
+    corner_ideal = [found[case][0] for case in found if not case.driver and case.vpwr == vdd and "," not in case.name]
+    corner_driven = [found[case][0] for case in found if case.driver and case.vpwr == vdd and "," not in case.name]
+    chosen = (("vpwrin_min_v", corner_driven), ("vpwrin_min_ideal_v", corner_ideal),
+              ("vpwrin_min_worst_v", [found[case][0] for case in found if case.driver]),
+              ("vpwrin_min_ideal_worst_v", [found[case][0] for case in found if not case.driver]))
+    return [(name, max(values) if values and None not in values else None) for name, values in chosen]
 
 
 def main(argv=None):
@@ -348,14 +363,9 @@ def main(argv=None):
         print(f"case {case.name:40s} floor {shown:32s} steps run {len(verdicts)}")
         if lowest is None:
             undecided.append(case.name)
-    corner_ideal = [found[case][0] for case in found if not case.driver and case.vpwr == vdd and "," not in case.name]
-    corner_driven = [found[case][0] for case in found if case.driver and case.vpwr == vdd and "," not in case.name]
-    figures = (("vpwrin_min_v", corner_driven), ("vpwrin_min_ideal_v", corner_ideal),
-               ("vpwrin_min_worst_v", [found[case][0] for case in found if case.driver]),
-               ("vpwrin_min_ideal_worst_v", [found[case][0] for case in found if not case.driver]))
-    for name, values in figures:
-        if values and None not in values:
-            print(f"{name} = {max(values):.3f}")
+    for name, value in figures(found, vdd):
+        if value is not None:
+            print(f"{name} = {value:.3f}")
     print(f"note: the worst figures (VPWR {HIGH_VPWR:g} V and {SKEWED} models) are reported, no row judges them")
     if undecided:
         print(f"vpwrin_min: no step passed for {', '.join(undecided)}; no floor is given for them",
