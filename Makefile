@@ -12,7 +12,7 @@ SHELL   := /bin/bash
 
 CELLS   := sleepshift__iso0p_1 sleepshift__iso1p_1 sleepshift__lsup_1 sleepshift__lsupiso0_1
 
-.PHONY: all venv cells lib block views test signoff check clean
+.PHONY: all venv cells lib block views compare test signoff check clean
 
 all: cells lib
 
@@ -59,6 +59,13 @@ views: all
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(BUILD)/verilog/*.v verilog/
 	cp $(BUILD)/lib/input_load.rst doc/input_load.rst
+
+# ----------------------------------------------------------------------------
+# Comparison with the kit cells, same benches and same run
+# ----------------------------------------------------------------------------
+compare: cells
+	$(PYTHON) -m sleepshift.compare --work $(BUILD)/compare --lef $(BUILD)/lef \
+		--csv doc/comparison.csv --rst doc/comparison.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
