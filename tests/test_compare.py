@@ -1,0 +1,371 @@
+# ----------------------------------------------------------------------------
+# test_compare.py  comparison with the kit: picks, rows, wrappers, failures
+# ----------------------------------------------------------------------------
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sleepshift.benches import static, vpwrin_min
+from sleepshift.char import corners as corner_data
+from sleepshift.char import sim
+from sleepshift.char.arcs import Arc
+from sleepshift.compare import __main__ as compare
+from sleepshift.compare import document, kit, report
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "compare"
+RUN   = "sleepshift.compare 2026-12-20 case"
+PAIRS = {pair.ours: pair for pair in kit.PAIRS}
+TT    = corner_data.Corner("tt_25C", "tt", 1.8, 25, params={"vpwrin": 1.2})
+SS    = corner_data.Corner("ss_100C", "ss", 1.6, 100, "high", "high", params={"vpwrin": 1.08})
+
+
+# ----------------------------------------------------------------------------
+# Largest over states
+# ----------------------------------------------------------------------------
+def test_largest_in_both_orders():
+    assert report.largest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert report.largest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan"), "b": 1.0}, {"a": None}, {"a": "3.0"}])
+def test_largest_of_nothing_or_garbage_fails(values):
+    with pytest.raises(report.ReportError):
+        report.largest(values)
+
+
+def results_of(cell, values):
+    """Static results of every state of a cell, with VPWR+VPB currents (pA) in state order."""
+    chosen = static.states(cell)
+    assert len(chosen) == len(values)
+    return [static.Result(state, {}, value * 1e-12, 0.5e-12) for state, value in zip(chosen, values)]
+
+
+def static_side(cell, values):
+    results = results_of(cell, values)
+    return results, static.figures(cell, results)
+
+
+def row(rows, figure, condition="tt_25C"):
+    found = [item for item in rows if item.figure == figure and item.condition == condition]
+    assert len(found) == 1, (figure, condition, rows)
+    return found[0]
+
+
+@pytest.mark.parametrize("ours,theirs,want_ours,want_kit", [
+    ([2.0, 5.0, 1.0, 3.0], [4.0, 7.0, 2.0, 1.0], 5.0, 7.0),
+    ([5.0, 2.0, 3.0, 1.0], [7.0, 4.0, 1.0, 2.0], 5.0, 7.0),
+])
+def test_shifter_static_rows_take_the_greatest_on_state(ours, theirs, want_ours, want_kit):
+    pair = PAIRS["sleepshift__lsup_1"]
+    rows = compare.static_rows(pair, "tt_25C", static_side(static.CELLS[pair.ours], ours),
+                               static_side(pair.kit, theirs), RUN)
+    for figure in ("static_max_pa", "static_on_max_pa"):
+        assert (row(rows, figure).ours, row(rows, figure).kit) == pytest.approx((want_ours, want_kit))
+    # the off states of lsup_1 are reported apart and do not enter static_max_pa
+    assert row(rows, "static_off_domain_max_pa").ours == pytest.approx(max(ours[2:]))
+    assert row(rows, "static_off_domain_max_pa").kit == pytest.approx(max(theirs[2:]))
+
+
+def test_stored_levels_follow_each_pair():
+    pair = PAIRS["sleepshift__lsup_1"]
+    rows = compare.static_rows(pair, "tt_25C", static_side(static.CELLS[pair.ours], [1.0, 1.0, 10.0, 20.0]),
+                               static_side(pair.kit, [1.0, 1.0, 30.0, 40.0]), RUN)
+    # ours: xb high (first state) stores X low; kit: a_620_911 high (first state) stores X high
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_low").ours == pytest.approx(10.0)
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_high").ours == pytest.approx(20.0)
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_high").kit == pytest.approx(30.0)
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_low").kit == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("off", [(90.0, 3.0), (3.0, 90.0)])
+def test_kit_pair_counts_both_stored_states_in_sleep(off):
+    pair = PAIRS["sleepshift__lsupiso0_1"]
+    ours = static_side(static.CELLS[pair.ours], [1.0, 2.0, 3.0, 4.0, 5.0])
+    kit_side = static_side(pair.kit, [1.0, 2.0, 3.0, 4.0, *off])
+    rows = compare.static_rows(pair, "tt_25C", ours, kit_side, RUN)
+    assert [state.pair_high for state in static.states(pair.kit)][-2:] == [True, False]
+    assert len(static.states(static.CELLS[pair.ours])) == 5
+    assert row(rows, "static_max_pa").kit == pytest.approx(90.0)
+    assert row(rows, "static_on_max_pa").kit == pytest.approx(4.0)
+    assert row(rows, "static_max_pa").ours == pytest.approx(5.0)
+    assert row(rows, "static_on_max_pa").ours == pytest.approx(4.0)
+
+
+# ----------------------------------------------------------------------------
+# Arc figures: the slowest side state
+# ----------------------------------------------------------------------------
+def point(delay_rise, delay_fall, settled=(1.8, 0.0)):
+    return sim.Point(0.01, 0.0005, (1e-9, 5e-9), (1e-9 + delay_rise, 5e-9 + delay_fall), (20e-12, 30e-12),
+                     (2e-15, -2e-15), (10e-15, 12e-15), settled)
+
+
+def currents(sides):
+    return {tuple(sorted({**side, "A": level}.items())): {"VPWR": 0.0, "VPB": 0.0, "VGND": 0.0, "VNB": 0.0}
+            for side in sides for level in (0, 1)}
+
+
+@pytest.mark.parametrize("first,second", [((0.1e-9, 0.3e-9), (0.2e-9, 0.1e-9)),
+                                          ((0.2e-9, 0.1e-9), (0.1e-9, 0.3e-9))])
+def test_arc_takes_the_slowest_side_per_edge(first, second):
+    sides = [{"SLEEP": 0}, {"SLEEP": 1}]
+    arc = Arc("A", "X", "positive_unate", sides)
+    readings = {(("SLEEP", 0),): (sides[0], {(0, 0): point(*first)}),
+                (("SLEEP", 1),): (sides[1], {(0, 0): point(*second)})}
+    figures = compare.arc_figures("sleepshift__iso0p_1", arc, readings, TT, currents(sides), [(0, 0)])
+    assert figures[("delay_rise_ns", 0, 0)] == pytest.approx(0.2)
+    assert figures[("delay_fall_ns", 0, 0)] == pytest.approx(0.3)
+
+
+def test_arc_edges_follow_the_sense():
+    sides = [{}]
+    arc = Arc("A", "X", "negative_unate", sides)
+    readings = {(): ({}, {(0, 0): point(0.1e-9, 0.3e-9, settled=(0.0, 1.8))})}
+    figures = compare.arc_figures("sleepshift__iso0p_1", arc, readings, TT, currents(sides), [(0, 0)])
+    assert figures[("delay_fall_ns", 0, 0)] == pytest.approx(0.1)
+    assert figures[("delay_rise_ns", 0, 0)] == pytest.approx(0.3)
+
+
+def test_arc_that_does_not_settle_fails():
+    sides = [{}]
+    arc = Arc("A", "X", "positive_unate", sides)
+    readings = {(): ({}, {(0, 0): point(0.1e-9, 0.3e-9, settled=(0.9, 0.0))})}
+    with pytest.raises(sim.CharError):
+        compare.arc_figures("sleepshift__iso0p_1", arc, readings, TT, currents(sides), [(0, 0)])
+
+
+# ----------------------------------------------------------------------------
+# Chosen grid points of an arc deck
+# ----------------------------------------------------------------------------
+def test_arc_deck_runs_only_the_chosen_points(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt kit__iso0p_1 A SLEEP VGND VNB VPB VPWR X\n.ends\n")
+    deck = sim.arc_deck("kit__iso0p_1", list(kit.CLAMP_PORTS), netlist, TT, "gmin=1e-15", "A", {"SLEEP": 0},
+                        points=compare.POINTS)
+    assert [line.split()[2:4] for line in deck.splitlines() if line.startswith('echo "point')] == \
+        [["0", "0"], ["2", "2"], ["6", "6"]]
+    full = sim.arc_deck("kit__iso0p_1", list(kit.CLAMP_PORTS), netlist, TT, "gmin=1e-15", "A", {"SLEEP": 0})
+    assert sum(line.startswith('echo "point') for line in full.splitlines()) == 49
+
+
+@pytest.mark.parametrize("points", [[], [(0, 0), (0, 0)], [(7, 0)], [(0, -1)]])
+def test_bad_grid_points_fail(points):
+    with pytest.raises(sim.CharError):
+        sim.grid_points(points=points)
+
+
+# ----------------------------------------------------------------------------
+# CSV
+# ----------------------------------------------------------------------------
+def test_csv_reads_and_writes_again(tmp_path):
+    rows = report.read_csv(CASES / "good.csv")
+    assert len(rows) == 21
+    assert rows[-1].ours is None and rows[-1].kit == pytest.approx(5.91)
+    path = tmp_path / "again.csv"
+    path.write_text(report.csv_text(rows))
+    assert report.read_csv(path) == rows
+    assert path.read_text().splitlines()[0] == "cell,kit_cell,figure,condition,ours,kit,unit,run"
+
+
+@pytest.mark.parametrize("name", ["garbled_number", "wrong_header", "missing_row", "one_side", "short_row",
+                                  "twice", "absent"])
+def test_bad_csv_fails(name):
+    with pytest.raises(report.ReportError):
+        report.read_csv(CASES / f"{name}.csv")
+
+
+def test_rows_without_a_value_or_with_nan_fail():
+    rows = report.read_csv(CASES / "good.csv")
+    with pytest.raises(report.ReportError):
+        report.csv_text(rows + [report.Row("sleepshift__iso0p_1", "k", "static_pa", "x", None, None, "pA", RUN)])
+    with pytest.raises(report.ReportError):
+        report.csv_text(rows + [report.Row("sleepshift__iso0p_1", "k", "static_pa", "x", math.nan, 1.0, "pA", RUN)])
+
+
+# ----------------------------------------------------------------------------
+# Document from the committed CSV
+# ----------------------------------------------------------------------------
+def facts():
+    return document.Facts(command="make compare", date="2026-12-20 00:00 UTC", commit="case", wall_s=60.0,
+                          ngspice_runs=1, jobs=3, same_kit_extractions={kit.CLAMP0: True},
+                          resistors={kit.CLAMP0: (0, 0)})
+
+
+def test_document_builds_from_the_committed_csv():
+    rows = report.read_csv(ROOT / "doc" / "comparison.csv")
+    text = document.rst(rows, facts(), compare.conditions())
+    assert text.splitlines()[0].startswith(".. Generated by python3 -m sleepshift.compare")
+    for number in range(1, 12):
+        assert f"\n{number}. " in text
+    iso0p = document.pick(rows, "sleepshift__iso0p_1", "static_max_pa", "tt_25C")
+    assert f"iso0p_1     tt_25C        {report.shown(iso0p.ours)}" in text
+
+
+def test_document_without_a_row_fails():
+    rows = report.read_csv(ROOT / "doc" / "comparison.csv")
+    chosen = compare.conditions()
+    delay = [item for item in rows if item.figure == "delay_fall_ns"][0]
+    with pytest.raises(report.ReportError):
+        document.rst([item for item in rows if item != delay], facts(), chosen)
+    required = [item for item in rows if item.figure == "static_max_pa"][0]
+    with pytest.raises(report.ReportError):
+        document.rst([item for item in rows if item != required], facts(), chosen)
+
+
+def test_committed_report_names_its_run():
+    text = (ROOT / "doc" / "comparison.rst").read_text()
+    rows = report.read_csv(ROOT / "doc" / "comparison.csv")
+    assert text.splitlines()[0].startswith(".. Generated by python3 -m sleepshift.compare")
+    runs = {item.run for item in rows}
+    assert len(runs) == 1
+    date, commit = runs.pop().split()[1:3]
+    assert date in text and commit in text
+    assert "not a pass mark" in text
+    assert {item.cell for item in rows} == set(PAIRS)
+
+
+# ----------------------------------------------------------------------------
+# Wrappers
+# ----------------------------------------------------------------------------
+def test_wrapper_wires_the_kit_pair():
+    text = kit.wrapper_text(PAIRS["sleepshift__lsupiso0_1"], {kit.SHIFTER: CASES / "kit_shifter.spice",
+                                                               kit.CLAMP0: CASES / "kit_clamp0.spice"})
+    lines = text.splitlines()
+    assert ".subckt kit__lsupiso0_1 A SLEEP VGND VNB VPB VPWR VPWRIN X" in lines
+    assert f"x1 A VPWRIN VGND VPB VPWR shifted {kit.SHIFTER}" in lines
+    assert f"x2 shifted SLEEP VGND VNB VPB VPWR X {kit.CLAMP0}" in lines
+
+
+@pytest.mark.parametrize("netlists", [
+    {kit.CLAMP0: CASES / "kit_clamp0_no_vnb.spice"},
+    {kit.CLAMP0: CASES / "absent.spice"},
+    {},
+])
+def test_wrapper_of_a_wrong_clamp_fails(netlists):
+    with pytest.raises(kit.KitError):
+        kit.wrapper_text(PAIRS["sleepshift__iso0p_1"], netlists)
+
+
+def test_wrapper_without_the_pair_nodes_fails():
+    with pytest.raises(kit.KitError):
+        kit.wrapper_text(PAIRS["sleepshift__lsup_1"], {kit.SHIFTER: CASES / "kit_shifter_renamed.spice"})
+
+
+def test_extraction_of_an_unknown_cell_fails(tmp_path):
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    with pytest.raises(kit.KitError):
+        kit.extract(kit.CONFIG, ["nokit_cell_1"], tmp_path / "to", tmp_path / "out")
+
+
+def test_area_of_an_unknown_kit_cell_fails():
+    assert compare.kit_area([kit.CLAMP0]) == pytest.approx(2.76 * 2.72)
+    with pytest.raises(compare.CompareError):
+        compare.kit_area(["sky130_fd_sc_hd__nokit_1"])
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled bench output
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def wrapped(tmp_path):
+    netlists = {kit.SHIFTER: CASES / "kit_shifter.spice", kit.CLAMP0: CASES / "kit_clamp0.spice"}
+    paths = kit.write_wrappers(tmp_path / "wrappers", netlists, [PAIRS["sleepshift__lsup_1"],
+                                                                PAIRS["sleepshift__iso0p_1"]])
+    header = compare.header_file(tmp_path / "headers", SS, "gmin=1e-15")
+    return tmp_path, paths, header
+
+
+def job(kind, pair_name, action, pin=""):
+    return compare.Job(kind, PAIRS[pair_name], "kit", "ss_100C", action, pin=pin)
+
+
+@pytest.mark.parametrize("log", ["", "garbled\n", "i(vvpwr_s0) = 1e-12\n"])
+def test_static_job_without_its_values_fails(wrapped, monkeypatch, log):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__lsup_1"]
+    monkeypatch.setattr(static, "run_ngspice", lambda *args, **kwargs: log)
+    action = compare.static_action(pair.wrapper, pair.kit, folder / "static", header, paths[pair.wrapper], SS)
+    with pytest.raises(compare.CompareError, match="printed 0 times"):
+        job("static", pair.ours, action)()
+
+
+@pytest.mark.parametrize("table", [None, "time v(a_s0)\n0 0\n", "garbled\n"])
+def test_floating_job_without_its_sweep_fails(wrapped, monkeypatch, table):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__iso0p_1"]
+
+    def fake(text, out, name, *args, **kwargs):
+        if table is not None:
+            (Path(out) / "floating.txt").write_text(table)
+        return ""
+
+    (folder / "floating").mkdir()
+    monkeypatch.setattr(static, "run_ngspice", fake)
+    action = compare.floating_action(pair.wrapper, pair.kit, 0, (), folder / "floating", header,
+                                     paths[pair.wrapper], SS)
+    with pytest.raises(compare.CompareError, match="no sweep|no rows|no column"):
+        job("floating", pair.ours, action)()
+
+
+@pytest.mark.parametrize("name", ["arc_missing_point.txt", "arc_garbled.txt"])
+def test_arc_job_with_a_bad_log_fails(wrapped, monkeypatch, name):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__iso0p_1"]
+    log = (ROOT / "tests" / "cases" / "char" / name).read_text()
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: log)
+    action = compare.arc_action(pair.wrapper, pair.ours, "A", [{"SLEEP": 0}], folder / "arcs",
+                                paths[pair.wrapper], SS, "gmin=1e-15", sim.grid_points())
+    with pytest.raises(compare.CompareError, match="no reading|unread measure|no value"):
+        job("arc", pair.ours, action, "A")()
+
+
+def test_arc_job_with_a_point_not_chosen_fails(wrapped, monkeypatch):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__iso0p_1"]
+    log = (ROOT / "tests" / "cases" / "char" / "arc_complete.txt").read_text()
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: log)
+    action = compare.arc_action(pair.wrapper, pair.ours, "A", [{"SLEEP": 0}], folder / "arcs",
+                                paths[pair.wrapper], SS, "gmin=1e-15", [(0, 0), (2, 2)])
+    with pytest.raises(compare.CompareError, match="read but not run"):
+        job("arc", pair.ours, action, "A")()
+
+
+@pytest.mark.parametrize("name", ["leakage_missing_state.txt", "leakage_garbled.txt"])
+def test_leakage_job_with_a_bad_log_fails(wrapped, monkeypatch, name):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__iso0p_1"]
+    log = (ROOT / "tests" / "cases" / "char" / name).read_text()
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: log)
+    action = compare.leakage_action(pair.wrapper, pair.ours, folder / "leakage", paths[pair.wrapper], SS,
+                                    "gmin=1e-15")
+    with pytest.raises(compare.CompareError, match="leakage"):
+        job("leakage", pair.ours, action)()
+
+
+@pytest.mark.parametrize("verdicts", ["", "first_step_fails", "garbled"])
+def test_floor_job_without_a_floor_fails(wrapped, monkeypatch, verdicts):
+    folder, paths, header = wrapped
+    pair = PAIRS["sleepshift__lsup_1"]
+    top = vpwrin_min.steps(1.08)[0]
+    logs = {"": "", "first_step_fails": "".join(f"verdict {k} {top:.3f} 0 1.6 0 1.6\n" for k in range(4)),
+            "garbled": f"verdict 0 {top:.3f} 1 x\n"}
+    monkeypatch.setattr(vpwrin_min, "run_ngspice", lambda *args, **kwargs: logs[verdicts])
+    action = compare.floor_action(pair.wrapper, folder / "floor", header, paths[pair.wrapper], SS, slow=False)
+    with pytest.raises(compare.CompareError, match="no step|unread line"):
+        job("floor", pair.ours, action)()
+
+
+def test_first_failure_stops_the_run():
+    ran = []
+
+    def fails():
+        raise static.BenchError("no value")
+
+    jobs = [compare.Job("static", PAIRS["sleepshift__iso0p_1"], "kit", "tt_25C", fails)]
+    jobs += [compare.Job("static", PAIRS["sleepshift__iso1p_1"], "kit", f"c{k}", lambda: ran.append(1))
+             for k in range(5)]
+    with pytest.raises(compare.CompareError):
+        compare.run_jobs(jobs, workers=1)
+    assert not ran
