@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_second_sim.py  independent deck against the characterised iso0p_1
+# test_second_sim.py  independent decks against generated figures
 # ----------------------------------------------------------------------------
 import os
 import re
@@ -10,6 +10,9 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from sleepshift.compare import kit as compare_kit
+from sleepshift.compare.report import read_csv
 
 ROOT    = Path(__file__).resolve().parents[1]
 DECK    = ROOT / "tests" / "cases" / "second_sim" / "iso0p_1.sp"
@@ -367,3 +370,211 @@ def test_load_swapped_edge_would_be_caught(load_run):
     table_rise, table_fall = table_loads()
     assert abs(rise - table_fall) > LOAD_SHARE * table_fall
     assert abs(fall - table_rise) > LOAD_SHARE * table_rise
+
+
+# ----------------------------------------------------------------------------
+# Kit shifter of the comparison against the committed CSV
+# ----------------------------------------------------------------------------
+KIT_DECK    = ROOT / "tests" / "cases" / "second_sim" / "kit_lsbuf.sp"
+KIT_CELL    = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
+KIT_CSV     = ROOT / "doc" / "comparison.csv"
+KIT_OURS    = "sleepshift__lsup_1"
+
+# conditions written into the deck
+KIT_PORTS   = ["A", "LOWLVPWR", "VGND", "VPB", "VPWR", "X"]
+KIT_VDD     = 1.8       # V
+KIT_SWING   = 1.2       # V, LOWLVPWR
+KIT_LOAD    = 6e-15     # F, copy 1
+KIT_POINT   = "tt_25C slew_0.08ns load_6fF"
+KIT_STATE   = "tt_25C A_high domain_on"
+KIT_KEYS    = {"static": ["hold_power", "hold_out"],
+               "edges":  ["a_rise", "x_rise", "x_rise20", "x_rise80", "a_fall", "x_fall", "x_fall80", "x_fall20"],
+               "energy": ["power_rise", "low_rise", "power_fall", "low_fall", "end_rise", "end_fall"],
+               "load":   ["a_charge_rise", "a_charge_fall"]}
+TIME_SHARE  = 0.05
+OTHER_SHARE = 0.10
+
+
+def read_kit_output(log):
+    """Measures of the kit deck by line; a missing, doubled or garbled one fails."""
+    values, seen = {}, []
+    for line in log.splitlines():
+        head, _, rest = line.strip().partition(" ")
+        if head not in KIT_KEYS:
+            continue
+        if head in seen:
+            raise ValueError(f"line '{head}' is printed twice")
+        seen.append(head)
+        names = []
+        for word in rest.split():
+            pair = LOAD_VALUE.fullmatch(word)
+            if not pair:
+                raise ValueError(f"unread measure '{word}' in: {line.strip()}")
+            names.append(pair.group(1))
+            values[pair.group(1)] = float(pair.group(2))
+        if names != KIT_KEYS[head]:
+            raise ValueError(f"line '{head}' holds {names}, not {KIT_KEYS[head]}")
+    missing = [head for head in KIT_KEYS if head not in seen]
+    if missing:
+        raise ValueError(f"no line {missing} in the deck's output")
+    return values
+
+
+def kit_figures(values):
+    """Figures of the deck in the CSV's units: ns, fJ, fF and pA."""
+    static_power = -(values["hold_power"]) * KIT_VDD
+    rise = (-KIT_VDD * values["power_rise"] - KIT_SWING * values["low_rise"] - KIT_LOAD * KIT_VDD ** 2
+            - static_power * 8e-9)
+    # the leakage of the A-low state over the window is below 1e-19 J and is left in
+    fall = -KIT_VDD * values["power_fall"] - KIT_SWING * values["low_fall"]
+    return {
+        "delay_rise_ns":  (values["x_rise"] - values["a_rise"]) * 1e9,
+        "delay_fall_ns":  (values["x_fall"] - values["a_fall"]) * 1e9,
+        "slew_rise_ns":   (values["x_rise80"] - values["x_rise20"]) * 1e9,
+        "slew_fall_ns":   (values["x_fall20"] - values["x_fall80"]) * 1e9,
+        "energy_rise_fj": rise * 1e15,
+        "energy_fall_fj": fall * 1e15,
+        "cap_rise_ff":    -values["a_charge_rise"] / KIT_SWING * 1e15,
+        "cap_fall_ff":    values["a_charge_fall"] / KIT_SWING * 1e15,
+        "static_pa":      -values["hold_power"] * 1e12,
+    }
+
+
+def kit_row(cell, figure, condition):
+    found = [row.kit for row in read_csv(KIT_CSV) if (row.cell, row.figure, row.condition) == (cell, figure, condition)]
+    assert len(found) == 1 and found[0] is not None, (cell, figure, condition)
+    return found[0]
+
+
+def kit_rows():
+    rows = read_csv(KIT_CSV)
+    wanted = {(figure, KIT_POINT) for figure in ("delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns",
+                                                  "energy_rise_fj", "energy_fall_fj")}
+    wanted |= {("cap_rise_ff", "tt_25C pin_A"), ("cap_fall_ff", "tt_25C pin_A"), ("static_pa", KIT_STATE)}
+    found = {(row.figure, row.condition): row.kit for row in rows if row.cell == KIT_OURS
+             and (row.figure, row.condition) in wanted}
+    assert set(found) == wanted, sorted(wanted - set(found))
+    return {figure: value for (figure, _), value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def kit_netlists(tmp_path_factory):
+    """The kit shifter extracted with capacitors only and the kit clamp as sign-off's configuration extracts it."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    work = tmp_path_factory.mktemp("kit_extract")
+    config = compare_kit.c_only_config(work / "compare_c.toml")
+    found = compare_kit.extract(config, [KIT_CELL], work / "c", work / "extract_c")
+    found |= compare_kit.extract(compare_kit.CONFIG, [compare_kit.CLAMP0], work / "rc", work / "extract_rc")
+    return found
+
+
+@pytest.fixture(scope="module")
+def kit_deck(tmp_path_factory, kit_netlists):
+    work = tmp_path_factory.mktemp("kit_lsbuf")
+    netlist = kit_netlists[KIT_CELL]
+    ports = re.search(r"^\.subckt\s+" + KIT_CELL + r"\s+(.*)$", netlist.read_text(), re.MULTILINE)
+    assert ports and ports.group(1).split() == KIT_PORTS, "the deck's instance lines assume another port order"
+    assert compare_kit.resistors(netlist) == 0, f"{netlist} is not a capacitor-only extraction"
+    log = run_deck(work, kit_folder(), KIT_DECK, netlist)
+    values = read_kit_output(log)
+    assert values["end_rise"] > (1 - SHARE) * KIT_VDD and values["end_fall"] < SHARE * KIT_VDD, values
+    assert values["hold_out"] > (1 - SHARE) * KIT_VDD, values
+    return kit_figures(values)
+
+
+@pytest.mark.parametrize("figure", ["delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns"])
+def test_kit_times_match(kit_deck, figure):
+    theirs = kit_rows()[figure]
+    print(f"{KIT_CELL} {figure} at {KIT_POINT}: deck {kit_deck[figure]:.6g}, comparison {theirs:.6g}")
+    assert kit_deck[figure] == pytest.approx(theirs, rel=TIME_SHARE)
+
+
+@pytest.mark.parametrize("figure", ["energy_rise_fj", "energy_fall_fj", "cap_rise_ff", "cap_fall_ff", "static_pa"])
+def test_kit_energy_load_and_static_match(kit_deck, figure):
+    theirs = kit_rows()[figure]
+    print(f"{KIT_CELL} {figure}: deck {kit_deck[figure]:.6g}, comparison {theirs:.6g}")
+    assert kit_deck[figure] == pytest.approx(theirs, rel=OTHER_SHARE)
+
+
+@pytest.mark.parametrize("first,second", [("delay_rise_ns", "delay_fall_ns"), ("slew_rise_ns", "slew_fall_ns"),
+                                          ("energy_rise_fj", "energy_fall_fj")])
+def test_kit_swapped_edges_would_be_caught(kit_deck, first, second):
+    # each edge's deck figure must lie outside the tolerance of the other edge's row, or a
+    # comparison written on the wrong edge would pass
+    rows = kit_rows()
+    share = TIME_SHARE if first.endswith("_ns") else OTHER_SHARE
+    assert abs(kit_deck[first] - rows[second]) > share * rows[second]
+    assert abs(kit_deck[second] - rows[first]) > share * rows[first]
+
+
+def test_kit_output_garbled_fails():
+    good = ("static hold_power=-3.5e-12 hold_out=1.8\n"
+            "edges a_rise=1e-9 x_rise=1.3e-9 x_rise20=1.2e-9 x_rise80=1.4e-9 a_fall=1.1e-8 x_fall=1.15e-8 "
+            "x_fall80=1.14e-8 x_fall20=1.16e-8\n"
+            "energy power_rise=-1e-14 low_rise=-1e-15 power_fall=-2e-14 low_fall=-1e-15 end_rise=1.8 end_fall=0\n"
+            "load a_charge_rise=-8e-15 a_charge_fall=8e-15\n")
+    assert read_kit_output(good)["x_rise"] == 1.3e-9
+    with pytest.raises(ValueError):
+        read_kit_output(good.replace("x_rise=1.3e-9", "x_rise=failed"))
+    with pytest.raises(ValueError):
+        read_kit_output(good.replace("load a_charge_rise=-8e-15 a_charge_fall=8e-15\n", ""))
+    with pytest.raises(ValueError):
+        read_kit_output(good + "load a_charge_rise=-8e-15 a_charge_fall=8e-15\n")
+
+
+# ----------------------------------------------------------------------------
+# Kit clamp's floating input and kit shifter's input floor against the CSV
+# ----------------------------------------------------------------------------
+FLOAT_DECK  = ROOT / "tests" / "cases" / "second_sim" / "kit_floating.sp"
+FLOOR_DECK  = ROOT / "tests" / "cases" / "second_sim" / "kit_floor.sp"
+FLOOR_VDD   = 1.6       # V, written into the floor deck
+FLOOR_STEP  = 0.010     # V
+QUIET_X     = 1e-3      # V
+
+
+def measures(log, head, names):
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith(head + " ")]
+    assert len(lines) == 1, f"{len(lines)} lines '{head}' in the deck's output"
+    values = {}
+    for word in lines[0].split()[1:]:
+        pair = LOAD_VALUE.fullmatch(word)
+        assert pair, f"unread measure '{word}' in: {lines[0]}"
+        values[pair.group(1)] = float(pair.group(2))
+    assert sorted(values) == sorted(names), lines[0]
+    return values
+
+
+def filled_deck(folder, deck, values):
+    text = deck.read_text()
+    for name, value in values.items():
+        assert name in text, name
+        text = text.replace(name, value)
+    path = Path(folder) / deck.name
+    path.write_text(text)
+    return path
+
+
+def test_kit_floating_current_matches(tmp_path, kit_netlists):
+    log = run_deck(tmp_path, kit_folder(), FLOAT_DECK, kit_netlists[compare_kit.CLAMP0])
+    values = measures(log, "floating", ["most", "least", "out_high"])
+    theirs = kit_row("sleepshift__iso0p_1", "floating_i_max_pa", "tt_25C")
+    print(f"{compare_kit.CLAMP0} floating at tt 25 C: deck {values['most'] * 1e12:.6g} pA, comparison {theirs:.6g} pA")
+    assert values["most"] * 1e12 == pytest.approx(theirs, rel=OTHER_SHARE)
+    assert values["least"] > 0
+    assert values["out_high"] < QUIET_X
+    assert kit_row("sleepshift__iso0p_1", "floating_x_error_v", "tt_25C") < QUIET_X
+
+
+def test_kit_floor_passes_at_its_figure_and_fails_a_step_below(tmp_path, kit_netlists):
+    at = kit_row("sleepshift__lsup_1", "vpwrin_min_ideal_v", "ss_-40C")
+    deck = filled_deck(tmp_path, FLOOR_DECK, {"$AT": f"{at:.3f}", "$BELOW": f"{at - FLOOR_STEP:.3f}"})
+    log = run_deck(tmp_path, kit_folder(), deck, kit_netlists[KIT_CELL])
+    values = measures(log, "floor", ["at_1", "at_2", "at_3", "below_1", "below_2", "below_3"])
+    high, low = (1 - SHARE) * FLOOR_VDD, SHARE * FLOOR_VDD
+
+    def passes(prefix):
+        return values[f"{prefix}_1"] >= high and values[f"{prefix}_2"] <= low and values[f"{prefix}_3"] >= high
+
+    print(f"{KIT_CELL} floor {at:.3f} V: {values}")
+    assert passes("at")
+    assert not passes("below")
