@@ -12,7 +12,7 @@ SHELL   := /bin/bash
 
 CELLS   := sleepshift__iso0p_1 sleepshift__iso1p_1 sleepshift__lsup_1 sleepshift__lsupiso0_1
 
-.PHONY: all venv cells lib block views docs test signoff check clean
+.PHONY: all venv cells lib block views docs compare test signoff check clean
 
 all: cells lib
 
@@ -64,6 +64,13 @@ views: all
 docs: $(VENV)/.installed
 	$(PYTHON) -m sleepshift.views.datasheet --spec $(BUILD)/signoff/sleepshift/spec/values.csv \
 		--comparison doc/comparison.csv --out doc/cells
+
+# ----------------------------------------------------------------------------
+# Comparison with the kit cells, same benches and same run
+# ----------------------------------------------------------------------------
+compare: cells
+	$(PYTHON) -m sleepshift.compare --work $(BUILD)/compare --lef $(BUILD)/lef \
+		--csv doc/comparison.csv --rst doc/comparison.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
