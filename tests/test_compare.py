@@ -349,7 +349,7 @@ def test_floor_job_without_a_floor_fails(wrapped, monkeypatch, verdicts):
     folder, paths, header = wrapped
     pair = PAIRS["sleepshift__lsup_1"]
     top = vpwrin_min.steps(1.08)[0]
-    logs = {"": "", "first_step_fails": "".join(f"verdict {k} {top:.3f} 0 1.6 0 1.6\n" for k in range(4)),
+    logs = {"": "", "first_step_fails": "".join(f"verdict {k} {top:.3f} 0 1.6 0 1.6\n" for k in range(2)),
             "garbled": f"verdict 0 {top:.3f} 1 x\n"}
     monkeypatch.setattr(vpwrin_min, "run_ngspice", lambda *args, **kwargs: logs[verdicts])
     action = compare.floor_action(pair.wrapper, folder / "floor", header, paths[pair.wrapper], SS, slow=False)

@@ -30,13 +30,14 @@ from sleepshift.rules import ROOT
 # ----------------------------------------------------------------------------
 # Conditions
 # ----------------------------------------------------------------------------
-JOBS        = 3                      # ngspice processes at once
-POINTS      = ((0, 0), (2, 2), (6, 6))
-FLOAT_TEMPS = (-40, 25, 100)
-FLOOR_TEMPS = (-40, 100)
-FF_VDD      = 1.95
-FF_VPWRIN   = 1.20
-HOT         = 100
+JOBS           = 3                      # ngspice processes at once
+POINTS         = ((0, 0), (2, 2), (6, 6))
+FLOAT_TEMPS    = (-40, 25, 100)
+FLOOR_TEMPS    = (-40, 100)
+FLOOR_HIGH_VDD = 1.95
+FF_VDD         = 1.95
+FF_VPWRIN      = 1.20
+HOT            = 100
 
 
 class CompareError(RuntimeError):
@@ -54,10 +55,14 @@ def conditions(spec=None):
     def at(corner, temp):
         return dataclasses.replace(corner, name=f"{corner.process}_{temp:g}C", temp=float(temp))
 
+    def high(corner):
+        return dataclasses.replace(corner, name=f"{corner.name}_{FLOOR_HIGH_VDD:.2f}".replace(".", "v"),
+                                   vdd=FLOOR_HIGH_VDD)
+
     return {
         "static":   {"tt_25C": at(tt, 25), "tt_100C": at(tt, HOT), "ss_100C": at(ss, ss.temp), ff.name: ff},
         "floating": {at(corner, temp).name: at(corner, temp) for corner in (tt, ss) for temp in FLOAT_TEMPS},
-        "floor":    {at(ss, temp).name: at(ss, temp) for temp in FLOOR_TEMPS},
+        "floor":    {floor.name: floor for temp in FLOOR_TEMPS for floor in (at(ss, temp), high(at(ss, temp)))},
         "arcs":     {at(tt, tt.temp).name: at(tt, tt.temp), at(ss, ss.temp).name: at(ss, ss.temp)},
     }
 

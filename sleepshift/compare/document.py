@@ -28,8 +28,8 @@ FIGURES = (
     ("floating_x_error_v", "V", "largest distance of X from its clamp level in that sweep"),
     ("vpwrin_min_v", "V", "input floor with the kit's inv_1 driving A"),
     ("vpwrin_min_ideal_v", "V", "input floor with an ideal source on A"),
-    ("vpwrin_min_worst_v", "V", "input floor with inv_1, worst of VPWR 1.95 V and the sf models"),
-    ("vpwrin_min_ideal_worst_v", "V", "input floor with an ideal source, worst of VPWR 1.95 V and the sf models"),
+    ("vpwrin_min_worst_v", "V", "input floor with inv_1, worst of the corner's and the sf models"),
+    ("vpwrin_min_ideal_worst_v", "V", "input floor with an ideal source, worst of the corner's and the sf models"),
 )
 
 
@@ -287,8 +287,9 @@ def floor_section(rows, pairs, conditions):
     lines += [
         "The vpwrin_min bench steps VPWRIN down from the corner's value in 10 mV steps and gives the lowest",
         "level at which both edges of X reach within 10% of the rails in 20 ns, each lower step passing only",
-        "if every higher step passed. A is driven by the kit's inv_1 on VPWRIN or by an ideal source. The",
-        "worst figures add VPWR 1.95 V and the sf models. Our shifters run on the ``ngspice(hrhc)`` extraction",
+        "if every higher step passed. A is driven by the kit's inv_1 on VPWRIN or by an ideal source. Each",
+        "condition is run at VPWR 1.60 V and again at 1.95 V (the suffix ``_1v95``), as the specification",
+        "judges both. The worst figures add the sf models. Our shifters run on the ``ngspice(hrhc)`` extraction",
         "and the kit cells on the \"c\" extraction (V).",
         "",
     ]
