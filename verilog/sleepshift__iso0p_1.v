@@ -29,8 +29,8 @@ module sleepshift__iso0p_1 (
     assign X = (A & ~SLEEP);
 
     specify
-        (A => X) = (0.175, 0.275);
-        (SLEEP => X) = (0.353, 0.343);
+        (A => X) = (0.174, 0.272);
+        (SLEEP => X) = (0.351, 0.339);
     endspecify
 endmodule
 

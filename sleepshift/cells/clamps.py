@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """iso0p_1 (X = A & !SLEEP) and iso1p_1 (X = A | SLEEP)."""
 
+from sleepshift.draw.canvas import DrawError
 from sleepshift.draw.row import Column, RowCell
 
 
@@ -127,13 +128,24 @@ def iso0p_1(subckt, rules, template, budget=None):
     cell.met1(drain_n.x0, drain_n.y0, gate.x1, drain_n.y1, "sleep_b")
     cell.met1(gate.x0, drain_n.y0, gate.x1, gate.y1, "sleep_b")
 
-    # nand: nfet drain, pfet drain and the output gate
+    # nand: pfet drain to the output gate on met1
     gate = gate_mcon(cell, 3, "nand", cell.track_x(spine.x1 - cell.cut / 2))
-    drain_n = strip_mcon(cell, cell.contact("n", 3, "nand").strip, "nand", low_y)
     drain_p = strip_mcon(cell, cell.contact("p", 2).strip, "nand", high_y)
     cell.met1(drain_p.x0, drain_p.y0, gate.x1, drain_p.y1, "nand")
-    cell.met1(gate.x0, drain_n.y0, gate.x1, drain_p.y1, "nand")
-    cell.met1(drain_n.x0, drain_n.y0, gate.x1, drain_n.y1, "nand")
+    cell.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "nand")
+
+    # nand: nfet drain to the output gate on li1, under the input pin of
+    # column 2, so that met1 leaves both input pins open to the cell's right
+    # edge below the gate
+    drain_n = cell.contact("n", 3, "nand").strip
+    pin = next(shape for net, layer, shape in cell.canvas.pins if net == cell.columns[2].gate)
+    top = pin.y0 - r["li.3"]
+    bottom = top - r["li.1"]
+    if bottom < drain_n.y1 - 1e-9 or bottom < cell.contact("n", 3, "VGND").strip.y1 + r["li.3"] - 1e-9:
+        raise DrawError(f"{cell.subckt.name}: no room for nand on li1 below the input pin")
+    cell.li(drain_n.x0, drain_n.y0, drain_n.x1, top, "nand")
+    cell.li(drain_n.x0, bottom, gate.cx + cell.cut / 2, top, "nand")
+    cell.li(gate.cx - cell.cut / 2, bottom, gate.cx + cell.cut / 2, gate.cy, "nand")
     return cell
 
 
