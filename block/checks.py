@@ -1,30 +1,47 @@
 # ----------------------------------------------------------------------------
-# checks.py  followpins, port wiring and shifter column of the block
+# checks.py  followpins, ports, shifters, cell use and antennas of the block
 # ----------------------------------------------------------------------------
 """Run as: openroad -python -exit block/checks.py build/block/6_final.odb"""
 
 import sys
+from collections import Counter
 from pathlib import Path
 
-import odb
+from openroad import Design, Tech
 
 ROW_UM = 2.72
 GATED_PORTS = "gin["
 CLAMPS = ("sleepshift__iso0p_1", "sleepshift__iso1p_1")
 SHIFTED_PORTS = "lin["
 SHIFTERS = ("sleepshift__lsup_1", "sleepshift__lsupiso0_1")
-SHIFTER_COUNT = 4
+SHIFTER_COUNT = 12
+LIBRARY = "sleepshift__"
+
+# fewest instances of each cell, as in the wrapped gcd of issue 13
+USES = {
+    "sleepshift__iso0p_1":    32,
+    "sleepshift__iso1p_1":    2,
+    "sleepshift__lsup_1":     8,
+    "sleepshift__lsupiso0_1": 4,
+}
+
+
+def open_design(path):
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path}: no database")
+    # the design keeps no reference of its own to the Tech it is built on
+    tech = Tech()
+    design = Design(tech)
+    design.tech = tech
+    design.readDb(str(path))
+    block = design.getBlock()
+    if block is None:
+        raise ValueError(f"{path}: no block in the database")
+    return design, block
 
 
 def load(path):
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"{path}: no database")
-    db = odb.dbDatabase.create()
-    odb.read_db(db, str(path))
-    chip = db.getChip()
-    if chip is None or chip.getBlock() is None:
-        raise ValueError(f"{path}: no block in the database")
-    return chip.getBlock()
+    return open_design(path)[1]
 
 
 # ----------------------------------------------------------------------------
@@ -150,18 +167,71 @@ def shifter_errors(block, masters=SHIFTERS, count=SHIFTER_COUNT):
     return errors
 
 
+# ----------------------------------------------------------------------------
+# Cell use: every library cell at least as often as USES asks
+# ----------------------------------------------------------------------------
+def usage_errors(block, uses=USES):
+    counts = Counter(inst.getMaster().getName() for inst in block.getInsts())
+    return [f"{counts[master]} instances of {master}, fewer than {least}"
+            for master, least in uses.items() if counts[master] < least]
+
+
+# ----------------------------------------------------------------------------
+# Antennas: check_antennas on every signal net that reaches a library cell
+# ----------------------------------------------------------------------------
+def library_nets(block):
+    nets = []
+    for net in block.getNets():
+        if net.isSpecial() or net.getSigType() not in ("SIGNAL", "CLOCK"):
+            continue
+        if any(it.getInst().getMaster().getName().startswith(LIBRARY) for it in net.getITerms()):
+            nets.append(net.getName())
+    return sorted(nets)
+
+
+def antenna_errors(design, block):
+    nets = library_nets(block)
+    if not nets:
+        return ["no signal net reaches a library cell"]
+    errors = []
+    for name in nets:
+        net = block.findNet(name)
+        if net.getWire() is None and len(net.getITerms()) + len(net.getBTerms()) > 1:
+            errors.append(f"net {name}: no routed wire, so its antennas cannot be checked")
+            continue
+        if "{" in name or "}" in name:
+            errors.append(f"net {name}: name cannot be passed to check_antennas")
+            continue
+        try:
+            result = design.evalTclString(f"check_antennas -net {{{name}}}")
+        except Exception as error:
+            return errors + [f"check_antennas did not run on net {name}: {str(error).strip()}"]
+        if not result.strip().isdigit():
+            return errors + [f"check_antennas on net {name} returned '{result}', not a count"]
+        if int(result) > 0:
+            cells = sorted({it.getInst().getMaster().getName() for it in net.getITerms()
+                            if it.getInst().getMaster().getName().startswith(LIBRARY)})
+            errors.append(f"net {name} ({', '.join(cells)}): {int(result)} antenna violations")
+    return errors
+
+
+def all_errors(design, block):
+    return (("followpins", followpin_errors(block)), ("ports", all_port_errors(block)),
+            ("shifters", shifter_errors(block)), ("cells", usage_errors(block)),
+            ("antennas", antenna_errors(design, block)))
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: checks.py ODB")
         return 2
     try:
-        block = load(argv[1])
+        design, block = open_design(argv[1])
     except (FileNotFoundError, ValueError) as error:
         print(f"checks: FAIL {error}")
         return 1
     failed = False
-    for name, errors in (("followpins", followpin_errors(block)), ("ports", all_port_errors(block)),
-                         ("shifters", shifter_errors(block))):
+    for name, errors in all_errors(design, block):
         for text in errors:
             print(f"checks: FAIL {name}: {text}")
         if errors:

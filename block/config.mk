@@ -8,8 +8,12 @@ export DESIGN_NAME     = sleepshift_block
 export DESIGN_NICKNAME = sleepshift_block
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(BLOCK_DIR)/rtl/sleepshift_block.v
+# gcd is read where OpenROAD-flow-scripts installs it
+export VERILOG_FILES = $(BLOCK_DIR)/rtl/sleepshift_block.v $(FLOW_HOME)/designs/src/gcd/gcd.v
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
+
+# gcd's own synthesis setting: adders degrade it
+export ADDER_MAP_FILE :=
 
 # Library cells of this project
 export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(ROOT_DIR)/lef/sleepshift__iso0p_1.lef \
@@ -19,24 +23,26 @@ export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/sleepshift__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(ROOT_DIR)/build/gds/sleepshift__iso0p_1.gds $(ROOT_DIR)/build/gds/sleepshift__iso1p_1.gds \
                         $(ROOT_DIR)/build/gds/sleepshift__lsup_1.gds $(ROOT_DIR)/build/gds/sleepshift__lsupiso0_1.gds
 
-# Floorplan: the core starts on an even row edge (y = 2.72 k, k even)
-export DIE_AREA  = 0 0 60.26 59.84
-export CORE_AREA = 5.52 5.44 54.74 54.4
-export PLACE_DENSITY = 0.45
+# Floorplan: the core starts on an even row edge (y = 2.72 k, k even) and is
+# tall enough for the shifter column
+export DIE_AREA      = 0 0 85.56 87.04
+export CORE_AREA     = 5.52 5.44 80.04 81.6
+export PLACE_DENSITY = 0.70
 
 # Ports of the gated domain reach the clamps with no buffer on the way
-export SYNTH_INSBUF       = 0
-export DONT_BUFFER_PORTS  = 1
-export PRE_FLOORPLAN_TCL  = $(BLOCK_DIR)/dont_touch.tcl
+export SYNTH_INSBUF      = 0
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
 # One seed, so that a run repeats
 export OR_SEED = 1
 
-# Up-shifters: double-height rows, one column, VPWRIN stripe on their pin track
-export ADDITIONAL_SITES  = unithd_sleepshift_dbl
-export POST_TAPCELL_TCL  = $(BLOCK_DIR)/shifters.tcl
-export PDN_TCL           = $(BLOCK_DIR)/pdn.tcl
-export POST_PDN_TCL      = $(BLOCK_DIR)/vpwrin.tcl
-export SHIFTER_SITE      = 60
-# no signal pin on the VPWRIN stripe's edges (the column sits near x = 33.6 um)
-export PLACE_PINS_ARGS   = -exclude bottom:30-45 -exclude top:30-45
+# Up-shifters: double-height rows, one column, VPWRIN stripe on their pin
+# track, no signal pin on the top and bottom edges beside the column
+export ADDITIONAL_SITES      = unithd_sleepshift_dbl
+export POST_TAPCELL_TCL      = $(BLOCK_DIR)/shifters.tcl
+export PDN_TCL               = $(BLOCK_DIR)/pdn.tcl
+export POST_PDN_TCL          = $(BLOCK_DIR)/vpwrin.tcl
+export PRE_IO_PLACEMENT_TCL  = $(BLOCK_DIR)/pins.tcl
+export SHIFTER_SITE          = 12
+export SHIFTER_PIN_CLEARANCE = 2.0

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # constraint.sdc  timing constraints of the routed block
 # ----------------------------------------------------------------------------
-create_clock -name clk -period 10.0 [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+# gcd's own clock and input and output budgets, 20% of the period each
+set period 1.1
+set budget [expr {$period * 0.2}]
 
-set inputs [delete_from_list [all_inputs] [get_ports clk]]
-set_input_delay  2.0 -clock clk $inputs
-set_output_delay 2.0 -clock clk [all_outputs]
-set_input_transition 0.2 $inputs
-set_load 0.01 [all_outputs]
+create_clock -name core_clock -period $period [get_ports clk]
+
+set_input_delay  $budget -clock core_clock [all_inputs -no_clocks]
+set_output_delay $budget -clock core_clock [all_outputs]

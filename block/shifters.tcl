@@ -2,7 +2,7 @@
 # shifters.tcl  stack the up-shifters in one column
 # ----------------------------------------------------------------------------
 # The shifters are fixed before placement so that their VPWRIN pins line up
-# on the one met2 track that the VPWRIN stripe of pdn.tcl covers.
+# on the one met2 track that the VPWRIN stripe of vpwrin.tcl covers.
 set block  [ord::get_db_block]
 set dbu    [$block getDefUnits]
 set core   [$block getCoreArea]
@@ -12,21 +12,33 @@ set row_h  [expr {round(2.72 * $dbu)}]
 # first row, VGND at the bottom
 set y0 [expr {[$core yMin] + 2 * $row_h}]
 
-set shifters {}
+# shifters in name order, numbered bits in their numeric order
+set named {}
 foreach inst [$block getInsts] {
   if {[[$inst getMaster] getName] in {sleepshift__lsup_1 sleepshift__lsupiso0_1}} {
-    lappend shifters $inst
+    dict set named [$inst getName] $inst
   }
 }
-if {[llength $shifters] == 0} {
+if {[dict size $named] == 0} {
   error "shifters.tcl: no shifter in the block"
 }
-set shifters [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $shifters]
+set shifters {}
+foreach name [lsort -dictionary [dict keys $named]] {
+  lappend shifters [dict get $named $name]
+}
+
 set w 0
 set h 0
 foreach inst $shifters {
   set w [expr {max($w, [[$inst getMaster] getWidth])}]
   set h [expr {$h + [[$inst getMaster] getHeight]}]
+}
+
+# column height against the core
+set top [expr {$y0 + $h}]
+if {$top > [$core yMax]} {
+  error [format "shifters.tcl: %d shifters need %.2f um from y = %.2f um, above the core's top at y = %.2f um" \
+    [llength $shifters] [expr {$h / double($dbu)}] [expr {$y0 / double($dbu)}] [expr {[$core yMax] / double($dbu)}]]
 }
 
 # first free column from SHIFTER_SITE, clear of the taps
@@ -45,6 +57,9 @@ proc column_free {block x y w h} {
 set x0 ""
 for {set n $::env(SHIFTER_SITE)} {$n < $::env(SHIFTER_SITE) + 40} {incr n} {
   set x [expr {[$core xMin] + $n * $site_w}]
+  if {$x + $w > [$core xMax]} {
+    break
+  }
   if {[column_free $block $x $y0 $w $h]} {
     set x0 $x
     break

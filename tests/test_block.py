@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_block.py  followpins, ports and shifters of the routed block
+# test_block.py  followpins, ports, shifters, cells and antennas of the block
 # ----------------------------------------------------------------------------
+import os
+import re
 import shutil
 import subprocess
 
@@ -11,6 +13,10 @@ from conftest import ROOT
 ODB = ROOT / "build" / "block" / "6_final.odb"
 CHECKS = ROOT / "block" / "checks.py"
 PLANT = ROOT / "tests" / "cases" / "block" / "plant.py"
+FLOORPLAN = ROOT / "build" / "block" / "results" / "sky130hd" / "sleepshift_block" / "base" / "2_3_floorplan_tapcell.odb"
+COLUMN = ROOT / "tests" / "cases" / "block" / "column.tcl"
+WIDEST_SHIFTER_UM = 7.82
+PIN_CLEARANCE_UM = 2.0
 
 
 def openroad(*args):
@@ -25,7 +31,8 @@ def openroad(*args):
 def test_final_block_passes():
     code, lines = openroad(CHECKS, ODB)
     assert code == 0, lines
-    assert lines == ["checks: PASS followpins", "checks: PASS ports", "checks: PASS shifters"]
+    assert lines == ["checks: PASS followpins", "checks: PASS ports", "checks: PASS shifters", "checks: PASS cells",
+                     "checks: PASS antennas"]
 
 
 def test_missing_database_fails(tmp_path):
@@ -34,23 +41,72 @@ def test_missing_database_fails(tmp_path):
     assert lines == [f"checks: FAIL {tmp_path / 'absent.odb'}: no database"]
 
 
-@pytest.mark.parametrize("case, followpins, ports, shifters", [
-    ("none",                     "PASS", "PASS", "PASS"),
-    ("ground_on_even_edge",      "PASS", "PASS", "PASS"),
-    ("ground_on_odd_edge",       "FAIL", "PASS", "PASS"),
-    ("power_off_edge",           "FAIL", "PASS", "PASS"),
-    ("port_reaches_a_flop",      "PASS", "FAIL", "PASS"),
-    ("port_reaches_sleep",       "PASS", "FAIL", "PASS"),
-    ("port_net_touchable",       "PASS", "FAIL", "PASS"),
-    ("lower_port_reaches_clamp", "PASS", "FAIL", "PASS"),
-    ("shifter_odd_edge",         "PASS", "PASS", "FAIL"),
-    ("shifter_off_track",        "PASS", "PASS", "FAIL"),
-    ("vpwrin_stripe_missing",    "PASS", "PASS", "FAIL"),
+@pytest.mark.parametrize("case, followpins, ports, shifters, cells, antennas", [
+    ("none",                     "PASS", "PASS", "PASS", "PASS", "PASS"),
+    ("ground_on_even_edge",      "PASS", "PASS", "PASS", "PASS", "PASS"),
+    ("ground_on_odd_edge",       "FAIL", "PASS", "PASS", "PASS", "PASS"),
+    ("power_off_edge",           "FAIL", "PASS", "PASS", "PASS", "PASS"),
+    ("port_reaches_a_flop",      "PASS", "FAIL", "PASS", "PASS", "PASS"),
+    ("port_reaches_sleep",       "PASS", "FAIL", "PASS", "PASS", "PASS"),
+    ("port_net_touchable",       "PASS", "FAIL", "PASS", "PASS", "PASS"),
+    ("lower_port_reaches_clamp", "PASS", "FAIL", "PASS", "PASS", "PASS"),
+    ("shifter_odd_edge",         "PASS", "PASS", "FAIL", "PASS", "PASS"),
+    ("shifter_off_track",        "PASS", "PASS", "FAIL", "PASS", "PASS"),
+    ("vpwrin_stripe_missing",    "PASS", "PASS", "FAIL", "PASS", "PASS"),
+    ("clamp_missing",            "PASS", "PASS", "PASS", "FAIL", "PASS"),
+    ("antenna_short_branch",     "PASS", "PASS", "PASS", "PASS", "PASS"),
+    ("antenna_long_branch",      "PASS", "PASS", "PASS", "PASS", "FAIL"),
+    ("wires_removed",            "PASS", "PASS", "PASS", "PASS", "FAIL"),
 ])
-def test_planted_faults(case, followpins, ports, shifters):
+def test_planted_faults(case, followpins, ports, shifters, cells, antennas):
     assert ODB.is_file(), f"{ODB}: run make block first"
     code, lines = openroad(PLANT, ODB, case)
     assert code == 0, lines
     assert f"plant: followpins {followpins}" in lines
     assert f"plant: ports {ports}" in lines
     assert f"plant: shifters {shifters}" in lines
+    assert f"plant: cells {cells}" in lines
+    assert f"plant: antennas {antennas}" in lines
+
+
+# ----------------------------------------------------------------------------
+# Shifter column against the core's top, and the pin exclusion beside it
+# ----------------------------------------------------------------------------
+def column(rows_short, site=12, loose=False):
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not installed"
+    assert FLOORPLAN.is_file(), f"{FLOORPLAN}: run make block first"
+    env = dict(os.environ, COLUMN_ODB=str(FLOORPLAN), COLUMN_ROWS_SHORT=str(rows_short), SHIFTER_SITE=str(site))
+    if loose:
+        env["COLUMN_LOOSE"] = "1"
+    result = subprocess.run([binary, "-exit", "-no_init", str(COLUMN)], env=env, capture_output=True, text=True,
+                            timeout=300)
+    return [line for line in result.stdout.splitlines() if line.startswith(("column:", "shifters.tcl:"))]
+
+
+@pytest.mark.parametrize("site", [12, 40])
+def test_pin_exclusion_follows_the_column(site):
+    lines = column(0, site)
+    places = [re.fullmatch(r"shifters.tcl: \S+ at ([0-9.]+) ([0-9.]+)", line) for line in lines[:-1]]
+    assert len(places) == 12 and all(places), lines
+    xs = {float(place.group(1)) for place in places}
+    assert len(xs) == 1, lines
+    x = xs.pop()
+    low, high = f"{x - PIN_CLEARANCE_UM:.2f}", f"{x + WIDEST_SHIFTER_UM + PIN_CLEARANCE_UM:.2f}"
+    assert lines[-1] == f"column: args -exclude bottom:{low}-{high} -exclude top:{low}-{high}"
+
+
+def test_column_reaching_the_core_top_fits():
+    lines = column(0)
+    assert lines[-2] == "shifters.tcl: shiftiso\\[11\\].up at 11.04 70.72"
+
+
+def test_column_one_row_over_the_core_top_stops():
+    lines = column(1)
+    assert lines == ["column: shifters FAIL shifters.tcl: 12 shifters need 65.28 um from y = 10.88 um, "
+                     "above the core's top at y = 73.44 um"]
+
+
+def test_pins_refuse_a_loose_shifter():
+    lines = column(0, loose=True)
+    assert lines[-1] == "column: pins FAIL pins.tcl: shift\\[0\\].up is not fixed in the shifter column"

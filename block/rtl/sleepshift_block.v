@@ -1,56 +1,65 @@
 // ---------------------------------------------------------------------------
-// sleepshift_block.v  clamps and shifters at domain edges, parity behind
+// sleepshift_block.v  gcd behind clamps and shifters at its inputs
 // ---------------------------------------------------------------------------
 `default_nettype none
 
 module sleepshift_block (
-    input  wire       clk,
-    input  wire       rst_n,
-    input  wire       sleep,
-    input  wire [7:0] gin,
-    input  wire [3:0] lin,
-    output reg  [7:0] q,
-    output reg  [3:0] ql,
-    output reg        parity
+    input  wire        clk,
+    input  wire        reset,
+    input  wire        sleep,
+    input  wire [21:0] gin,
+    input  wire [11:0] lin,
+    output wire        req_rdy,
+    output wire [15:0] resp_msg,
+    output wire        resp_val
 );
-    wire [7:0] held;
-    wire [3:0] lifted;
+    wire [11:0] lifted;
+    wire [31:0] req_msg;
+    wire        req_val;
+    wire        resp_rdy;
 
-    // clamps: low half to 0, high half to 1, while the gated domain sleeps
     genvar k;
-    generate
-        for (k = 0; k < 4; k = k + 1) begin : clamp
-            sleepshift__iso0p_1 low  (.A(gin[k]),     .SLEEP(sleep), .X(held[k]));
-            sleepshift__iso1p_1 high (.A(gin[k + 4]), .SLEEP(sleep), .X(held[k + 4]));
-        end
-    endgenerate
 
     // up-shifters from the lower input domain on VPWRIN
     generate
-        for (k = 0; k < 2; k = k + 1) begin : shift
+        for (k = 0; k < 8; k = k + 1) begin : shift
             sleepshift__lsup_1 up (.A(lin[k]), .X(lifted[k]));
         end
     endgenerate
 
     // shift and clamp to 0 while the lower domain sleeps
     generate
-        for (k = 0; k < 2; k = k + 1) begin : shiftiso
-            sleepshift__lsupiso0_1 up (.A(lin[k + 2]), .SLEEP(sleep), .X(lifted[k + 2]));
+        for (k = 8; k < 12; k = k + 1) begin : shiftiso
+            sleepshift__lsupiso0_1 up (.A(lin[k]), .SLEEP(sleep), .X(lifted[k]));
         end
     endgenerate
 
-    // register bank and parity tree in the always-on domain
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            q      <= 8'h00;
-            ql     <= 4'h0;
-            parity <= 1'b0;
-        end else begin
-            q      <= held;
-            ql     <= lifted;
-            parity <= ^held ^ ^lifted ^ parity;
+    // every message bit clamped to 0, the low twelve after their shifters
+    generate
+        for (k = 0; k < 32; k = k + 1) begin : clamp
+            if (k < 12) begin : shifted
+                sleepshift__iso0p_1 low (.A(lifted[k]), .SLEEP(sleep), .X(req_msg[k]));
+            end else begin : gated
+                sleepshift__iso0p_1 low (.A(gin[k - 12]), .SLEEP(sleep), .X(req_msg[k]));
+            end
         end
-    end
+    endgenerate
+
+    // handshake inputs clamped to 1
+    sleepshift__iso1p_1 valid (.A(gin[20]), .SLEEP(sleep), .X(req_val));
+    sleepshift__iso1p_1 ready (.A(gin[21]), .SLEEP(sleep), .X(resp_rdy));
+
+    // OpenROAD-flow-scripts' gcd in the always-on domain
+    gcd core (
+        .clk      (clk),
+        .reset    (reset),
+        .req_msg  (req_msg),
+        .req_val  (req_val),
+        .req_rdy  (req_rdy),
+        .resp_msg (resp_msg),
+        .resp_val (resp_val),
+        .resp_rdy (resp_rdy)
+    );
 endmodule
 
 `default_nettype wire

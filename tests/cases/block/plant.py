@@ -22,8 +22,28 @@ def add_followpin(block, kind, y_dbu):
     odb.dbSBox_create(swire, layer, 5520, y_dbu - 240, 20000, y_dbu + 240, "FOLLOWPIN")
 
 
+def add_branch(block, net_name, length_um):
+    """A met2 branch of the given length from the net's first met2 point."""
+    wire = block.findNet(net_name).getWire()
+    decoder = odb.dbWireDecoder()
+    decoder.begin(wire)
+    start = None
+    while start is None:
+        step = decoder.next()
+        if step == odb.dbWireDecoder.END_DECODE:
+            raise ValueError(f"{net_name}: no met2 point in its wire")
+        if step in (odb.dbWireDecoder.POINT, odb.dbWireDecoder.POINT_EXT) and decoder.getLayer().getName() == "met2":
+            start = (decoder.getJunctionId(), decoder.getPoint())
+    junction, (x, y) = start
+    encoder = odb.dbWireEncoder()
+    encoder.append(wire)
+    encoder.newPath(junction, "ROUTED")
+    encoder.addPoint(x, y + round(length_um * block.getDbUnitsPerMicron()))
+    encoder.end()
+
+
 def main(path, case):
-    block = checks.load(path)
+    design, block = checks.open_design(path)
     if case == "ground_on_odd_edge":
         add_followpin(block, "GROUND", 2720 * 3)
     elif case == "ground_on_even_edge":
@@ -32,7 +52,7 @@ def main(path, case):
         add_followpin(block, "POWER", 2720 * 3 + 5)
     elif case == "port_reaches_a_flop":
         port = next(b for b in block.getBTerms() if b.getName().startswith("gin["))
-        flop = next(i for i in block.getInsts() if "dfrtp" in i.getMaster().getName())
+        flop = next(i for i in block.getInsts() if "dfxtp" in i.getMaster().getName())
         pin = next(it for it in flop.getITerms() if it.getMTerm().getName() == "D")
         port.getNet().setDoNotTouch(False)
         pin.disconnect()
@@ -69,11 +89,24 @@ def main(path, case):
         port.getNet().setDoNotTouch(False)
         pin.disconnect()
         pin.connect(port.getNet())
+    elif case == "clamp_missing":
+        clamp = next(i for i in block.getInsts() if i.getMaster().getName() == "sleepshift__iso0p_1")
+        odb.dbInst.destroy(clamp)
+    # A 60 um branch lifts the met2 side-area ratio of lin[5] at the A of its
+    # lsup_1 to about 435 and a 500 um one to about 3590, either side of the
+    # 2678 that A's diffusion allows.
+    elif case == "antenna_short_branch":
+        add_branch(block, "lin[5]", 60)
+    elif case == "antenna_long_branch":
+        add_branch(block, "lin[5]", 500)
+    elif case == "wires_removed":
+        for net in block.getNets():
+            if net.getWire() is not None:
+                odb.dbWire.destroy(net.getWire())
     elif case != "none":
         print(f"plant: unknown case {case}")
         return 2
-    for name, errors in (("followpins", checks.followpin_errors(block)), ("ports", checks.all_port_errors(block)),
-                         ("shifters", checks.shifter_errors(block))):
+    for name, errors in checks.all_errors(design, block):
         print(f"plant: {name} {'FAIL' if errors else 'PASS'}")
         for text in errors:
             print(f"plant:   {text}")
