@@ -29,7 +29,7 @@ USES = {
 def open_design(path):
     if not Path(path).is_file():
         raise FileNotFoundError(f"{path}: no database")
-    # the design keeps no reference of its own to the Tech it is built on
+    # keep the Tech alive beside the design: readDb crashes once it is collected
     tech = Tech()
     design = Design(tech)
     design.tech = tech

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # column.tcl  shifter column and pin exclusion on a floorplan copy
 # ----------------------------------------------------------------------------
-# Run as: openroad -exit -no_init column.tcl with COLUMN_ODB, COLUMN_ROWS_SHORT
-# and SHIFTER_SITE in the environment, and COLUMN_LOOSE if wanted. The shifters of the tapcell database
-# are freed, the core's top is set ROWS_SHORT rows under the column's top, and
-# shifters.tcl and pins.tcl run on the copy in memory.
+# Run as: openroad -exit -no_init column.tcl, with COLUMN_ODB, COLUMN_ROWS_SHORT,
+# SHIFTER_SITE and optionally COLUMN_LOOSE in the environment. The database is
+# changed in memory only.
 read_db $::env(COLUMN_ODB)
 set block [ord::get_db_block]
 set dbu   [$block getDefUnits]
