@@ -32,6 +32,43 @@ set net [$block findNet VPWRIN]
 if {$net eq "NULL" || $net eq ""} {
   error "vpwrin.tcl: no net VPWRIN after global_connect"
 }
+# met2 of the other supplies, wires and via pads, one met2 space away
+proc met2_spans {box met2} {
+  if {![$box isVia]} {
+    return [expr {[[$box getTechLayer] getName] eq "met2" ? [list [list [$box xMin] [$box xMax]]] : {}}]
+  }
+  set via [$box getBlockVia]
+  if {$via eq "NULL"} {
+    set via [$box getTechVia]
+  }
+  set x [lindex [$box getViaXY] 0]
+  set spans {}
+  foreach shape [$via getBoxes] {
+    if {[[$shape getTechLayer] getName] eq "met2"} {
+      lappend spans [list [expr {$x + [$shape xMin]}] [expr {$x + [$shape xMax]}]]
+    }
+  }
+  return $spans
+}
+set space [$met2 getSpacing]
+foreach other [$block getNets] {
+  if {$other eq $net} {
+    continue
+  }
+  foreach swire [$other getSWires] {
+    foreach box [$swire getWires] {
+      foreach span [met2_spans $box $met2] {
+        lassign $span a b
+        if {$a < $x2 + $space && $b > $x1 - $space} {
+          error [format "vpwrin.tcl: %s has met2 from x = %.3f to %.3f um, within %.3f um of the stripe from x = %.3f to %.3f um" \
+            [$other getName] [expr {$a / double($dbu)}] [expr {$b / double($dbu)}] [expr {$space / double($dbu)}] \
+            [expr {$x1 / double($dbu)}] [expr {$x2 / double($dbu)}]]
+        }
+      }
+    }
+  }
+}
+
 set swire [odb::dbSWire_create $net ROUTED]
 odb::dbSBox_create $swire $met2 $x1 [$die yMin] $x2 [$die yMax] STRIPE
 set bterm [odb::dbBTerm_create $net VPWRIN]

@@ -110,3 +110,34 @@ def test_column_one_row_over_the_core_top_stops():
 def test_pins_refuse_a_loose_shifter():
     lines = column(0, loose=True)
     assert lines[-1] == "column: pins FAIL pins.tcl: shift\\[0\\].up is not fixed in the shifter column"
+
+
+# ----------------------------------------------------------------------------
+# VPWRIN stripe one met2 space clear of the other supplies
+# ----------------------------------------------------------------------------
+PDN = FLOORPLAN.with_name("2_4_floorplan_pdn.odb")
+STRIPE = ROOT / "tests" / "cases" / "block" / "stripe.tcl"
+
+
+def stripe(shape, gap):
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not installed"
+    assert PDN.is_file(), f"{PDN}: run make block first"
+    env = dict(os.environ, STRIPE_ODB=str(PDN), STRIPE_SHAPE=shape, STRIPE_GAP=str(gap))
+    result = subprocess.run([binary, "-exit", "-no_init", str(STRIPE)], env=env, capture_output=True, text=True,
+                            timeout=300)
+    return [line for line in result.stdout.splitlines() if line.startswith("stripe:")]
+
+
+@pytest.mark.parametrize("shape, gap, verdict", [
+    ("wire", "none", "PASS"),
+    ("wire", 140,    "PASS"),
+    ("wire", 139,    "FAIL"),
+    ("via",  140,    "PASS"),
+    ("via",  139,    "FAIL"),
+])
+def test_stripe_clearance(shape, gap, verdict):
+    lines = stripe(shape, gap)
+    assert len(lines) == 1 and lines[0].startswith(f"stripe: {verdict}"), lines
+    if verdict == "FAIL":
+        assert "VDD has met2 from x = " in lines[0] and "within 0.140 um of the stripe" in lines[0]
