@@ -34,14 +34,14 @@ def test_input_leaves_on_met1(table, name, pin):
 # ----------------------------------------------------------------------------
 # A toy cell: an li1 pin inside a met1 ring with a gap on its right
 # ----------------------------------------------------------------------------
-def ring(table, gap):
+def ring(table, gap, net="B"):
     canvas = Canvas("toy", table)
     canvas.pin("A", "li1", canvas.rect("li1", 1.2, 1.2, 1.6, 1.4, "A"))
-    canvas.rect("met1", 0.5, 0.5, 0.64, 2.2, "B")
-    canvas.rect("met1", 0.5, 0.5, 2.3, 0.64, "B")
-    canvas.rect("met1", 0.5, 2.06, 2.3, 2.2, "B")
-    canvas.rect("met1", 2.16, 0.5, 2.3, 1.0, "B")
-    canvas.rect("met1", 2.16, 1.0 + gap, 2.3, 2.2, "B")
+    canvas.rect("met1", 0.5, 0.5, 0.64, 2.2, net)
+    canvas.rect("met1", 0.5, 0.5, 2.3, 0.64, net)
+    canvas.rect("met1", 0.5, 2.06, 2.3, 2.2, net)
+    canvas.rect("met1", 2.16, 0.5, 2.3, 1.0, net)
+    canvas.rect("met1", 2.16, 1.0 + gap, 2.3, 2.2, net)
     return canvas
 
 
@@ -53,12 +53,8 @@ def test_gap_in_ring(table, gap, leaves):
     assert access.reaches_side(ring(table, gap), table, "A", 3.0, 2.72) is leaves
 
 
-def test_own_net_does_not_block(table):
-    canvas = ring(table, 0.0)
-    for shape in canvas.on("met1"):
-        canvas.shapes[canvas.shapes.index(shape)] = type(shape)(shape.layer, shape.x0, shape.y0, shape.x1,
-                                                                   shape.y1, "A")
-    assert access.reaches_side(canvas, table, "A", 3.0, 2.72)
+def test_closed_ring_of_the_own_net_does_not_block(table):
+    assert access.reaches_side(ring(table, 0.0, net="A"), table, "A", 3.0, 2.72)
 
 
 def test_pin_too_small_for_an_mcon_fails(table):
