@@ -413,11 +413,10 @@ database. Rows without a test stand in the pending list.
        would meet the lin[0] pin and the VDD via pads near x = 45.4 um, and
        the shifter check would still pass.
      - Moderate
-     - Not fixed yet: the stripe check should fail on any shape of another
-       net within met2 spacing, or the column search should fail outside the
-       exclusion.
-     - None yet; sign-off's LVS and DRC of the routed GDS would catch a
-       short (pending row review:vpwrin_stripe_clearance).
+     - Fixed with V3c: the exclusion is computed from the placed column and
+       the stripe script stops on another supply's shape within met2
+       spacing.
+     - ``tests/test_block.py``, as V3c.
    * - R2
      - The shifter check does not check that the VPWRIN block pin lies on
        met2, on the die edge and on the stripe.
@@ -588,10 +587,51 @@ reading the plan.
        wrapped with the cells stops in global routing (ODB-0373 on a
        dont_touch port net after met3 ratios of 831 and 667).
      - Serious
-     - Antenna areas from the layout in the LEF, iso0p_1's inputs out of
-       their met1 pocket, and the routed block built on gcd at 55% or more
-       (issue of the real block).
-     - None yet.
+     - Fixed. The LEF writer gives every signal pin ANTENNAGATEAREA (poly of
+       its net over diffusion) and ANTENNADIFFAREA (the sources and drains
+       whose contacts carry its net), measured on the drawn layout. A of
+       lsup_1 now lists 0.0975 um2 of gate and 0.195 um2 of diffusion.
+     - ``tests/test_lef.py`` against hand figures. The routed block is
+       ORFS's gcd behind 32 iso0p_1, 2 iso1p_1, 8 lsup_1 and 4 lsupiso0_1 at
+       58% utilisation and gcd's 1.1 ns clock, and routes with 0 violations
+       and 0 antenna violations (``make block``, block/README.rst).
+   * - V3a
+     - X of all four cells listed no ANTENNADIFFAREA (0.416 um2 on the
+       clamps, 0.636 um2 on the shifters), so every net the cells drive was
+       judged as if it had no diode.
+     - Moderate
+     - Fixed by the same writer.
+     - ``test_iso0p_1_x_has_diffusion_only`` in ``tests/test_lef.py``.
+   * - V3b
+     - iso0p_1's own met1 (nets sleep_b and nand) closed a pocket around
+       both li1 input pins, and the last detailed-route violations of a
+       trial were met1 shorts between a data input and sleep at iso0p_1.
+     - Moderate
+     - Fixed. The drain of the nand nfet reaches the output gate on li1
+       under the A pin, and the met1 bar is gone. Area, static current and
+       rcheck of iso0p_1 did not move. A of lsup_1 and lsupiso0_1 still lies
+       inside the met1 ring of xb and xh.
+     - ``tests/test_access.py`` (a router's mcon on each input pin must
+       reach a cell side on met1; the two shifter pins are listed misses,
+       pending row review:shifter_pin_access).
+   * - V3c
+     - block/shifters.tcl did not check that the shifter column fits below
+       the top of the core, and the pin exclusion beside the VPWRIN stripe
+       was typed by hand (R1).
+     - Moderate
+     - Fixed. shifters.tcl stops when the column passes the core's top,
+       block/pins.tcl computes the exclusion from the placed column, and
+       block/vpwrin.tcl stops when the stripe comes within met2 spacing of
+       another supply's shape.
+     - ``tests/test_block.py`` (a column one row too tall, a column that
+       just fits, the exclusion at two column sites, a supply shape 140 and
+       139 dbu from the stripe).
+   * - V3d
+     - In the routed gcd the resizer placed the kit's buf_16, in which
+       Magic's full rules flag licon.8a, and the routed check failed.
+     - Minor
+     - The block's configuration keeps buf_16 out of the resizer's choice.
+     - The routed check of sign-off.
    * - V4
      - After a garbled rule table, an unset PDK_ROOT or a failed
        characterisation, ``signoff run --only rebuilt`` passes 11 of 11 on
