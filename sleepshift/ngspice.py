@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """The kit's ngspice start-up file, written beside each deck."""
 
-import os
 from pathlib import Path
+
+from sleepshift import kit
 
 
 class StartupError(RuntimeError):
@@ -13,12 +14,10 @@ class StartupError(RuntimeError):
 
 def startup_text():
     """The kit's spinit (HSPICE compatibility, no model check), one thread."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise StartupError("PDK_ROOT is not set")
-    path = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "spinit"
-    if not path.is_file():
-        raise StartupError(f"{path}: no ngspice start-up file")
+    try:
+        path = kit.path("libs.tech", "combined", "spinit")
+    except kit.KitError as error:
+        raise StartupError(str(error)) from None
     return path.read_text().rstrip("\n") + "\nset num_threads=1\n"
 
 

@@ -16,6 +16,17 @@ ROOT = Path(__file__).resolve().parent.parent
 LARGEST_UM = 10.0
 LARGEST_LAYER = 255
 
+# ----------------------------------------------------------------------------
+# Rules that the drawing reads, each of which the table must hold
+# ----------------------------------------------------------------------------
+DRAWN = (
+    "nwell.1", "difftap.1", "difftap.3", "poly.1a", "poly.2", "poly.4", "poly.8",
+    "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14",
+    "psd.5a", "li.1", "li.3", "li.5", "li.6", "ct.1",
+    "m1.1", "m1.2", "m1.4", "m1.5", "via.1a", "via.4a", "via.5a", "m2.1", "m2.4", "m2.5",
+)
+FLOORS = ("width_floor", "length_floor")
+
 
 class RuleError(ValueError):
     """A rule table or template that cannot be used."""
@@ -33,6 +44,11 @@ def _on_grid(value, grid, where):
     steps = value / grid
     if abs(steps - round(steps)) > 1e-6:
         raise RuleError(f"{where}: value {value} is off the {grid} um grid")
+
+
+def _reason(text, where):
+    if not isinstance(text, str) or not text.strip():
+        raise RuleError(f"{where} is missing or empty")
 
 
 def _read(path):
@@ -112,17 +128,26 @@ class Rules:
                 if layer not in self.layers:
                     raise RuleError(f"{where}: unknown layer {layer}")
             rules[name] = Rule(name, value, tuple(layers), entry.get("about", ""))
+        for name in DRAWN:
+            if name not in rules:
+                raise RuleError(f"{self.source}: rule {name} is missing, and the drawing reads it")
         return rules
 
     def _devices(self, data):
         devices = data.get("devices")
         if not isinstance(devices, dict):
             raise RuleError(f"{self.source}: no [devices] floors")
-        for key in ("width_floor", "length_floor"):
+        for key in FLOORS:
             if key not in devices:
                 raise RuleError(f"{self.source}: devices.{key} is missing")
-            _number(devices[key], f"{self.source}: devices.{key}")
+            value = _number(devices[key], f"{self.source}: devices.{key}")
+            if not 0 < value <= LARGEST_UM:
+                raise RuleError(f"{self.source}: devices.{key} {value} is outside (0, {LARGEST_UM}]")
+        _reason(devices.get("floor_reason"), f"{self.source}: devices.floor_reason")
         for window in devices.get("forbidden", []):
+            if not isinstance(window.get("model"), str) or not window["model"]:
+                raise RuleError(f"{self.source}: forbidden window names no model")
+            _reason(window.get("reason"), f"{self.source}: forbidden window of {window['model']}: reason")
             for key in ("w", "l"):
                 span = window.get(key)
                 if not isinstance(span, list) or len(span) != 2:
@@ -150,10 +175,10 @@ class Rules:
     def check_device(self, model, w, l, name="device"):
         """Refuse a size under the floors or inside a forbidden window."""
         floors = self.devices
-        if w < floors["width_floor"] - 1e-9:
-            raise RuleError(f"{name}: W {w} is under the floor {floors['width_floor']} um ({floors['floor_reason']})")
-        if l < floors["length_floor"] - 1e-9:
-            raise RuleError(f"{name}: L {l} is under the floor {floors['length_floor']} um")
+        for size, value, key in (("W", w, "width_floor"), ("L", l, "length_floor")):
+            if value < floors[key] - 1e-9:
+                raise RuleError(f"{name}: {size} {value:g} um is under the floor devices.{key} = "
+                                f"{floors[key]:g} um of {self.source} ({floors['floor_reason']})")
         for window in floors.get("forbidden", []):
             if window["model"] != model:
                 continue

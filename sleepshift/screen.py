@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sleepshift import cdl
+from sleepshift import cdl, kit
 from sleepshift import ngspice as ngspice_setup
 
 # ----------------------------------------------------------------------------
@@ -96,14 +96,10 @@ def collect(paths):
 
 def library():
     """Return the combined model library of the kit."""
-    root = os.environ.get("PDK_ROOT")
-    pdk  = os.environ.get("PDK", "sky130A")
-    if not root:
-        raise ScreenError(["screen: PDK_ROOT is not set"])
-    path = Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise ScreenError([f"screen: no model library {path}"])
-    return path
+    try:
+        return kit.models()
+    except kit.KitError as error:
+        raise ScreenError([f"screen: {error}"]) from None
 
 
 # ----------------------------------------------------------------------------

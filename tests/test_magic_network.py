@@ -308,7 +308,7 @@ def test_runner_refusals(gds, tmp_path):
 
 def test_runner_without_kit_fails(gds, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(MagicError, match="no Magic start-up file"):
+    with pytest.raises(MagicError, match=r"no kit at .*nokit \(PDK_ROOT=.*, PDK=nokit\)"):
         magic.extract(gds, CELL, "ngspice()", tmp_path / "nokit")
 
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_rules.py  rule table and template loader
 # ----------------------------------------------------------------------------
+import re
+
 import pytest
 
 from conftest import ROOT, drop_rule, set_value
@@ -22,13 +24,22 @@ def test_committed_table_loads():
     assert table.layer("areaid_sc") == (81, 4)
     assert table.layer("prboundary") == (236, 0)
     assert table.devices["width_floor"] == 0.42
-    assert table["difftap.2.standardc"] == 0.36
+    assert table["ct.1"] == 0.17
 
 
-def test_missing_rule_is_named(tmp_path, rule_text):
-    table = load_text(tmp_path, drop_rule(rule_text, "poly.8"))
-    with pytest.raises(rules.RuleError, match=r"rule poly\.8 is missing"):
-        table["poly.8"]
+def test_table_holds_exactly_the_drawn_rules():
+    assert sorted(rules.load().rules) == sorted(rules.DRAWN)
+
+
+@pytest.mark.parametrize("name", rules.DRAWN)
+def test_table_without_a_drawn_rule_is_refused(tmp_path, rule_text, name):
+    with pytest.raises(rules.RuleError, match=rf"rule {re.escape(name)} is missing, and the drawing reads it"):
+        load_text(tmp_path, drop_rule(rule_text, name))
+
+
+def test_rule_asked_for_but_absent_is_named():
+    with pytest.raises(rules.RuleError, match=r"rule poly\.7 is missing"):
+        rules.load()["poly.7"]
 
 
 def test_garbled_value_is_named(tmp_path, rule_text):
@@ -104,6 +115,44 @@ def test_device_sizes_accepted(model, w, l):
 def test_device_sizes_refused(model, w, l, message):
     with pytest.raises(rules.RuleError, match=message):
         rules.load().check_device(model, w, l)
+
+
+@pytest.mark.parametrize("w, l, rule", [(0.415, 0.15, "width_floor"), (0.42, 0.145, "length_floor")])
+def test_floor_refusal_names_rule_and_table(w, l, rule):
+    with pytest.raises(rules.RuleError, match=rf"cell XM1: .* under the floor devices\.{rule} = .* of .*sky130\.toml \("):
+        rules.load().check_device(NFET, w, l, "cell XM1")
+
+
+def floors(rule_text, **values):
+    text = rule_text
+    for key, value in values.items():
+        pattern = re.compile(rf"^{key}\s*=.*$", re.M)
+        text, count = pattern.subn("" if value is None else f"{key} = {value}", text)
+        assert count == 1, key
+    return text
+
+
+@pytest.mark.parametrize("key", ["width_floor", "length_floor"])
+@pytest.mark.parametrize("value", ["-0.42", "0.0"])
+def test_floor_not_positive_is_refused(tmp_path, rule_text, key, value):
+    with pytest.raises(rules.RuleError, match=rf"devices\.{key} .* is outside \(0, 10"):
+        load_text(tmp_path, floors(rule_text, **{key: value}))
+
+
+@pytest.mark.parametrize("key", ["width_floor", "length_floor"])
+def test_floor_just_above_zero_loads(tmp_path, rule_text, key):
+    assert load_text(tmp_path, floors(rule_text, **{key: "0.005"})).devices[key] == 0.005
+
+
+@pytest.mark.parametrize("value", [None, '""', '"  "'])
+def test_floor_without_reason_is_refused(tmp_path, rule_text, value):
+    with pytest.raises(rules.RuleError, match=r"devices\.floor_reason is missing or empty"):
+        load_text(tmp_path, floors(rule_text, floor_reason=value))
+
+
+def test_forbidden_window_without_reason_is_refused(tmp_path, rule_text):
+    with pytest.raises(rules.RuleError, match=r"forbidden window of sky130_fd_pr__pfet_01v8_hvt: reason is missing"):
+        load_text(tmp_path, floors(rule_text, reason=None))
 
 
 # ----------------------------------------------------------------------------

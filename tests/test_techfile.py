@@ -175,5 +175,5 @@ def test_missing_pdk_root(monkeypatch):
 def test_missing_kit_file(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("PDK", "nokit")
-    with pytest.raises(techfile.TechError, match=r"no Magic tech file at .*nokit.tech"):
+    with pytest.raises(techfile.TechError, match=r"no kit at .*nokit \(PDK_ROOT=.*, PDK=nokit\)"):
         techfile.load()

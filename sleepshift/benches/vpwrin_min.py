@@ -11,6 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sleepshift import kit
 from sleepshift.benches.static import (BenchError, read_header, run_ngspice, subckt_ports)
 from sleepshift.contacts import magic
 from sleepshift.rules import ROOT
@@ -156,12 +157,10 @@ def same_devices(first, second):
 
 
 def driver_subckt():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise BenchError(f"{path}: no kit cell netlist")
+    try:
+        path = kit.path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     match = re.search(rf"(?ims)^\.subckt\s+{DRIVER}\s.*?^\.ends", path.read_text())
     if not match:
         raise BenchError(f"{path}: no {DRIVER}")
@@ -176,10 +175,10 @@ def model_header(header, process):
         raise BenchError(f"{header.path}: no .option line")
     if process is None:
         return header.text
-    pdk_root = os.environ.get("PDK_ROOT")
-    models = Path(pdk_root or "") / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise BenchError(f"{models}: no kit models")
+    try:
+        models = kit.models()
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     return "\n".join([f"* {process} models in place of the header's", f'.lib "{models}" {process}'] + lines[first:]) + "\n"
 
 

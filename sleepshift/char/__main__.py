@@ -7,14 +7,16 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from sleepshift import cdl, logic
+from sleepshift import cdl, kit, logic
 from sleepshift.char import corners as corner_data
 from sleepshift.char import sim
 from sleepshift.char.arcs import arcs_of, slowest
 from sleepshift.rules import ROOT
+from sleepshift.stage import Stage, StageError
 from sleepshift.views import liberty, verilog
 
 CELLS = ("sleepshift__iso0p_1", "sleepshift__iso1p_1", "sleepshift__lsup_1", "sleepshift__lsupiso0_1")
@@ -54,9 +56,27 @@ class Job:
         self.deck, self.folder, self.pin, self.side = deck, folder, pin, side
         self.log = None
 
-    def __call__(self):
-        self.log = sim.run(self.deck, self.folder)
+    def __call__(self, stop=None):
+        self.log = sim.run(self.deck, self.folder, stop=stop)
         return self
+
+
+def run_all(jobs, workers):
+    """Run the jobs; the first failure stops the others and is raised."""
+    stop = threading.Event()
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    futures = [pool.submit(job, stop) for job in jobs]
+    done = []
+    try:
+        for future in as_completed(futures):
+            done.append(future.result())
+            print(f"sleepshift.char: {len(done)} of {len(jobs)} runs done", flush=True)
+    except BaseException:
+        stop.set()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return done
 
 
 def cell_area(lef_folder, cell):
@@ -271,56 +291,54 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells (default: every characterised cell)")
     args = parser.parse_args(argv)
 
+    out = Path(args.out)
+    cells = args.cells or list(CELLS)
+    stage = Stage([Path(args.verilog) / f"{cell}.v" for cell in cells], [out / "*.lib"])
+    if args.input_load:
+        stage.add(args.input_load)
     try:
-        every = corner_data.load()
-        names = args.corner or sorted(every)
-        unknown = [name for name in names if name not in every]
-        if unknown:
-            raise sim.CharError(f"unknown corner {unknown}")
-        corners = [every[name] for name in names]
-        options = corner_data.spice_options()
-        cells = args.cells or list(CELLS)
-        areas = {cell: cell_area(args.lef, cell) for cell in cells}
-        jobs, shapes = plan(cells, corners, args.netlists, args.work, options)
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            done = list(pool.map(lambda job: job(), jobs))
-        results = {}
-        for job in done:
-            key = "leakage" if job.kind == "leakage" else job.pin
-            side = None if job.kind == "leakage" else tuple(sorted(job.side.items()))
-            results[(job.cell, job.corner.name, key, side)] = job
-        texts, models, loads = {}, {}, {}
-        for corner in corners:
-            data = [cell_data(cell, corner, shapes, results, areas[cell]) for cell in cells]
-            for cell in cells:
-                loads[(cell, corner.name)] = input_loads(cell, corner, shapes, results)
-            texts[corner.name] = (corner, liberty.library(corner, sim.SLEWS, sim.LOADS, data))
-            if corner.name == SPECIFY_CORNER:
-                for item in data:
-                    subckt = cdl.read(ROOT / "cells" / f"{item.name}.cdl", item.name)
-                    models[item.name] = verilog.cell_model(subckt, specify_delays(item))
-    except (sim.CharError, corner_data.CornerError, logic.LogicError, cdl.CdlError, ValueError) as error:
+        with stage:
+            kit.folder()
+            every = corner_data.load()
+            names = args.corner or sorted(every)
+            unknown = [name for name in names if name not in every]
+            if unknown:
+                raise sim.CharError(f"unknown corner {unknown}")
+            if SPECIFY_CORNER not in names:
+                stage.targets = [target for target in stage.targets if target.suffix != ".v"]
+            corners = [every[name] for name in names]
+            for corner in corners:
+                stage.add(out / Path(corner.lib).name)
+            options = corner_data.spice_options()
+            areas = {cell: cell_area(args.lef, cell) for cell in cells}
+            jobs, shapes = plan(cells, corners, args.netlists, args.work, options)
+            print(f"sleepshift.char: {len(jobs)} runs planned, {max(1, args.jobs)} at once", flush=True)
+            results = {}
+            for job in run_all(jobs, args.jobs):
+                key = "leakage" if job.kind == "leakage" else job.pin
+                side = None if job.kind == "leakage" else tuple(sorted(job.side.items()))
+                results[(job.cell, job.corner.name, key, side)] = job
+            loads = {}
+            for corner in corners:
+                data = [cell_data(cell, corner, shapes, results, areas[cell]) for cell in cells]
+                for cell in cells:
+                    loads[(cell, corner.name)] = input_loads(cell, corner, shapes, results)
+                text = liberty.library(corner, sim.SLEWS, sim.LOADS, data)
+                stage.write(out / Path(corner.lib).name, text)
+                print(f"{out / Path(corner.lib).name}: {len(text.splitlines())} lines")
+                if corner.name == SPECIFY_CORNER:
+                    for item in data:
+                        subckt = cdl.read(ROOT / "cells" / f"{item.name}.cdl", item.name)
+                        stage.write(Path(args.verilog) / f"{item.name}.v",
+                                    verilog.cell_model(subckt, specify_delays(item)))
+            if args.input_load:
+                stage.write(args.input_load, input_load_text(loads))
+                print(f"{args.input_load}: {sum(len(rows) for rows in loads.values())} rows")
+    except (sim.CharError, corner_data.CornerError, logic.LogicError, cdl.CdlError, kit.KitError, StageError,
+            OSError, ValueError) as error:
         print(f"sleepshift.char: {error}", file=sys.stderr)
         return 1
-
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for corner, text in texts.values():
-        target = out / Path(corner.lib).name
-        partial = target.with_suffix(".lib.partial")
-        partial.write_text(text)
-        partial.replace(target)
-        print(f"{target}: {len(text.splitlines())} lines")
-    if args.input_load:
-        Path(args.input_load).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.input_load).write_text(input_load_text(loads))
-        print(f"{args.input_load}: {sum(len(rows) for rows in loads.values())} rows")
-    if models:
-        Path(args.verilog).mkdir(parents=True, exist_ok=True)
-        for name, text in models.items():
-            Path(args.verilog, f"{name}.v").write_text(text)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 """Reads the corners of the locked specification and writes model headers."""
 
-import os
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sleepshift import kit
 from sleepshift.rules import ROOT
 
 SPEC = ROOT / "signoff" / "sleepshift.limits.toml"
@@ -67,12 +67,10 @@ def spice_options(path=CONFIG):
 
 def header(corner, options):
     """Model includes of the combined library for one corner."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CornerError("PDK_ROOT is not set")
-    base = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-    if not base.is_dir():
-        raise CornerError(f"{base}: no combined models")
+    try:
+        base = kit.path("libs.tech", "combined")
+    except kit.KitError as error:
+        raise CornerError(str(error)) from None
     res, cap = RESCAP[corner.res], RESCAP[corner.cap]
     rescap = f"res_{res}__cap_{cap}"
     files = [

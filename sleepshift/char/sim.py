@@ -265,8 +265,27 @@ def read_leakage(log, count, input_supply=None):
 # ----------------------------------------------------------------------------
 # Running ngspice
 # ----------------------------------------------------------------------------
-def run(deck_text, folder, ngspice="ngspice"):
-    """Run one deck in its own folder, single-threaded; return the log."""
+POLL_S = 0.2
+
+
+class Stopped(CharError):
+    """A run ended early because another run failed."""
+
+
+def error_line(log):
+    """The first line of an ngspice log that reports an error, or None."""
+    for line in log.splitlines():
+        lowered = line.lower()
+        if ("error" in lowered and "reltol" not in lowered) or "could not find" in lowered or "failed" in lowered:
+            return line.strip()
+    return None
+
+
+def run(deck_text, folder, ngspice="ngspice", stop=None):
+    """Run one deck in its own folder, single-threaded; return the log.
+
+    A set stop event kills the run and raises Stopped.
+    """
     folder = Path(folder)
     try:
         ngspice_setup.prepare(folder)
@@ -276,18 +295,30 @@ def run(deck_text, folder, ngspice="ngspice"):
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=env)
+        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True, env=env)
     except FileNotFoundError as error:
         raise CharError(f"{folder}: ngspice cannot be started ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise CharError(f"{folder}: ngspice ran past {TIMEOUT} s") from error
-    log = result.stdout + result.stderr
+    waited = 0.0
+    while True:
+        try:
+            log, _ = process.communicate(timeout=POLL_S)
+            break
+        except subprocess.TimeoutExpired:
+            waited += POLL_S
+        if stop is not None and stop.is_set():
+            process.kill()
+            process.communicate()
+            raise Stopped(f"{deck}: stopped")
+        if waited > TIMEOUT:
+            process.kill()
+            process.communicate()
+            raise CharError(f"{deck}: ngspice ran past {TIMEOUT} s")
     (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise CharError(f"{folder}: ngspice exited {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if ("error" in lowered and "reltol" not in lowered) or "could not find" in lowered or "failed" in lowered:
-            raise CharError(f"{folder}: {line.strip()}")
+    first = error_line(log)
+    if process.returncode != 0:
+        shown = f"'{first}'" if first else "no error line in its log"
+        raise CharError(f"{deck}: ngspice exited {process.returncode}, first error {shown} (log {folder / 'run.log'})")
+    if first:
+        raise CharError(f"{deck}: ngspice printed '{first}' (log {folder / 'run.log'})")
     return log

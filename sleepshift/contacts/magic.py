@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy
 
+from sleepshift import kit
+
 # ----------------------------------------------------------------------------
 # Styles and limits
 # ----------------------------------------------------------------------------
@@ -51,14 +53,10 @@ class NetworkError(ValueError):
 # Runner
 # ----------------------------------------------------------------------------
 def rcfile():
-    pdk_root = os.environ.get("PDK_ROOT")
-    pdk = os.environ.get("PDK", "sky130A")
-    if not pdk_root:
-        raise MagicError("PDK_ROOT is not set")
-    path = Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
-    if not path.is_file():
-        raise MagicError(f"{path}: no Magic start-up file")
-    return path
+    try:
+        return kit.path("libs.tech", "magic", f"{kit.name()}.magicrc")
+    except kit.KitError as error:
+        raise MagicError(str(error)) from None
 
 
 def tech_commands(tech):

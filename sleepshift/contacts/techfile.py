@@ -4,10 +4,11 @@
 """Contact and sheet resistance of each extraction style of the Magic tech file."""
 
 import functools
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from sleepshift import kit
 
 # ----------------------------------------------------------------------------
 # Forms of the fields
@@ -45,14 +46,19 @@ class Sheet:
 class Style:
     """Contact and sheet resistance of one extraction style and variant."""
 
-    def __init__(self, name, line, layers):
+    def __init__(self, name, line, layers, filename="tech file"):
         self.name          = name
         self.line          = line
         self.layers        = layers
+        self.filename      = filename
         self.contacts      = {}
         self.contact_lines = {}
         self.sheet_rules   = []
         self.sheets        = {}
+
+    @property
+    def where(self):
+        return f"{self.filename} style {self.name} (line {self.line})"
 
     def __repr__(self):
         return f"Style({self.name!r}, {len(self.contacts)} contacts, {len(self.sheets)} sheets)"
@@ -68,7 +74,7 @@ class Style:
                 if self.layers.canonical(written) == wanted:
                     return value
 
-        raise TechError(f"style {self.name}: no contact resistance for {name!r}")
+        raise TechError(f"{self.where}: no contact resistance for {name!r}")
 
     def sheet(self, name):
         """Milliohm per square of a layer or type, by name."""
@@ -99,21 +105,21 @@ class Style:
 
         if not found:
             if self.layers is None:
-                raise TechError(f"style {self.name}: no resist line names {name!r}")
-            kind, plane = self.layers.image(name, f"style {self.name}: sheet lookup")
+                raise TechError(f"{self.where}: no resist line names {name!r}")
+            kind, plane = self.layers.image(name, f"{self.where}: sheet lookup")
             found = [rule for rule in self.sheet_rules
                      if self.layers.rule_plane(rule) in (None, plane)
                      and kind in self.layers.rule_types(rule)]
 
         if not found:
-            raise TechError(f"style {self.name}: no sheet resistance for {name!r}")
+            raise TechError(f"{self.where}: no sheet resistance for {name!r}")
         if len(found) > 1:
             lines = ", ".join(str(rule.line) for rule in found)
-            raise TechError(f"style {self.name}: {name!r} is ambiguous, resist lines {lines}")
+            raise TechError(f"{self.where}: {name!r} is ambiguous, resist lines {lines}")
 
         rule = found[0]
         if rule.milliohm is None:
-            raise TechError(f"style {self.name}: {name!r} is not an electrical node "
+            raise TechError(f"{self.where}: {name!r} is not an electrical node "
                             f"(resist line {rule.line})")
         return rule
 
@@ -397,7 +403,7 @@ def read_extract(statements, layers, filename):
             for key in keys:
                 if key in styles:
                     raise TechError(f"{where}: style {key} is declared twice")
-                styles[key] = Style(key, number, layers)
+                styles[key] = Style(key, number, layers, filename)
             active = keys
             continue
 
@@ -465,12 +471,10 @@ def read_extract(statements, layers, filename):
 # ----------------------------------------------------------------------------
 def default_path():
     """$PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech"""
-    root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
-    if not root:
-        raise TechError("PDK_ROOT is not set, so the Magic tech file cannot be found")
-    if not pdk:
-        raise TechError("PDK is not set, so the Magic tech file cannot be found")
-    return Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
+    try:
+        return kit.folder() / "libs.tech" / "magic" / f"{kit.name()}.tech"
+    except kit.KitError as error:
+        raise TechError(str(error)) from None
 
 
 def load(path=None):
@@ -517,3 +521,12 @@ def ohms_per_cut(style, contact):
 def ohms_per_square(style, layer):
     """Ohm per square of a layer or type; style is a Style or a style name."""
     return _style(style).sheet(layer) / MILLIOHM_PER_OHM
+
+
+def require(styles, contacts=(), sheets=()):
+    """Raise unless every style gives each contact and sheet value."""
+    for style in styles:
+        for name in contacts:
+            ohms_per_cut(style, name)
+        for name in sheets:
+            ohms_per_square(style, name)

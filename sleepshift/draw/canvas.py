@@ -7,6 +7,10 @@ from dataclasses import dataclass
 
 import gdstk
 
+# least width of a drawn layer, and the one size of each cut
+WIDTHS = {"nwell": "nwell.1", "diff": "difftap.1", "poly": "poly.1a", "li1": "li.1", "met1": "m1.1", "met2": "m2.1"}
+CUTS   = {"licon1": "licon.1", "mcon": "ct.1", "via": "via.1a"}
+
 
 class DrawError(ValueError):
     """A shape that the rules do not allow or a cell that cannot be placed."""
@@ -44,6 +48,8 @@ class Canvas:
     def __init__(self, name, rules):
         self.name = name
         self.rules = rules
+        self.widths = {layer: rules[rule] for layer, rule in WIDTHS.items()}
+        self.cuts = {layer: rules[rule] for layer, rule in CUTS.items()}
         self.shapes = []
         self.labels = []
         self.pins = []
@@ -57,6 +63,14 @@ class Canvas:
         y0, y1 = sorted((self.snap(y0), self.snap(y1)))
         if x1 <= x0 or y1 <= y0:
             raise DrawError(f"{self.name}: empty {layer} shape at ({x0}, {y0})")
+        narrow = min(x1 - x0, y1 - y0)
+        if layer in self.widths and narrow < self.widths[layer] - 1e-9:
+            raise DrawError(f"{self.name}: {layer} shape at ({x0}, {y0}) is {narrow:.3f} um wide, "
+                            f"under {WIDTHS[layer]} = {self.widths[layer]:g} um")
+        size = self.cuts.get(layer)
+        if size is not None and max(abs(x1 - x0 - size), abs(y1 - y0 - size)) > 1e-9:
+            raise DrawError(f"{self.name}: {layer} cut at ({x0}, {y0}) is {x1 - x0:.3f} x {y1 - y0:.3f} um, "
+                            f"not {CUTS[layer]} = {size:g} um square")
         shape = Rect(layer, x0, y0, x1, y1, net)
         self.shapes.append(shape)
         return shape
