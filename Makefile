@@ -11,6 +11,26 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 SHELL   := /bin/bash
 
 CELLS   := sleepshift__iso0p_1 sleepshift__iso1p_1 sleepshift__lsup_1 sleepshift__lsupiso0_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+
+# ----------------------------------------------------------------------------
+# Files each step writes, and the sources each step reads
+# ----------------------------------------------------------------------------
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+PLANS     := $(CELLS:%=$(BUILD)/gds/%.plan.json)
+LEFS      := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/sleepshift__site.lef
+NETLISTS  := $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIBS      := $(CORNERS:%=$(BUILD)/lib/sleepshift__%.lib)
+MODELS    := $(CELLS:%=$(BUILD)/verilog/%.v)
+INPUTLOAD := $(BUILD)/lib/input_load.rst
+
+PACKAGE      := $(wildcard sleepshift/*.py)
+DRAWING_SRC  := $(PACKAGE) $(wildcard sleepshift/draw/*.py sleepshift/cells/*.py sleepshift/views/*.py \
+                sleepshift/contacts/*.py) $(wildcard cells/*.cdl) rules/sky130.toml rules/template.toml
+CHAR_SRC     := $(PACKAGE) $(wildcard sleepshift/char/*.py sleepshift/views/*.py) $(wildcard cells/*.cdl) \
+                signoff/sleepshift.toml signoff/sleepshift.limits.toml
+BLOCK_SRC    := $(wildcard block/*.tcl block/*.mk block/*.sdc block/rtl/*.v) lef/sleepshift__site.lef \
+                $(CELLS:%=lef/%.lef) lib/sleepshift__tt_025C_1v80.lib
 
 .PHONY: all venv cells lib block views docs test signoff check clean
 
@@ -27,27 +47,40 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Cells: GDS, LEF and Verilog under build/
+# Cells: GDS, terminal plan, LEF and Verilog under build/
 # ----------------------------------------------------------------------------
-cells: $(VENV)/.installed
-	$(PYTHON) -m sleepshift.generate --build $(BUILD) --lef $(BUILD)/lef --verilog $(BUILD)/verilog
+# A failed step removes its own outputs and the views that later steps made
+# from the old ones, so a rerun of make starts from that step.
+cells: $(GDS)
+
+$(GDS) $(PLANS) $(LEFS) &: $(VENV)/.installed $(DRAWING_SRC)
+	$(PYTHON) -m sleepshift.generate --build $(BUILD) --lef $(BUILD)/lef --verilog $(BUILD)/verilog \
+		--stale '$(BUILD)/extracted/*.spice' --stale '$(BUILD)/lib/*'
 
 # ----------------------------------------------------------------------------
 # Liberty and Verilog specify from ngspice runs on the extracted netlists
 # ----------------------------------------------------------------------------
-lib: cells
-	signoff extract signoff/sleepshift.toml $(CELLS)
+$(NETLISTS) &: $(GDS) signoff/sleepshift.toml
+	$(PYTHON) -m sleepshift.extract signoff/sleepshift.toml --to $(BUILD)/extracted \
+		--stale '$(BUILD)/lib/*' --stale '$(BUILD)/verilog/*.v' $(CELLS)
+
+lib: $(LIBS)
+
+$(LIBS) $(MODELS) $(INPUTLOAD) &: $(NETLISTS) $(LEFS) $(CHAR_SRC)
 	$(PYTHON) -m sleepshift.char --netlists $(BUILD)/extracted --lef $(BUILD)/lef \
-		--work $(BUILD)/char --out $(BUILD)/lib --verilog $(BUILD)/verilog \
-		--input-load $(BUILD)/lib/input_load.rst
+		--work $(BUILD)/char --out $(BUILD)/lib --verilog $(BUILD)/verilog --input-load $(INPUTLOAD)
 
 # ----------------------------------------------------------------------------
 # Routed block: OpenROAD-flow-scripts to 6_final, one seed
 # ----------------------------------------------------------------------------
 BLOCK_WORK    := $(BUILD)/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/sleepshift_block/base
+BLOCK_VIEWS   := $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds $(BLOCK_WORK)/6_final.v
 
-block: all
+block: $(BLOCK_VIEWS)
+
+$(BLOCK_VIEWS) &: $(GDS) $(BLOCK_SRC)
+	rm -f $(BLOCK_VIEWS)
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc) finish
@@ -74,9 +107,11 @@ test: all block
 signoff: all block
 	time signoff run signoff/sleepshift.toml
 
-check: test signoff
+# The pending list comes first, so that the verdict is the last line printed
+check: test
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/sleepshift.toml
 
 clean:
 	rm -rf $(BUILD)

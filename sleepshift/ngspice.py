@@ -3,13 +3,21 @@
 # ----------------------------------------------------------------------------
 """The kit's ngspice start-up file, written beside each deck."""
 
+import os
+import subprocess
 from pathlib import Path
 
 from sleepshift import kit
 
+POLL_S = 0.2
+
 
 class StartupError(RuntimeError):
     """The kit's start-up file cannot be found."""
+
+
+class Stopped(RuntimeError):
+    """A run killed because another run of the same step failed."""
 
 
 def startup_text():
@@ -30,3 +38,28 @@ def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(startup_text())
+
+
+def execute(command, folder, timeout, stop=None):
+    """Run a command in a folder with one thread; return its exit code and output.
+
+    A set stop event kills the command and raises Stopped.
+    """
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, text=True, errors="replace",
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    waited = 0.0
+    while True:
+        try:
+            output, _ = process.communicate(timeout=POLL_S)
+            return process.returncode, output
+        except subprocess.TimeoutExpired:
+            waited += POLL_S
+        if stop is not None and stop.is_set():
+            process.kill()
+            process.communicate()
+            raise Stopped(f"{folder}: stopped after another run failed")
+        if waited >= timeout:
+            process.kill()
+            process.communicate()
+            raise subprocess.TimeoutExpired(command, timeout)

@@ -9,7 +9,8 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -310,7 +311,7 @@ def _read(path):
     return path.read_text(errors="replace") if path.is_file() else None
 
 
-def simulate_one(size, corner, folder, lib, ngspice=NGSPICE, timeout=TIMEOUT):
+def simulate_one(size, corner, folder, lib, ngspice=NGSPICE, timeout=TIMEOUT, stop=None):
     """Run ngspice on one size at one corner in its own folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -322,16 +323,15 @@ def simulate_one(size, corner, folder, lib, ngspice=NGSPICE, timeout=TIMEOUT):
         return Run(size, corner, failures=[f"{size} {corner} every temperature: {error}"])
     (folder / DECK).write_text(deck(size, corner, lib))
 
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run([*ngspice, "-b", "-o", LOG, DECK], cwd=folder, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=timeout)
+        code, _ = ngspice_setup.execute([*ngspice, "-b", "-o", LOG, DECK], folder, timeout, stop)
     except FileNotFoundError:
         return Run(size, corner, failures=[f"{size} {corner} every temperature: no command {ngspice[0]}"])
     except subprocess.TimeoutExpired:
         return Run(size, corner, failures=[f"{size} {corner} every temperature: ngspice ran past {timeout} s"])
-    return read_run(size, corner, done.returncode, _read(folder / LOG), _read(folder / RESULTS))
+    except ngspice_setup.Stopped as error:
+        return Run(size, corner, failures=[str(error)])
+    return read_run(size, corner, code, _read(folder / LOG), _read(folder / RESULTS))
 
 
 def workers(limit=None):
@@ -340,20 +340,37 @@ def workers(limit=None):
     return max(1, min(count, limit or count))
 
 
-def simulate(sizes, out, jobs=None, ngspice=NGSPICE, lib=None):
-    """Run every size at every corner, one ngspice process each, and return the runs."""
-    lib   = lib or library()
-    out   = Path(out)
-    tasks = [(size, corner) for size in sizes for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=workers(jobs)) as pool:
-        futures = [pool.submit(simulate_one, size, corner, out / f"{size.folder}_{corner}", lib, ngspice)
-                   for size, corner in tasks]
-        return [future.result() for future in futures]
+def simulate(sizes, out, jobs=None, ngspice=NGSPICE, lib=None, stop_on_failure=False):
+    """Run every size at every corner, one ngspice process each, and return the runs.
+
+    With stop_on_failure, the first run that fails kills the others and
+    raises ScreenError with its deck and its first failure.
+    """
+    lib     = lib or library()
+    out     = Path(out)
+    folders = {(size, corner): out / f"{size.folder}_{corner}" for size in sizes for corner in CORNERS}
+    stop    = threading.Event()
+    pool    = ThreadPoolExecutor(max_workers=workers(jobs))
+    futures = {pool.submit(simulate_one, size, corner, folder, lib, ngspice, TIMEOUT, stop): (size, corner)
+               for (size, corner), folder in folders.items()}
+    runs    = {}
+    try:
+        for future in as_completed(futures):
+            run = future.result()
+            runs[futures[future]] = run
+            if stop_on_failure:
+                print(f"screen: {len(runs)} of {len(futures)} runs done", flush=True)
+                if run.failures:
+                    stop.set()
+                    raise ScreenError([f"{folders[futures[future]] / DECK}: {run.failures[0]}"])
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return [runs[key] for key in folders]
 
 
 def screen(sizes, out, jobs=None, ngspice=NGSPICE, lib=None):
     """Simulate and judge the sizes; raise ScreenError on any failure."""
-    runs     = simulate(sizes, out, jobs, ngspice, lib)
+    runs     = simulate(sizes, out, jobs, ngspice, lib, stop_on_failure=True)
     failures = judge(runs)
     if failures:
         raise ScreenError(failures, runs)

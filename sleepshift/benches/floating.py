@@ -9,6 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sleepshift import kit
 from sleepshift.benches import static
 from sleepshift.benches.static import BenchError
 from sleepshift.rules import ROOT
@@ -260,13 +261,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else ROOT / "build" / "benches" / "floating" / args.cell
     try:
+        kit.folder()
         vdd = float(os.environ["SIGNOFF_VDD"])
         header, sweeps = run(args.cell, out, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
                              vdd, os.environ.get("SIGNOFF_TEMP"))
     except KeyError as error:
         print(f"floating: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, kit.KitError, OSError, ValueError) as error:
         print(f"floating: {error}", file=sys.stderr)
         return 1
 

@@ -77,6 +77,8 @@ def schematic_devices(subckt):
 
 
 def run(cell, out, netlist=None, folder=None):
+    if not (ROOT / "cells" / f"{cell}.cdl").is_file():
+        raise check.CheckError(f"{cell}: no such cell, cells/ holds no schematic of it")
     folder = Path(folder) if folder is not None else ROOT / "build" / "gds"
     gds = folder / f"{cell}.gds"
     plan_path = folder / f"{cell}.plan.json"

@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sleepshift import ngspice
+from sleepshift import kit, ngspice
 from sleepshift.rules import ROOT
 
 # ----------------------------------------------------------------------------
@@ -390,6 +390,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else ROOT / "build" / "benches" / "static" / args.cell
     try:
+        kit.folder()
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = os.environ.get("SIGNOFF_TEMP")
         cell = CELLS.get(args.cell)
@@ -400,7 +401,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"static: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, kit.KitError, OSError, ValueError) as error:
         print(f"static: {error}", file=sys.stderr)
         return 1
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sleepshift import kit
-from sleepshift.benches.static import (BenchError, read_header, run_ngspice, subckt_ports)
+from sleepshift.benches.static import (CELLS, BenchError, read_header, run_ngspice, subckt_ports)
 from sleepshift.contacts import magic
 from sleepshift.rules import ROOT
 
@@ -296,6 +296,9 @@ def search(cell, ports, header_text, netlist, cases, levels, folder, name):
 # Bench
 # ----------------------------------------------------------------------------
 def run(cell, out, header_path, netlist, vdd, vin, process, temp=None):
+    shifters = sorted(name for name, entry in CELLS.items() if entry.input_supply == "VPWRIN")
+    if cell not in shifters:
+        raise BenchError(f"{cell}: not a shifter with VPWRIN (shifters: {', '.join(shifters)})")
     out = Path(out)
     header = read_header(header_path, temp)
     ports = subckt_ports(netlist, cell)
@@ -322,6 +325,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else ROOT / "build" / "benches" / "vpwrin_min" / args.cell
     try:
+        kit.folder()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vin = float(os.environ["SIGNOFF_VPWRIN"])
         process = os.environ["SIGNOFF_PROCESS"]
@@ -330,7 +334,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"vpwrin_min: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, magic.MagicError, OSError, ValueError) as error:
+    except (BenchError, kit.KitError, magic.MagicError, OSError, ValueError) as error:
         print(f"vpwrin_min: {error}", file=sys.stderr)
         return 1
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 """One ngspice process per cell, corner and arc, stepping the grid."""
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -265,13 +264,6 @@ def read_leakage(log, count, input_supply=None):
 # ----------------------------------------------------------------------------
 # Running ngspice
 # ----------------------------------------------------------------------------
-POLL_S = 0.2
-
-
-class Stopped(CharError):
-    """A run ended early because another run failed."""
-
-
 def error_line(log):
     """The first line of an ngspice log that reports an error, or None."""
     for line in log.splitlines():
@@ -282,10 +274,7 @@ def error_line(log):
 
 
 def run(deck_text, folder, ngspice="ngspice", stop=None):
-    """Run one deck in its own folder, single-threaded; return the log.
-
-    A set stop event kills the run and raises Stopped.
-    """
+    """Run one deck in its own folder, single-threaded; return the log."""
     folder = Path(folder)
     try:
         ngspice_setup.prepare(folder)
@@ -293,32 +282,19 @@ def run(deck_text, folder, ngspice="ngspice", stop=None):
         raise CharError(str(error)) from error
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True, env=env)
+        code, log = ngspice_setup.execute([ngspice, "-b", deck.name], folder, TIMEOUT, stop)
     except FileNotFoundError as error:
         raise CharError(f"{folder}: ngspice cannot be started ({error})") from error
-    waited = 0.0
-    while True:
-        try:
-            log, _ = process.communicate(timeout=POLL_S)
-            break
-        except subprocess.TimeoutExpired:
-            waited += POLL_S
-        if stop is not None and stop.is_set():
-            process.kill()
-            process.communicate()
-            raise Stopped(f"{deck}: stopped")
-        if waited > TIMEOUT:
-            process.kill()
-            process.communicate()
-            raise CharError(f"{deck}: ngspice ran past {TIMEOUT} s")
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{deck}: ngspice ran past {TIMEOUT} s") from None
+    except ngspice_setup.Stopped as error:
+        raise CharError(str(error)) from None
     (folder / "run.log").write_text(log)
     first = error_line(log)
-    if process.returncode != 0:
-        shown = f"'{first}'" if first else "no error line in its log"
-        raise CharError(f"{deck}: ngspice exited {process.returncode}, first error {shown} (log {folder / 'run.log'})")
+    if code != 0:
+        shown = f"'{first}'" if first else "none in its log"
+        raise CharError(f"{deck}: ngspice exited {code}, first error line {shown}")
     if first:
-        raise CharError(f"{deck}: ngspice printed '{first}' (log {folder / 'run.log'})")
+        raise CharError(f"{deck}: ngspice printed '{first}'")
     return log

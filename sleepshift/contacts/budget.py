@@ -9,7 +9,8 @@ One cut's resistance is the tech file's, in the nominal extraction style.
 """
 
 import json
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from sleepshift import screen
@@ -37,17 +38,26 @@ def on_resistances(sizes, folder):
         cache = {"library": str(lib), "ohms": {}}
     wanted = [size for size in sizes if str(size) not in cache["ohms"]]
 
-    def run(size):
-        return screen.simulate_one(size, "tt", folder / size.folder, lib)
-
-    with ThreadPoolExecutor(max_workers=screen.workers()) as pool:
-        for result in pool.map(run, wanted):
+    # the first failed run stops the others
+    stop = threading.Event()
+    pool = ThreadPoolExecutor(max_workers=screen.workers())
+    futures = [pool.submit(screen.simulate_one, size, "tt", folder / size.folder, lib, screen.NGSPICE,
+                           screen.TIMEOUT, stop) for size in wanted]
+    try:
+        for future in as_completed(futures):
+            result = future.result()
+            deck = folder / result.size.folder / screen.DECK
             if result.failures or TEMP not in result.points:
-                raise BudgetError(f"{result.size}: no on current at tt and {TEMP} C: {result.failures}")
+                stop.set()
+                first = result.failures[0] if result.failures else "no result"
+                raise BudgetError(f"{deck}: no on current at tt and {TEMP} C ({first})")
             current = result.points[TEMP].ion
             if not current > 0:
-                raise BudgetError(f"{result.size}: on current {current} A is not positive")
+                stop.set()
+                raise BudgetError(f"{deck}: on current {current} A is not positive")
             cache["ohms"][str(result.size)] = 0.75 * VDD / current
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     if wanted:
         cache_path.write_text(json.dumps(cache, indent=1, sort_keys=True))
     return {size: cache["ohms"][str(size)] for size in sizes}

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 """Writes canned ngspice output; the first argument names the case."""
 
+import re
 import shutil
 import sys
+import time
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
@@ -22,6 +24,14 @@ if mode in ("good", "garbled", "fatal"):
 if mode == "exit1":
     shutil.copy(CASES / "model" / "ngspice.log", log)
     sys.exit(1)
+
+# the ss run stops without results, and every other run hangs
+if mode == "ss_fails_others_hang":
+    if re.search(r'(?m)^\.lib ".*" ss$', Path(sys.argv[-1]).read_text()):
+        shutil.copy(CASES / "model" / "ngspice.log", log)
+        sys.exit(1)
+    time.sleep(120)
+    sys.exit(0)
 
 # a run that exits cleanly and writes nothing
 if mode == "silent":
