@@ -47,15 +47,15 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Cells: GDS, terminal plan, LEF and Verilog under build/
+# Cells: GDS, terminal plan and LEF under build/
 # ----------------------------------------------------------------------------
 # A failed step removes its own outputs and the views that later steps made
 # from the old ones, so a rerun of make starts from that step.
 cells: $(GDS)
 
 $(GDS) $(PLANS) $(LEFS) &: $(VENV)/.installed $(DRAWING_SRC)
-	$(PYTHON) -m sleepshift.generate --build $(BUILD) --lef $(BUILD)/lef --verilog $(BUILD)/verilog \
-		--stale '$(BUILD)/extracted/*.spice' --stale '$(BUILD)/lib/*'
+	$(PYTHON) -m sleepshift.generate --build $(BUILD) --lef $(BUILD)/lef \
+		--stale '$(BUILD)/extracted/*.spice' --stale '$(BUILD)/lib/*' --stale '$(BUILD)/verilog/*.v'
 
 # ----------------------------------------------------------------------------
 # Liberty and Verilog specify from ngspice runs on the extracted netlists

@@ -47,7 +47,9 @@ def outputs(names, build, lef_folder, verilog_folder):
     found = [Path(lef_folder) / "sleepshift__site.lef"]
     for name in names:
         found += [Path(build) / "gds" / f"{name}.gds", Path(build) / "gds" / f"{name}.plan.json",
-                  Path(lef_folder) / f"{name}.lef", Path(verilog_folder) / f"{name}.v"]
+                  Path(lef_folder) / f"{name}.lef"]
+        if verilog_folder:
+            found.append(Path(verilog_folder) / f"{name}.v")
     return found
 
 
@@ -57,7 +59,7 @@ def main(argv=None):
     parser.add_argument("--rules", default=None, help="rule table (default rules/sky130.toml)")
     parser.add_argument("--template", default=None, help="template (default rules/template.toml)")
     parser.add_argument("--lef", default="lef", help="folder of LEF views")
-    parser.add_argument("--verilog", default="verilog", help="folder of Verilog views")
+    parser.add_argument("--verilog", default=None, help="folder of Verilog views without specify (default: none)")
     parser.add_argument("--stale", action="append", default=[],
                         help="files of later steps (glob), removed when the generator fails")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
@@ -80,7 +82,8 @@ def main(argv=None):
                 cell.canvas.to_gds(stage.temporary(Path(args.build) / "gds" / f"{name}.gds"))
                 terminal_plan.write(cell.plan, stage.temporary(Path(args.build) / "gds" / f"{name}.plan.json"))
                 stage.write(Path(args.lef) / f"{name}.lef", lef.cell_lef(cell, subckt))
-                stage.write(Path(args.verilog) / f"{name}.v", verilog.cell_model(subckt))
+                if args.verilog:
+                    stage.write(Path(args.verilog) / f"{name}.v", verilog.cell_model(subckt))
                 print(f"{name}: {cell.width:.2f} x {cell.height:.2f} um", flush=True)
             stage.write(Path(args.lef) / "sleepshift__site.lef", lef.site_lef(template))
     except (kit.KitError, rules.RuleError, cdl.CdlError, logic.LogicError, DrawError, ValueError,

@@ -108,9 +108,9 @@ def built(tmp_path):
 
 def generator_step(folder, *extra, env=None):
     build = folder / "build"
-    return run_module("sleepshift.generate", "--build", build, "--lef", build / "lef", "--verilog",
-                      build / "verilog", "--stale", build / "extracted" / "*.spice", "--stale",
-                      build / "lib" / "*", *extra, env=env)
+    return run_module("sleepshift.generate", "--build", build, "--lef", build / "lef",
+                      "--stale", build / "extracted" / "*.spice", "--stale", build / "lib" / "*",
+                      "--stale", build / "verilog" / "*.v", *extra, env=env)
 
 
 def extraction_step(folder):

@@ -82,7 +82,7 @@ def test_placement_refuses_a_narrow_nfet():
     text = re.sub(r"(XMN1 nor A VGND VNB sky130_fd_pr__nfet_01v8 w=)[0-9.]+", r"\g<1>0.36", text)
     subckt = cdl.parse(text)["sleepshift__iso1p_1"]
     table = rules.load()
-    with pytest.raises(rules.RuleError, match="XMN1: W 0.36 is under the floor"):
+    with pytest.raises(rules.RuleError, match="XMN1: W 0.36 um is under the floor devices.width_floor"):
         generate.FAMILIES["sleepshift__iso1p_1"](subckt, table, rules.load_template(table))
 
 

@@ -318,6 +318,16 @@ def run(cell, out, header_path, netlist, vdd, vin, process, temp=None):
     return header, found
 
 
+def figures(found, vdd):
+    """(name, highest floor) of each figure whose cases all have a floor."""
+    corner_ideal = [found[case][0] for case in found if not case.driver and case.vpwr == vdd and "," not in case.name]
+    corner_driven = [found[case][0] for case in found if case.driver and case.vpwr == vdd and "," not in case.name]
+    groups = (("vpwrin_min_v", corner_driven), ("vpwrin_min_ideal_v", corner_ideal),
+              ("vpwrin_min_worst_v", [found[case][0] for case in found if case.driver]),
+              ("vpwrin_min_ideal_worst_v", [found[case][0] for case in found if not case.driver]))
+    return [(name, max(values)) for name, values in groups if values and None not in values]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sleepshift.benches.vpwrin_min")
     parser.add_argument("cell")
@@ -347,14 +357,8 @@ def main(argv=None):
         print(f"case {case.name:40s} floor {shown:32s} steps run {len(verdicts)}")
         if lowest is None:
             undecided.append(case.name)
-    corner_ideal = [found[case][0] for case in found if not case.driver and case.vpwr == vdd and "," not in case.name]
-    corner_driven = [found[case][0] for case in found if case.driver and case.vpwr == vdd and "," not in case.name]
-    figures = (("vpwrin_min_v", corner_driven), ("vpwrin_min_ideal_v", corner_ideal),
-               ("vpwrin_min_worst_v", [found[case][0] for case in found if case.driver]),
-               ("vpwrin_min_ideal_worst_v", [found[case][0] for case in found if not case.driver]))
-    for name, values in figures:
-        if values and None not in values:
-            print(f"{name} = {max(values):.3f}")
+    for name, value in figures(found, vdd):
+        print(f"{name} = {value:.3f}")
     print(f"note: the worst figures take the {SKEWED} models too; they are reported, no row judges them")
     if undecided:
         print(f"vpwrin_min: no step passed for {', '.join(undecided)}; no floor is given for them",

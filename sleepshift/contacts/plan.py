@@ -46,6 +46,12 @@ def _li1_reach(contact, pins):
     return max(min(abs(x - p.cx) + abs(y - p.cy) for p in pins) for x, y in contact.cuts)
 
 
+def check_reach(cell_name, net, reach):
+    if reach > LONGEST_LI1_UM + 1e-9:
+        raise PlanError(f"{cell_name}: {net} runs {reach:.3f} um on li1 from its cuts to its pin, "
+                        f"over {LONGEST_LI1_UM} um")
+
+
 def build(cell, tech=None, budget=None):
     """The plan of a drawn RowCell; tech gives the share of Ron per style."""
     canvas = cell.canvas
@@ -53,10 +59,7 @@ def build(cell, tech=None, budget=None):
     for row in ("n", "p"):
         for contact in cell.contacts[row]:
             pins = [shape for net, layer, shape in canvas.pins if net == contact.net and layer == "li1"]
-            reach = _li1_reach(contact, pins)
-            if reach > LONGEST_LI1_UM + 1e-9:
-                raise PlanError(f"{cell.subckt.name}: {contact.net} runs {reach:.2f} um on li1 from its cuts "
-                                f"to its pin, over {LONGEST_LI1_UM} um")
+            check_reach(cell.subckt.name, contact.net, _li1_reach(contact, pins))
             for name in contact.devices:
                 device = cell.devices[name]
                 terminal = "d" if device.drain == contact.net else "s"
