@@ -19,6 +19,7 @@ from sleepshift.char import __main__ as char_main
 from sleepshift.char import sim
 from sleepshift.contacts import budget, techfile
 from sleepshift.screen import Size
+from sleepshift.views import lef
 from sleepshift.stage import Stage, StageError
 
 CELLS = sorted(generate.FAMILIES)
@@ -367,3 +368,27 @@ def test_rcheck_of_an_unknown_cell_names_no_make_step(tmp_path):
 def test_vpwrin_min_refuses_a_cell_that_is_not_a_shifter(tmp_path, cell):
     with pytest.raises(vpwrin_min.BenchError, match=rf"{cell}: not a shifter with VPWRIN"):
         vpwrin_min.run(cell, tmp_path, None, None, 1.8, 1.2, "tt")
+
+
+# ----------------------------------------------------------------------------
+# Every rule of the table is read by the drawing
+# ----------------------------------------------------------------------------
+def test_drawing_reads_exactly_the_rules_of_the_table(tmp_path, monkeypatch):
+    onres = ROOT / "build" / "onres"
+    assert onres.is_dir(), f"{onres}: run make first"
+    shutil.copytree(onres, tmp_path / "onres")
+    read = set()
+    lookup = rules.Rules.__getitem__
+
+    def recording(table, name):
+        read.add(name)
+        return lookup(table, name)
+
+    monkeypatch.setattr(rules.Rules, "__getitem__", recording)
+    table = rules.load()
+    template = rules.load_template(table)
+    for name in CELLS:
+        cell, subckt = generate.build_cell(name, table, template, budget_folder=tmp_path / "onres")
+        lef.cell_lef(cell, subckt)
+    lef.site_lef(template)
+    assert sorted(read) == sorted(rules.DRAWN) == sorted(table.rules)
