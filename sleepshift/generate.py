@@ -58,7 +58,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="folder of built views")
     parser.add_argument("--rules", default=None, help="rule table (default rules/sky130.toml)")
     parser.add_argument("--template", default=None, help="template (default rules/template.toml)")
-    parser.add_argument("--lef", default="lef", help="folder of LEF views")
+    parser.add_argument("--lef", default="build/lef", help="folder of LEF views")
     parser.add_argument("--verilog", default=None, help="folder of Verilog views without specify (default: none)")
     parser.add_argument("--stale", action="append", default=[],
                         help="files of later steps (glob), removed when the generator fails")
