@@ -11,7 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sleepshift.benches.static import (BenchError, read_header, run_ngspice, subckt_ports)
+from sleepshift import kit
+from sleepshift.benches.static import (CELLS, BenchError, read_header, run_ngspice, subckt_ports)
 from sleepshift.contacts import magic
 from sleepshift.rules import ROOT
 
@@ -156,12 +157,10 @@ def same_devices(first, second):
 
 
 def driver_subckt():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise BenchError(f"{path}: no kit cell netlist")
+    try:
+        path = kit.path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     match = re.search(rf"(?ims)^\.subckt\s+{DRIVER}\s.*?^\.ends", path.read_text())
     if not match:
         raise BenchError(f"{path}: no {DRIVER}")
@@ -176,10 +175,10 @@ def model_header(header, process):
         raise BenchError(f"{header.path}: no .option line")
     if process is None:
         return header.text
-    pdk_root = os.environ.get("PDK_ROOT")
-    models = Path(pdk_root or "") / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not models.is_file():
-        raise BenchError(f"{models}: no kit models")
+    try:
+        models = kit.models()
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
     return "\n".join([f"* {process} models in place of the header's", f'.lib "{models}" {process}'] + lines[first:]) + "\n"
 
 
@@ -298,6 +297,9 @@ def search(cell, ports, header_text, netlist, cases, levels, folder, name):
 # ----------------------------------------------------------------------------
 def run(cell, out, header_path, netlist, vdd, vin, process, temp=None, slow=True):
     """Searches on the slow extraction of the cell's layout; with slow False, on netlist itself."""
+    shifters = sorted(name for name, entry in CELLS.items() if entry.input_supply == "VPWRIN")
+    if slow and cell not in shifters:
+        raise BenchError(f"{cell}: not a shifter with VPWRIN (shifters: {', '.join(shifters)})")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     header = read_header(header_path, temp)
@@ -338,6 +340,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else ROOT / "build" / "benches" / "vpwrin_min" / args.cell
     try:
+        kit.folder()
         vdd = float(os.environ["SIGNOFF_VDD"])
         vin = float(os.environ["SIGNOFF_VPWRIN"])
         process = os.environ["SIGNOFF_PROCESS"]
@@ -346,7 +349,7 @@ def main(argv=None):
     except KeyError as error:
         print(f"vpwrin_min: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    except (BenchError, magic.MagicError, OSError, ValueError) as error:
+    except (BenchError, kit.KitError, magic.MagicError, OSError, ValueError) as error:
         print(f"vpwrin_min: {error}", file=sys.stderr)
         return 1
 

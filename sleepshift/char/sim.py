@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 """One ngspice process per cell, corner and arc, stepping the grid."""
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -284,7 +283,16 @@ def read_leakage(log, count, input_supply=None):
 # ----------------------------------------------------------------------------
 # Running ngspice
 # ----------------------------------------------------------------------------
-def run(deck_text, folder, ngspice="ngspice"):
+def error_line(log):
+    """The first line of an ngspice log that reports an error, or None."""
+    for line in log.splitlines():
+        lowered = line.lower()
+        if ("error" in lowered and "reltol" not in lowered) or "could not find" in lowered or "failed" in lowered:
+            return line.strip()
+    return None
+
+
+def run(deck_text, folder, ngspice="ngspice", stop=None):
     """Run one deck in its own folder, single-threaded; return the log."""
     folder = Path(folder)
     try:
@@ -293,20 +301,19 @@ def run(deck_text, folder, ngspice="ngspice"):
         raise CharError(str(error)) from error
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=env)
+        code, log = ngspice_setup.execute([ngspice, "-b", deck.name], folder, TIMEOUT, stop)
     except FileNotFoundError as error:
         raise CharError(f"{folder}: ngspice cannot be started ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise CharError(f"{folder}: ngspice ran past {TIMEOUT} s") from error
-    log = result.stdout + result.stderr
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{deck}: ngspice ran past {TIMEOUT} s") from None
+    except ngspice_setup.Stopped as error:
+        raise CharError(str(error)) from None
     (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise CharError(f"{folder}: ngspice exited {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if ("error" in lowered and "reltol" not in lowered) or "could not find" in lowered or "failed" in lowered:
-            raise CharError(f"{folder}: {line.strip()}")
+    first = error_line(log)
+    if code != 0:
+        shown = f"'{first}'" if first else "none in its log"
+        raise CharError(f"{deck}: ngspice exited {code}, first error line {shown}")
+    if first:
+        raise CharError(f"{deck}: ngspice printed '{first}'")
     return log
