@@ -43,6 +43,9 @@ STRIPS_N = [
 START = {"XMN1": (0.42, 0.18), "XMN2": (0.42, 0.18), "XMP1": (0.42, 0.30), "XMP2": (0.42, 0.30),
          "XMN3": (0.42, 0.15), "XMP3": (1.00, 0.17)}
 
+# NAND pull-ups of iso0p_2
+LONG = dict(START, XMP1=(0.42, 0.65), XMP2=(0.42, 0.65))
+
 # Sizes already in the release-1 and iso0p_2 schematics
 NAND_N_L = (0.15, 0.18)
 NAND_P_L = (0.30, 0.65)
@@ -96,6 +99,7 @@ def final_variants():
         bench.extracted_variant(KIT, RUN / "extracted"),
         bench.schematic_variant("iso0n_1_start", ISO0N_1, START, STRIPS_N),
         bench.schematic_variant("iso0n_1", ISO0N_1, strips=STRIPS_N),
+        bench.schematic_variant("iso0n_1_long", ISO0N_1, LONG, STRIPS_N),
         bench.schematic_variant("iso0n_1_bare", ISO0N_1),
     ]
 
@@ -111,8 +115,10 @@ def step_final():
 def step_delay():
     variants = [bench.kit_variant(KIT),
                 bench.schematic_variant("iso0p_1", ISO0P_1, strips=STRIPS_1),
-                bench.schematic_variant("iso0n_1", ISO0N_1, strips=STRIPS_N)]
-    enables = {KIT: {"SLEEP_B": 1}, "iso0p_1": {"SLEEP": 0}, "iso0n_1": {"SLEEP_B": 1}}
+                bench.schematic_variant("iso0n_1", ISO0N_1, strips=STRIPS_N),
+                bench.schematic_variant("iso0n_1_long", ISO0N_1, LONG, STRIPS_N)]
+    enables = {KIT: {"SLEEP_B": 1}, "iso0p_1": {"SLEEP": 0}, "iso0n_1": {"SLEEP_B": 1},
+               "iso0n_1_long": {"SLEEP_B": 1}}
     result = bench.delay(variants, enables, RUN / "delay")
     save("delay", {label: {"rise": d.rise, "fall": d.fall} for label, d in result.items()})
     print(f"A to X delay at tt 25 C, 1.80 V, {bench.SLEW_NS} ns input (20% to 80%), ps, loads in fF")

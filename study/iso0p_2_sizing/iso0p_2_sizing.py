@@ -42,6 +42,9 @@ DOUBLED = {"XMN0": (0.42, 0.18), "XMP0": (0.42, 0.30), "XMN1": (0.42, 0.18), "XM
            "XMP1": (0.42, 0.30), "XMP2": (0.42, 0.30), "XMN3": (0.42, 0.15), "XMN4": (0.42, 0.15),
            "XMP3": (1.00, 0.17), "XMP4": (1.00, 0.17)}
 
+# Widths of the output nfets, one contact column up to about 0.46 um
+OUTPUT_W = (0.42, 0.46, 0.50, 0.54)
+
 # Lengths of the 0.42 um hvt pfet, clear of the bin that drifts at ss
 PFET_L   = (0.30, 0.32, 0.65, 0.70, 0.80, 1.00)
 SCAN_L   = (0.15, 0.18, 0.25, 0.30, 0.32, 0.61, 0.65, 0.70, 0.80, 1.00)
@@ -137,10 +140,31 @@ def step_delay():
             print(f"  slope ratio {label} / iso0p_1 {edge}: {ratio:.3f} ({verdict} {SLOPE})")
 
 
+def step_output():
+    base     = bench.schematic_variant("iso0p_1", ISO0P_1, strips=STRIPS_1)
+    variants = [base]
+    for w in OUTPUT_W:
+        sizes = {"XMN3": (w, 0.15), "XMN4": (w, 0.15)}
+        variants.append(bench.schematic_variant(f"iso0p_2_n{w:.2f}", ISO0P_2, sizes, STRIPS_2))
+    delays = bench.delay(variants, {variant.label: {"SLEEP": 0} for variant in variants}, RUN / "output_delay")
+    table  = bench.static(variants[1:], list(GATED), RUN / "output_static")
+    save("output", {"delay": {label: {"rise": d.rise, "fall": d.fall} for label, d in delays.items()},
+                    "static": table})
+    print("output nfet width: slope ratio to iso0p_1 (rise, fall), fall delay at 0.5 fF (ps), "
+          "worst state (pA) at tt25 tt100 ss100")
+    for variant in variants[1:]:
+        found = delays[variant.label]
+        rise = found.slope("rise") / delays["iso0p_1"].slope("rise")
+        fall = found.slope("fall") / delays["iso0p_1"].slope("fall")
+        leak = " ".join(f"{max(table[c][variant.label]):8.2f}" for c in GATED)
+        print(f"  {variant.label:16s} {rise:6.3f} {fall:6.3f} {found.fall[0]:7.1f}  {leak}")
+
+
 STEPS = {
     "extract": step_extract,
     "device":  step_device,
     "search":  step_search,
+    "output":  step_output,
     "final":   step_final,
     "delay":   step_delay,
 }
