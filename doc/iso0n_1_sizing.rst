@@ -117,11 +117,15 @@ inputiso0n_1, fall    114.1  124.8  143.9  176.8  242.5  371.2  547.8   3.211
 iso0n_1 has the A to X delays of iso0p_1 to within 0.1 ps. Its falling slope is 1.6 times that of the kit cell,
 because its output nfet is 0.42 um wide against the kit's 0.65 um, as in iso0p_1.
 
-6. Model screen
----------------
+6. Model screen and the project's static bench
+----------------------------------------------
 
 iso0n_1 adds no new size. The model screen over every CDL file of ``cells/`` passed on 2026-12-20 (iso0p_2
 sizing study, section 9).
+
+The project's static bench (``sleepshift.benches.static``) was run on the study netlist of iso0n_1 with the
+states of its cell record (step ``bench``). It printed 2.868, 7.681, 3.864 and 34.115 pA at tt25, tt100, ss100
+and ff100, the worst states of section 4 to within 0.01%.
 
 7. What was not run
 -------------------

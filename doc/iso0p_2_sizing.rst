@@ -219,13 +219,35 @@ the drive requirement of 0.55 is met in schematic simulation. The price is the f
 0.42/0.65 into two output fingers. The kit's isobufsrc_2 rises through two series pfets and has about the rising
 slope of iso0p_1.
 
-9. Model screen
----------------
+The slopes were checked by hand. An output device that discharges the load at its saturation current Idsat
+moves X to 50% in C (VDD / 2) / Idsat, so the slope is VDD / (2 Idsat). The model screen gives Idsat at tt and
+25 C as 185.4 uA for the nfet 0.42/0.15, 203.7 uA for 0.46/0.15 and 123.7 uA for the hvt pfet 1.00/0.17. The
+comparison is shown below (ps/fF).
+
+================  ====  =========  ==========
+edge              hand  simulated  difference
+================  ====  =========  ==========
+iso0p_1, fall     4.86  5.128      +5.6%
+iso0p_1, rise     7.28  7.811      +7.3%
+iso0p_2, fall     2.21  2.512      +13.7%
+iso0p_2, rise     3.64  3.910      +7.4%
+================  ====  =========  ==========
+
+The hand ratios are 0.455 on the falling edge and 0.500 on the rising edge, against 0.490 and 0.501 simulated.
+The larger excess of the falling edge of iso0p_2 is the slow nand edge that section 6 describes.
+
+9. Model screen and the project's static bench
+----------------------------------------------
 
 ``build/venv/bin/python -m sleepshift.screen --jobs 3 --out build/screen_records`` was run on 2026-12-20 over every CDL file
 of ``cells/``, including this cell. It passed on all 11 sizes, among them the two new sizes, hvt pfet 0.42/0.65
 and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at every
 temperature (11.9, 14.5 and 17.4 uA at 25 C).
+
+The project's static bench (``sleepshift.benches.static``) was run on the study netlist of iso0p_2 with the
+states of its cell record (step ``bench``). It printed 2.014, 12.480, 4.310 and 53.990 pA at tt25, tt100, ss100
+and ff100, the worst states of section 7 to within 0.01%. That run shares the models and netlist of the study,
+so it checks the study's deck and the record's states, not the models.
 
 10. What was not run
 --------------------

@@ -14,7 +14,7 @@ from sleepshift.rules import ROOT
 # ----------------------------------------------------------------------------
 # Format
 # ----------------------------------------------------------------------------
-# key: (type, required); a dict type is a table checked by its own entry
+# key: (type, required)
 TOP = {
     "function":  (str, True),
     "output":    (str, True),

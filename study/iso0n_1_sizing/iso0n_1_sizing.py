@@ -129,11 +129,23 @@ def step_delay():
             print(f"  {label:32s} {edge:6s} {row}   slope {delays.slope(edge):6.3f} ps/fF")
 
 
+def step_bench():
+    result = bench.product_static("sleepshift__iso0n_1", ISO0N_1, STRIPS_N, list(CORNERS), RUN / "bench")
+    final  = json.loads((RUN / "final.json").read_text())
+    label  = "iso0n_1"
+    save("bench", result)
+    print("worst state of sleepshift.benches.static on the study netlist against step final (pA)")
+    for corner, (value, state) in result.items():
+        study = max(final[corner][label])
+        print(f"  {corner:6s} {value:8.3f}  final {study:8.3f}  {100 * (value / study - 1):+6.2f} %  {state}")
+
+
 STEPS = {
     "extract": step_extract,
     "search":  step_search,
     "final":   step_final,
     "delay":   step_delay,
+    "bench":   step_bench,
 }
 
 

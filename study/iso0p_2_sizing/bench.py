@@ -335,3 +335,37 @@ def pfet_off(sizes, corners, folder):
         found = branches(out)
         result[corner] = [-found[f"vs{k}"] * 1e12 for k in range(len(sizes))]
     return result
+
+
+# ----------------------------------------------------------------------------
+# The project's static bench on a study netlist
+# ----------------------------------------------------------------------------
+def product_static(name, path, strips, corners, folder):
+    """Worst VPWR + VPB state of sleepshift.benches.static in pA, its states taken from the cell record."""
+    from sleepshift import record
+    from sleepshift.benches import static as product
+
+    found = record.load(ROOT / "cells" / f"{name}.toml")
+    if found.pair or found.input_supply:
+        raise StudyError(f"{name}: only clamps without a pair or input supply are run here")
+
+    # the record's states must be the ones the bench walks for a plain clamp
+    cell = product.Cell(inputs=found.inputs)
+    walked = [(state.levels, state.domain_on) for state in product.states(cell)]
+    if walked != [(state.levels, state.domain) for state in found.states]:
+        raise StudyError(f"{name}: the record's states differ from the bench's")
+    product.CELLS[name] = cell
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(schematic_variant(name, path, strips=strips).text + "\n")
+    result = {}
+    for corner in corners:
+        process, vdd, temp = CORNERS[corner]
+        header = folder / f"header_{corner}.sp"
+        header.write_text(f".lib '{model_lib()}' {process}\n.option gmin=1e-15\n.temp {temp}\n")
+        _, _, results = product.run(name, folder / corner, header, netlist, vdd, None, temp)
+        (figure, value, label), = product.figures(cell, results)
+        result[corner] = (value, label)
+    return result

@@ -160,6 +160,17 @@ def step_output():
         print(f"  {variant.label:16s} {rise:6.3f} {fall:6.3f} {found.fall[0]:7.1f}  {leak}")
 
 
+def step_bench():
+    result = bench.product_static("sleepshift__iso0p_2", ISO0P_2, STRIPS_2, list(CORNERS), RUN / "bench")
+    final  = json.loads((RUN / "final.json").read_text())
+    label  = "iso0p_2"
+    save("bench", result)
+    print("worst state of sleepshift.benches.static on the study netlist against step final (pA)")
+    for corner, (value, state) in result.items():
+        study = max(final[corner][label])
+        print(f"  {corner:6s} {value:8.3f}  final {study:8.3f}  {100 * (value / study - 1):+6.2f} %  {state}")
+
+
 STEPS = {
     "extract": step_extract,
     "device":  step_device,
@@ -167,6 +178,7 @@ STEPS = {
     "output":  step_output,
     "final":   step_final,
     "delay":   step_delay,
+    "bench":   step_bench,
 }
 
 
