@@ -249,10 +249,31 @@ states of its cell record (step ``bench``). It printed 2.014, 12.480, 4.310 and 
 and ff100, the worst states of section 7 to within 0.01%. That run shares the models and netlist of the study,
 so it checks the study's deck and the record's states, not the models.
 
-10. What was not run
+10. Floating input
+------------------
+
+The project's floating bench (``sleepshift.benches.floating``) was run on the study netlist with SLEEP high and
+A swept from 0 V to VPWR and back in both directions (step ``floating``). Its figures are shown below.
+
+=========  ===============  ===========  ==============
+condition  current (pA)     at A (V)     X error (V)
+=========  ===============  ===========  ==============
+tt, -40 C  2.010            1.799        below 0.00001
+tt, 25 C   2.016            1.799        below 0.00001
+tt, 100 C  8.208            1.799        below 0.00001
+ss, -40 C  0.288            1.599        below 0.00001
+ss, 25 C   0.290            1.599        below 0.00001
+ss, 100 C  4.311            1.599        below 0.00001
+=========  ===============  ===========  ==============
+
+The largest current is drawn with A at the rail, not between the rails, and equals the static figure of that
+state, so a floating A draws no crowbar current. The rows allow 36.4 pA and 0.05 V.
+
+11. What was not run
 --------------------
 
-No layout of iso0p_2 exists yet, so no extracted figure, rcheck, cut census or floating bench was run. The delay
+No layout of iso0p_2 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench ran
+on the schematic only. The delay
 bench ran at tt only and on the A to X arc only. The SLEEP arcs, which XMP0 of 0.42/0.65 slows, were not
 simulated. The study did not model the nwell junction or the real diffusion lengths of a layout. The figures of
 the extracted cell will come from the static and floating benches of sign-off once the cell is drawn.

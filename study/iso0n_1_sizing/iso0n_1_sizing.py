@@ -140,12 +140,22 @@ def step_bench():
         print(f"  {corner:6s} {value:8.3f}  final {study:8.3f}  {100 * (value / study - 1):+6.2f} %  {state}")
 
 
+def step_floating():
+    result = bench.product_floating("sleepshift__iso0n_1", ISO0N_1, STRIPS_N, RUN / "floating")
+    save("floating", result)
+    print("sleepshift.benches.floating on the study netlist, enable asserted, A swept both ways")
+    print("  largest VPWR + VPB current (pA) at A (V), largest X error (V) at A (V); limits 16.3 pA and 0.05 V")
+    for key, (current, a_at_i, error, a_at_x) in result.items():
+        print(f"  {key:6s} {current:9.3f} at {a_at_i:5.3f}   {error:.5f} at {a_at_x:5.3f}")
+
+
 STEPS = {
     "extract": step_extract,
     "search":  step_search,
     "final":   step_final,
     "delay":   step_delay,
-    "bench":   step_bench,
+    "bench":    step_bench,
+    "floating": step_floating,
 }
 
 

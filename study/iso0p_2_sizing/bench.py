@@ -369,3 +369,59 @@ def product_static(name, path, strips, corners, folder):
         (figure, value, label), = product.figures(cell, results)
         result[corner] = (value, label)
     return result
+
+
+# ----------------------------------------------------------------------------
+# The project's floating bench on a study netlist
+# ----------------------------------------------------------------------------
+FLOAT_CORNERS = {"tt": 1.80, "ss": 1.60}
+FLOAT_TEMPS   = (-40, 25, 100)
+
+
+def product_floating(name, path, strips, folder):
+    """Largest VPWR + VPB current (pA) and X error (V) of sleepshift.benches.floating, per corner and temperature.
+
+    The bench drives its enable to VPWR. A record whose enable is asserted low
+    gets that source set to 0 V in the bench's own copy lines.
+    """
+    from sleepshift import record
+    from sleepshift.benches import floating as product
+    from sleepshift.benches import static as product_static_bench
+
+    found = record.load(ROOT / "cells" / f"{name}.toml")
+    if found.pair or found.input_supply or found.enable is None:
+        raise StudyError(f"{name}: only clamps without a pair or input supply are run here")
+    pin, asserted = found.enable
+    cell = product_static_bench.Cell(inputs=found.inputs)
+    product_static_bench.CELLS[name] = cell
+    product.CLAMPS[name] = found.clamp()
+    product.ENABLE = pin
+    drawn = product.copy_lines
+
+    def copy_lines(cell_name, cell, start, ports, vdd):
+        lines = drawn(cell_name, cell, start, ports, vdd)
+        source = f"vi{pin.lower()}_{start.name} {pin}_{start.name} 0 {vdd}"
+        if source not in lines:
+            raise StudyError(f"{name}: the bench's enable source '{source}' is not in its deck")
+        return [f"vi{pin.lower()}_{start.name} {pin}_{start.name} 0 {vdd if asserted else 0.0}"
+                if line == source else line for line in lines]
+
+    product.copy_lines = copy_lines
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(schematic_variant(name, path, strips=strips).text + "\n")
+    result = {}
+    try:
+        for process, vdd in FLOAT_CORNERS.items():
+            for temp in FLOAT_TEMPS:
+                key = f"{process}{temp}"
+                header = folder / f"header_{key}.sp"
+                header.write_text(f".lib '{model_lib()}' {process}\n.option gmin=1e-15\n.temp {temp}\n")
+                _, sweeps = product.run(name, folder / key, header, netlist, vdd, temp)
+                worst_i = product.greatest(sweeps, "current")
+                worst_x = product.greatest(sweeps, "error")
+                result[key] = (worst_i.current * 1e12, worst_i.a_at_i, worst_x.error, worst_x.a_at_x)
+    finally:
+        product.copy_lines = drawn
+    return result
