@@ -162,9 +162,11 @@ XMN3/XMN4  rise ratio  fall ratio  fall   tt25   tt100  ss100
 =========  ==========  ==========  =====  =====  =====  =====
 
 0.46 um was chosen. It leaves 9% of margin on the rising edge and 11% on the falling edge and keeps tt100 under the stretch figure of
-20.2 pA with 38% margin. An nfet of 0.46/0.15 draws 203.7 uA at tt and 25 C in the model screen, so its
-contact budget (3% of 0.75 VDD / Idsat) is 199 ohm against about 185 ohm for one ndc cut. By this hand
-estimate one cut column still meets the budget. The generator's own budget was not run on this cell.
+20.2 pA with 38% margin. The project's contact budget (``sleepshift.contacts.budget``, step ``budget``)
+allows each terminal of an output nfet of 0.46/0.15 198.8 ohm, 3% of its on resistance of 6627 ohm. A
+terminal of that width holds one ndc cut of 185.0 ohm, so one cut column meets the budget with 7% to spare. The
+0.54 um nfet of release 1 needed a second column (clamp sizing study, section 10). The generator itself
+was not run on this cell.
 
 7. Static current of the chosen sizes
 -------------------------------------

@@ -180,11 +180,25 @@ def step_floating():
         print(f"  {key:6s} {current:9.3f} at {a_at_i:5.3f}   {error:.5f} at {a_at_x:5.3f}")
 
 
+def step_budget():
+    from sleepshift import cdl
+    from sleepshift.contacts import budget, techfile
+
+    sub   = cdl.read(ISO0P_2)
+    found = budget.Budget(sub, techfile, RUN / "budget")
+    print("contact budget of each device (sleepshift.contacts.budget)")
+    print(f"  one ndc cut {found.cut_ohms('n'):.1f} ohm, one pdc cut {found.cut_ohms('p'):.1f} ohm")
+    for dev in sub.devices:
+        print(f"  {dev.name:5s} {dev.w:.2f}/{dev.l:.2f}  on {found.on[dev.name]:9.0f} ohm  "
+              f"allowed {found.allowed(dev.name):7.1f} ohm")
+
+
 STEPS = {
     "extract": step_extract,
     "device":  step_device,
     "search":  step_search,
     "output":  step_output,
+    "budget":  step_budget,
     "final":   step_final,
     "delay":   step_delay,
     "bench":    step_bench,
