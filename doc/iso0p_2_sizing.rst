@@ -161,12 +161,12 @@ XMN3/XMN4  rise ratio  fall ratio  fall   tt25   tt100  ss100
 0.54/0.15  0.501       0.434       438.5  2.01   16.12  5.57
 =========  ==========  ==========  =====  =====  =====  =====
 
-0.46 um was chosen. It leaves 9% of margin on the rising edge and 11% on the falling edge and keeps tt100 under the stretch figure of
-20.2 pA with 38% margin. The project's contact budget (``sleepshift.contacts.budget``, step ``budget``)
-allows each terminal of an output nfet of 0.46/0.15 198.8 ohm, 3% of its on resistance of 6627 ohm. A
-terminal of that width holds one ndc cut of 185.0 ohm, so one cut column meets the budget with 7% to spare. The
-0.54 um nfet of release 1 needed a second column (clamp sizing study, section 10). The generator itself
-was not run on this cell.
+0.46 um was chosen. It leaves 9% of margin on the rising edge and 11% on the falling edge and keeps tt100 under
+the stretch figure of 20.2 pA with 38% margin. The project's contact budget (``sleepshift.contacts.budget``,
+step ``budget``) allows each terminal of an output nfet of 0.46/0.15 198.8 ohm, 3% of its on resistance of 6627
+ohm. A terminal of that width holds one ndc cut of 185.0 ohm, so one cut column meets the budget with 7% to
+spare. The 0.54 um nfet of release 1 needed a second column (clamp sizing study, section 10). The generator
+itself was not run on this cell.
 
 7. Static current of the chosen sizes
 -------------------------------------
