@@ -6,8 +6,8 @@ Sizing study of the active-low clamp iso0n_1
 
 iso0n_1 gives X = A & SLEEP_B, with the enable SLEEP_B active low. It is iso0p_1 without the sleep inverter: a
 NAND2 of A and SLEEP_B drives the net nand, and an inverter on nand drives X. When SLEEP_B is low, the series
-nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar current. The device
-names and internal nets are those of iso0p_1, and the port order is ``A SLEEP_B VGND VNB VPB VPWR X``.
+nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar current. The
+device names and internal nets are those of iso0p_1, and the port order is ``A SLEEP_B VGND VNB VPB VPWR X``.
 
 The sizes of the committed schematic are listed below (W/L in um). They are the sizes of the same devices in
 iso0p_1.
@@ -37,8 +37,8 @@ n      nand XMN1 mid XMN2 VGND XMN3 X
 p      VPWR XMP2 nand XMP1 VPWR XMP3 X
 =====  ==========================================
 
-The kit cell lpflow_inputiso0n_1 is simulated in the same runs, from its schematic netlist in the kit (no junction
-areas) and from its netlist as written by ``signoff extract``.
+The kit cell lpflow_inputiso0n_1 is simulated in the same runs, from its schematic netlist in the kit (no
+junction areas) and from its netlist as written by ``signoff extract``.
 
 Every figure of this document was printed on 2026-12-20 by ``build/venv/bin/python
 study/iso0n_1_sizing/iso0n_1_sizing.py STEP``, run from the project root, where STEP is named beside the figure.
@@ -61,9 +61,9 @@ XMN1, XMN2  XMP1, XMP2  tt25   tt100  ss100  worst share
 0.18, 0.18  0.65, 0.65  1.32   6.03   3.86   0.703
 ==========  ==========  =====  =====  =====  ===========
 
-The binding condition is ss100 in every variant, and the NAND lengths do not move it. Pull-ups of 0.42/0.65 halve
-the tt25 figure but add 133 ps to the falling delay at 0.5 fF (section 5), so the committed schematic keeps the
-pull-ups of iso0p_1.
+The binding condition is ss100 in every variant, and the NAND lengths do not move it. Pull-ups of 0.42/0.65
+halve the tt25 figure but add 133 ps to the falling delay at 0.5 fF (section 5), so the committed schematic
+keeps the pull-ups of iso0p_1.
 
 4. Static current of the chosen sizes
 -------------------------------------
@@ -91,8 +91,8 @@ inputiso0n_1, schematic      ss100      0.73   0.80   0.80   4.17   4.17
 ===========================  =========  =====  =====  =====  =====  =====  =====
 
 The extracted kit cell reproduces the figures from which the limits were derived (4.62, 18.06 and 6.09 pA).
-iso0n_1 is at 0.68, 0.47 and 0.70 times its limits at tt25, tt100 and ss100, and meets the stretch figure of
-9.0 pA at tt100 with 15% margin. With the margin of up to about 10% by which the extracted release-1 cells read
+iso0n_1 is at 0.68, 0.47 and 0.70 times its limits at tt25, tt100 and ss100, and meets the stretch figure of 9.0
+pA at tt100 with 15% margin. With the margin of up to about 10% by which the extracted release-1 cells read
 above their schematics, every row keeps margin. Without junction areas the cell reads 0.62, 0.37 and 0.22 times
 the kit's schematic netlist. The worst state at ss100 is A high with SLEEP_B low, where nand is held high and X
 low.
@@ -146,14 +146,13 @@ ss, 25 C   0.074            1.599        below 0.00001
 ss, 100 C  3.864            1.599        below 0.00001
 =========  ===============  ===========  ==============
 
-The largest current is drawn with A at the rail and equals the static figure of that state. The rows allow
-16.3 pA and 0.05 V. The bench itself must learn the enable and its sense from the cell record before it can run
+The largest current is drawn with A at the rail and equals the static figure of that state. The rows allow 16.3
+pA and 0.05 V. The bench itself must learn the enable and its sense from the cell record before it can run
 iso0n_1 in sign-off.
 
 8. What was not run
 -------------------
 
-No layout of iso0n_1 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench ran
-on the schematic only. The delay
-bench ran at tt only and on the A to X arc only. The study did not model the nwell junction or the real diffusion
-lengths of a layout.
+No layout of iso0n_1 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench
+ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The study did not model
+the nwell junction or the real diffusion lengths of a layout.

@@ -6,15 +6,14 @@ Sizing study of the double-drive clamp iso0p_2
 
 iso0p_2 gives X = A & !SLEEP with twice the output drive of iso0p_1. It keeps the circuit of iso0p_1: an
 inverter on SLEEP makes sleep_b, a NAND2 of A and sleep_b drives the net nand, and an inverter on nand drives X.
-The output inverter is drawn as two fingers in parallel (XMN3 and XMN4, XMP3 and XMP4). When SLEEP is high,
-the series nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar
-current.
+The output inverter is drawn as two fingers in parallel (XMN3 and XMN4, XMP3 and XMP4). When SLEEP is high, the
+series nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar current.
 
 The row of the specification at tt and 25 C is 2.7 pA (0.9 times lpflow_isobufsrc_2). With the sizes of iso0p_1
 and a doubled output stage the cell reads 2.90 pA in this study, and the gate-induced drain leakage of the two
-NAND pull-ups (0.42/0.30) with nand low accounts for 2.84 pA of it (section 4). The same leakage of XMP0 sets the states with SLEEP
-high. The three pull-ups that sit off with their drain low are therefore lengthened to 0.65 um, and the output
-nfets are widened to 0.46 um so that the delay slope meets the drive requirement.
+NAND pull-ups (0.42/0.30) with nand low accounts for 2.84 pA of it (section 4). The same leakage of XMP0 sets
+the states with SLEEP high. The three pull-ups that sit off with their drain low are therefore lengthened to
+0.65 um, and the output nfets are widened to 0.46 um so that the delay slope meets the drive requirement.
 
 The sizes of the committed schematic are listed below beside those of iso0p_1 (W/L in um).
 
@@ -66,17 +65,17 @@ n      nand XMN1 mid XMN2 VGND XMN3 X XMN4 VGND
 p      sleep_b XMP0 VPWR XMP2 nand XMP1 VPWR XMP3 X XMP4 VPWR
 =====  ==================================================================
 
-The kit cell lpflow_isobufsrc_2 is simulated in the same runs twice. Its schematic netlist is read from the kit's
-``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` and has no junction areas. Its extracted netlist is
-written by ``signoff extract`` and carries the junctions of the kit's layout. The limits were derived from the
-extracted netlist, so that row is the comparison for the limits, and the schematic row is compared with the
+The kit cell lpflow_isobufsrc_2 is simulated in the same runs twice. Its schematic netlist is read from the
+kit's ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` and has no junction areas. Its extracted netlist
+is written by ``signoff extract`` and carries the junctions of the kit's layout. The limits were derived from
+the extracted netlist, so that row is the comparison for the limits, and the schematic row is compared with the
 study's cell without junction areas (``iso0p_2_bare``).
 
 The delay bench holds SLEEP low and drives A with a straight ramp of 0.1 ns from 20% to 80%, at tt, 1.80 V and
 25 C. X is loaded by a capacitor at each of the seven loads of the Liberty grid (0.5 fF to 130 fF), and the
-delay is taken from 50% of A to 50% of X. The slope at the largest load is the difference of the delays at
-130 fF and 75 fF divided by 55 fF, and the drive requirement is met when the slope of iso0p_2 is at most 0.55
-times that of iso0p_1 on both edges.
+delay is taken from 50% of A to 50% of X. The slope at the largest load is the difference of the delays at 130
+fF and 75 fF divided by 55 fF, and the drive requirement is met when the slope of iso0p_2 is at most 0.55 times
+that of iso0p_1 on both edges.
 
 Every figure of this document was printed on 2026-12-20 by ``build/venv/bin/python
 study/iso0p_2_sizing/iso0p_2_sizing.py STEP``, run from the project root, where STEP is named beside the figure.
@@ -102,8 +101,8 @@ ss100      14.75      14.75       13.3
 ------------------------------------------------
 
 An hvt pfet of 0.42 um with its gate, source and body at VDD and its drain at 0 V was simulated at each length
-(step ``device``). The current from VDD is shown below (pA), with a drain region of 0.29 um. Lengths from 0.40 um
-to 0.60 um lie in the broken model bin and are not simulated.
+(step ``device``). The current from VDD is shown below (pA), with a drain region of 0.29 um. Lengths from 0.40
+um to 0.60 um lie in the broken model bin and are not simulated.
 
 ======  ======  ======  ======  ======
 L (um)  tt25    tt100   ss100   ff100
@@ -119,8 +118,8 @@ L (um)  tt25    tt100   ss100   ff100
 ======  ======  ======  ======  ======
 
 At the long lengths this current changes little with temperature, which marks it as gate-induced drain leakage
-rather than channel leakage. At tt and 25 C it is more than halved from 0.30 um to 0.61 um, and beyond 0.61 um it
-rises slowly with L.
+rather than channel leakage. At tt and 25 C it is more than halved from 0.30 um to 0.61 um, and beyond 0.61 um
+it rises slowly with L.
 
 5. Search over the pull-up lengths
 ----------------------------------
@@ -194,10 +193,10 @@ isobufsrc_2, schematic   ss100      1.49   0.86   11.99  1.51   11.99
 =======================  =========  =====  =====  =====  =====  =====  =====
 
 iso0p_2 is at 0.74, 0.34 and 0.32 times its limits at tt25, tt100 and ss100, and meets the stretch figure of
-20.2 pA at tt100. With the margin of up to about 10% by which the extracted release-1 cells read above their schematics, tt25 would
-reach about 2.2 pA against 2.7 pA. The worst tt25 states are those with SLEEP high, where XMP0 and both output
-pfets sit off with their drains low. Without junction areas the cell reads 0.67, 0.27 and 0.08 times the kit's
-schematic netlist at tt25, tt100 and ss100.
+20.2 pA at tt100. With the margin of up to about 10% by which the extracted release-1 cells read above their
+schematics, tt25 would reach about 2.2 pA against 2.7 pA. The worst tt25 states are those with SLEEP high, where
+XMP0 and both output pfets sit off with their drains low. Without junction areas the cell reads 0.67, 0.27 and
+0.08 times the kit's schematic netlist at tt25, tt100 and ss100.
 
 8. Delay
 --------
@@ -216,15 +215,15 @@ isobufsrc_2, fall   151.4  159.4  174.5  197.8  237.0  304.7  393.7   1.619
 ==================  =====  =====  =====  =====  =====  =====  ======  ============
 
 The slope of iso0p_2 is 0.501 times that of iso0p_1 on the rising edge and 0.490 times on the falling edge, so
-the drive requirement of 0.55 is met in schematic simulation. The price is the falling delay at light load,
-430 ps against 175 ps for iso0p_1 and 151 ps for the kit cell, because nand rises through a pull-up of
-0.42/0.65 into two output fingers. The kit's isobufsrc_2 rises through two series pfets and has about the rising
-slope of iso0p_1.
+the drive requirement of 0.55 is met in schematic simulation. The price is the falling delay at light load, 430
+ps against 175 ps for iso0p_1 and 151 ps for the kit cell, because nand rises through a pull-up of 0.42/0.65
+into two output fingers. The kit's isobufsrc_2 rises through two series pfets and has about the rising slope of
+iso0p_1.
 
-The slopes were checked by hand. An output device that discharges the load at its saturation current Idsat
-moves X to 50% in C (VDD / 2) / Idsat, so the slope is VDD / (2 Idsat). The model screen gives Idsat at tt and
-25 C as 185.4 uA for the nfet 0.42/0.15, 203.7 uA for 0.46/0.15 and 123.7 uA for the hvt pfet 1.00/0.17. The
-comparison is shown below (ps/fF).
+The slopes were checked by hand. An output device that discharges the load at its saturation current Idsat moves
+X to 50% in C (VDD / 2) / Idsat, so the slope is VDD / (2 Idsat). The model screen gives Idsat at tt and 25 C as
+185.4 uA for the nfet 0.42/0.15, 203.7 uA for 0.46/0.15 and 123.7 uA for the hvt pfet 1.00/0.17. The comparison
+is shown below (ps/fF).
 
 ================  ====  =========  ==========
 edge              hand  simulated  difference
@@ -241,10 +240,10 @@ The larger excess of the falling edge of iso0p_2 is the slow nand edge that sect
 9. Model screen and the project's static bench
 ----------------------------------------------
 
-``build/venv/bin/python -m sleepshift.screen --jobs 3 --out build/screen_records`` was run on 2026-12-20 over every CDL file
-of ``cells/``, including this cell. It passed on all 11 sizes, among them the two new sizes, hvt pfet 0.42/0.65
-and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at every
-temperature (11.9, 14.5 and 17.4 uA at 25 C).
+``build/venv/bin/python -m sleepshift.screen --jobs 3 --out build/screen_records`` was run on 2026-12-20 over
+every CDL file of ``cells/``, including this cell. It passed on all 11 sizes, among them the two new sizes, hvt
+pfet 0.42/0.65 and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at
+every temperature (11.9, 14.5 and 17.4 uA at 25 C).
 
 The project's static bench (``sleepshift.benches.static``) was run on the study netlist of iso0p_2 with the
 states of its cell record (step ``bench``). It printed 2.014, 12.480, 4.310 and 53.990 pA at tt25, tt100, ss100
@@ -274,8 +273,8 @@ state, so a floating A draws no crowbar current. The rows allow 36.4 pA and 0.05
 11. What was not run
 --------------------
 
-No layout of iso0p_2 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench ran
-on the schematic only. The delay
-bench ran at tt only and on the A to X arc only. The SLEEP arcs, which XMP0 of 0.42/0.65 slows, were not
-simulated. The study did not model the nwell junction or the real diffusion lengths of a layout. The figures of
-the extracted cell will come from the static and floating benches of sign-off once the cell is drawn.
+No layout of iso0p_2 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench
+ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The SLEEP arcs, which XMP0
+of 0.42/0.65 slows, were not simulated. The study did not model the nwell junction or the real diffusion lengths
+of a layout. The figures of the extracted cell will come from the static and floating benches of sign-off once
+the cell is drawn.
