@@ -4,9 +4,9 @@ Sizing study of the active-low clamp iso0n_1
 1. Design
 ---------
 
-iso0n_1 gives X = A & SLEEP_B, with the enable SLEEP_B active low. It is iso0p_1 without the sleep inverter: a
+iso0n_1 gives X = A & SLEEP_B, with the enable SLEEP_B active low. It is iso0p_1 without the sleep inverter. A
 NAND2 of A and SLEEP_B drives the net nand, and an inverter on nand drives X. When SLEEP_B is low, the series
-nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar current. The
+nfet XMN2 is off and XMP2 holds nand high. X is then held low, and a floating A draws no crowbar current. The
 device names and internal nets are those of iso0p_1, and the port order is ``A SLEEP_B VGND VNB VPB VPWR X``.
 
 The sizes of the committed schematic are listed below (W/L in um). They are the sizes of the same devices in
@@ -61,8 +61,8 @@ XMN1, XMN2  XMP1, XMP2  tt25   tt100  ss100  worst share
 0.18, 0.18  0.65, 0.65  1.32   6.03   3.86   0.703
 ==========  ==========  =====  =====  =====  ===========
 
-The binding condition is ss100 in every variant, and the NAND lengths do not move it. Pull-ups of 0.42/0.65
-halve the tt25 figure but add 133 ps to the falling delay at 0.5 fF (section 5), so the committed schematic
+The binding condition is ss100 in all variants, and the NAND lengths do not move it. Pull-ups of 0.42/0.65 halve
+the tt25 figure but add 133 ps to the falling delay at 0.5 fF (section 5). The committed schematic therefore
 keeps the pull-ups of iso0p_1.
 
 4. Static current of the chosen sizes
@@ -93,7 +93,7 @@ inputiso0n_1, schematic      ss100      0.73   0.80   0.80   4.17   4.17
 The extracted kit cell reproduces the figures from which the limits were derived (4.62, 18.06 and 6.09 pA).
 iso0n_1 is at 0.68, 0.47 and 0.70 times its limits at tt25, tt100 and ss100, and meets the stretch figure of 9.0
 pA at tt100 with 15% margin. With the margin of up to about 10% by which the extracted release-1 cells read
-above their schematics, every row keeps margin. Without junction areas the cell reads 0.62, 0.37 and 0.22 times
+above their schematics, all rows keep margin. Without junction areas the cell reads 0.62, 0.37 and 0.22 times
 the kit's schematic netlist. The worst state at ss100 is A high with SLEEP_B low, where nand is held high and X
 low.
 
@@ -153,6 +153,6 @@ iso0n_1 in sign-off.
 8. What was not run
 -------------------
 
-No layout of iso0n_1 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench
-ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The study did not model
-the nwell junction or the real diffusion lengths of a layout.
+No layout of iso0n_1 exists yet. No extracted figure, rcheck or cut census was therefore run, and the floating
+bench ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The study did not
+model the nwell junction or the real diffusion lengths of a layout.

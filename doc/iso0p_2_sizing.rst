@@ -4,10 +4,10 @@ Sizing study of the double-drive clamp iso0p_2
 1. Design
 ---------
 
-iso0p_2 gives X = A & !SLEEP with twice the output drive of iso0p_1. It keeps the circuit of iso0p_1: an
+iso0p_2 gives X = A & !SLEEP with twice the output drive of iso0p_1. It keeps the circuit of iso0p_1. An
 inverter on SLEEP makes sleep_b, a NAND2 of A and sleep_b drives the net nand, and an inverter on nand drives X.
 The output inverter is drawn as two fingers in parallel (XMN3 and XMN4, XMP3 and XMP4). When SLEEP is high, the
-series nfet XMN2 is off and XMP2 holds nand high, so X is held low and a floating A draws no crowbar current.
+series nfet XMN2 is off and XMP2 holds nand high. X is then held low, and a floating A draws no crowbar current.
 
 The row of the specification at tt and 25 C is 2.7 pA (0.9 times lpflow_isobufsrc_2). With the sizes of iso0p_1
 and a doubled output stage the cell reads 2.90 pA in this study, and the gate-induced drain leakage of the two
@@ -68,8 +68,8 @@ p      sleep_b XMP0 VPWR XMP2 nand XMP1 VPWR XMP3 X XMP4 VPWR
 The kit cell lpflow_isobufsrc_2 is simulated in the same runs twice. Its schematic netlist is read from the
 kit's ``libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`` and has no junction areas. Its extracted netlist
 is written by ``signoff extract`` and carries the junctions of the kit's layout. The limits were derived from
-the extracted netlist, so that row is the comparison for the limits, and the schematic row is compared with the
-study's cell without junction areas (``iso0p_2_bare``).
+the extracted netlist, which is therefore the comparison for the limits. The schematic netlist is compared with
+the study's cell without junction areas (``iso0p_2_bare``).
 
 The delay bench holds SLEEP low and drives A with a straight ramp of 0.1 ns from 20% to 80%, at tt, 1.80 V and
 25 C. X is loaded by a capacitor at each of the seven loads of the Liberty grid (0.5 fF to 130 fF), and the
@@ -163,8 +163,8 @@ XMN3/XMN4  rise ratio  fall ratio  fall   tt25   tt100  ss100
 0.46 um was chosen. It leaves 9% of margin on the rising edge and 11% on the falling edge and keeps tt100 under
 the stretch figure of 20.2 pA with 38% margin. The project's contact budget (``sleepshift.contacts.budget``,
 step ``budget``) allows each terminal of an output nfet of 0.46/0.15 198.8 ohm, 3% of its on resistance of 6627
-ohm. A terminal of that width holds one ndc cut of 185.0 ohm, so one cut column meets the budget with 7% to
-spare. The 0.54 um nfet of release 1 needed a second column (clamp sizing study, section 10). The generator
+ohm. A terminal of that width holds one ndc cut of 185.0 ohm. One cut column therefore meets the budget with 7%
+to spare. The 0.54 um nfet of release 1 needed a second column (clamp sizing study, section 10). The generator
 itself was not run on this cell.
 
 7. Static current of the chosen sizes
@@ -242,8 +242,8 @@ The larger excess of the falling edge of iso0p_2 is the slow nand edge that sect
 
 ``build/venv/bin/python -m sleepshift.screen --jobs 3 --out build/screen_records`` was run on 2026-12-20 over
 every CDL file of ``cells/``, including this cell. It passed on all 11 sizes, among them the two new sizes, hvt
-pfet 0.42/0.65 and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at
-every temperature (11.9, 14.5 and 17.4 uA at 25 C).
+pfet 0.42/0.65 and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at all
+three temperatures (11.9, 14.5 and 17.4 uA at 25 C).
 
 The project's static bench (``sleepshift.benches.static``) was run on the study netlist of iso0p_2 with the
 states of its cell record (step ``bench``). It printed 2.014, 12.480, 4.310 and 53.990 pA at tt25, tt100, ss100
@@ -268,13 +268,13 @@ ss, 100 C  4.311            1.599        below 0.00001
 =========  ===============  ===========  ==============
 
 The largest current is drawn with A at the rail, not between the rails, and equals the static figure of that
-state, so a floating A draws no crowbar current. The rows allow 36.4 pA and 0.05 V.
+state. A floating A therefore draws no crowbar current. The rows allow 36.4 pA and 0.05 V.
 
 11. What was not run
 --------------------
 
-No layout of iso0p_2 exists yet, so no extracted figure, rcheck or cut census was run, and the floating bench
-ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The SLEEP arcs, which XMP0
-of 0.42/0.65 slows, were not simulated. The study did not model the nwell junction or the real diffusion lengths
-of a layout. The figures of the extracted cell will come from the static and floating benches of sign-off once
-the cell is drawn.
+No layout of iso0p_2 exists yet. No extracted figure, rcheck or cut census was therefore run, and the floating
+bench ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The SLEEP arcs,
+which XMP0 of 0.42/0.65 slows, were not simulated. The study did not model the nwell junction or the real
+diffusion lengths of a layout. The figures of the extracted cell will come from the static and floating benches
+of sign-off once the cell is drawn.
