@@ -40,10 +40,10 @@ p      VPWR XMP2 nand XMP1 VPWR XMP3 X
 The kit cell lpflow_inputiso0n_1 is simulated in the same runs, from its schematic netlist in the kit (no
 junction areas) and from its netlist as written by ``signoff extract``.
 
-Every figure of this document was printed on 2026-12-20 by ``build/venv/bin/python
-study/iso0n_1_sizing/iso0n_1_sizing.py STEP``, run from the project root, where STEP is named beside the figure.
-The script uses the benches and decks of ``study/iso0p_2_sizing/``. Runs are written under
-``build/study/iso0n_1_sizing/``. All figures of iso0n_1 are schematic-level.
+Unless a section names another command, the figures of this document were printed on 2026-12-20 by
+``build/venv/bin/python study/iso0n_1_sizing/iso0n_1_sizing.py STEP``, run from the project root, where STEP is
+named beside the figure. The script uses the benches and decks of ``study/iso0p_2_sizing/``. Runs are written
+under ``build/study/iso0n_1_sizing/``. All figures of iso0n_1 are schematic-level.
 
 3. Search
 ---------

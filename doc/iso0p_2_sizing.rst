@@ -11,9 +11,10 @@ series nfet XMN2 is off and XMP2 holds nand high. X is then held low, and a floa
 
 The row of the specification at tt and 25 C is 2.7 pA (0.9 times lpflow_isobufsrc_2). With the sizes of iso0p_1
 and a doubled output stage the cell reads 2.90 pA in this study, and the gate-induced drain leakage of the two
-NAND pull-ups (0.42/0.30) with nand low accounts for 2.84 pA of it (section 4). The same leakage of XMP0 sets
-the states with SLEEP high. The three pull-ups that sit off with their drain low are therefore lengthened to
-0.65 um, and the output nfets are widened to 0.46 um so that the delay slope meets the drive requirement.
+NAND pull-ups (0.42/0.30) with nand low accounts for 2.84 pA of it (section 4). The same leakage of XMP0 puts
+the two states with SLEEP high at 2.78 pA and 2.79 pA. The three pull-ups that sit off with their drain low are
+therefore lengthened to 0.65 um, and the output nfets are widened to 0.46 um so that the delay slope meets the
+drive requirement.
 
 The sizes of the committed schematic are listed below beside those of iso0p_1 (W/L in um).
 
@@ -77,11 +78,12 @@ delay is taken from 50% of A to 50% of X. The slope at the largest load is the d
 fF and 75 fF divided by 55 fF, and the drive requirement is met when the slope of iso0p_2 is at most 0.55 times
 that of iso0p_1 on both edges.
 
-Every figure of this document was printed on 2026-12-20 by ``build/venv/bin/python
-study/iso0p_2_sizing/iso0p_2_sizing.py STEP``, run from the project root, where STEP is named beside the figure.
-The decks (``static.sp``, ``delay.sp`` and ``device.sp``) and the benches (``bench.py``) sit beside the script
-and also serve the iso0n_1 study. Runs are written under ``build/study/iso0p_2_sizing/``, at most three ngspice
-processes at once. All figures of iso0p_2 and iso0p_1 are schematic-level.
+Unless a section names another command, the figures of this document were printed on 2026-12-20 by
+``build/venv/bin/python study/iso0p_2_sizing/iso0p_2_sizing.py STEP``, run from the project root, where STEP is
+named beside the figure. The decks (``static.sp``, ``delay.sp`` and ``device.sp``) and the benches
+(``bench.py``) sit beside the script and also serve the iso0n_1 study. Runs are written under
+``build/study/iso0p_2_sizing/``, at most three ngspice processes at once. All figures of iso0p_2 and iso0p_1 are
+schematic-level.
 
 3. Calibration against the kit
 ------------------------------
@@ -90,7 +92,7 @@ The extracted kit cell reads the figures from which the limits were derived, as 
 pA).
 
 =========  =========  ==========  =====
-condition  this run   plan's kit  limit
+condition  this run   kit figure  limit
 =========  =========  ==========  =====
 tt25       3.04       3.05        2.7
 tt100      40.46      40.46       36.4
@@ -117,9 +119,9 @@ L (um)  tt25    tt100   ss100   ff100
 1.00    0.675   1.784   1.261   2.89
 ======  ======  ======  ======  ======
 
-At the long lengths this current changes little with temperature, which marks it as gate-induced drain leakage
-rather than channel leakage. At tt and 25 C it is more than halved from 0.30 um to 0.61 um, and beyond 0.61 um
-it rises slowly with L.
+At the long lengths this current grows only about threefold from 25 C to 100 C at tt, against a hundredfold or
+more for channel leakage (clamp sizing study, section 4), which marks it as gate-induced drain leakage. At tt
+and 25 C it is more than halved from 0.30 um to 0.61 um, and beyond 0.61 um it rises slowly with L.
 
 5. Search over the pull-up lengths
 ----------------------------------
@@ -243,7 +245,9 @@ The larger excess of the falling edge of iso0p_2 is the slow nand edge that sect
 ``build/venv/bin/python -m sleepshift.screen --jobs 3 --out build/screen_records`` was run on 2026-12-20 over
 every CDL file of ``cells/``, including this cell. It passed on all 11 sizes, among them the two new sizes, hvt
 pfet 0.42/0.65 and nfet 0.46/0.15. At 0.65 um the hvt pfet keeps its on current in the order ss < tt < ff at all
-three temperatures (11.9, 14.5 and 17.4 uA at 25 C).
+three temperatures (11.9, 14.5 and 17.4 uA at 25 C). ``build/venv/bin/python -m pytest -q
+tests/test_model_screen.py tests/test_cdl.py`` passed on the same day with both new schematics in ``cells/`` (59
+tests).
 
 The project's static bench (``sleepshift.benches.static``) was run on the study netlist of iso0p_2 with the
 states of its cell record (step ``bench``). It printed 2.014, 12.480, 4.310 and 53.990 pA at tt25, tt100, ss100
