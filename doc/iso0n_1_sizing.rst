@@ -117,6 +117,25 @@ inputiso0n_1, fall    114.1  124.8  143.9  176.8  242.5  371.2  547.8   3.211
 iso0n_1 has the A to X delays of iso0p_1 to within 0.1 ps. Its falling slope is 1.6 times that of the kit cell,
 because its output nfet is 0.42 um wide against the kit's 0.65 um, as in iso0p_1.
 
+The delay from SLEEP_B to X with A high was run on the same bench, with the enable ramped in place of A (step
+``sleep``, ps). X of iso0n_1 and of the kit cell rises with SLEEP_B, and X of iso0p_1, shown for comparison,
+falls when SLEEP rises.
+
+====================  =====  =====  =====  =====  =====  =====  ======  ============
+cell, X edge          0.5    2      6      15     35     75     130 fF  slope ps/fF
+====================  =====  =====  =====  =====  =====  =====  ======  ============
+iso0n_1, rise         99.7   114.8  148.6  219.9  376.6  689.1  1118.7  7.811
+iso0n_1, fall         206.6  222.1  251.9  304.7  410.0  615.9  898.2   5.132
+iso0n_1_long, rise    104.5  119.6  153.4  224.9  381.5  694.0  1123.5  7.810
+iso0n_1_long, fall    376.9  399.7  439.7  504.5  620.4  830.5  1113.4  5.143
+iso0p_1, rise         219.5  234.9  268.9  340.4  497.0  809.6  1239.2  7.811
+iso0p_1, fall         217.1  232.6  262.5  315.3  420.6  626.6  909.1   5.136
+inputiso0n_1, rise    82.1   96.7   128.5  196.0  343.9  638.6  1043.4  7.361
+inputiso0n_1, fall    128.1  139.1  158.5  191.7  257.7  386.6  563.3   3.213
+====================  =====  =====  =====  =====  =====  =====  ======  ============
+
+Without the sleep inverter, the release of isolation (X rising) is 120 ps faster than in iso0p_1 at light load.
+
 6. Model screen and the project's static bench
 ----------------------------------------------
 
@@ -154,5 +173,5 @@ iso0n_1 in sign-off.
 -------------------
 
 No layout of iso0n_1 exists yet. No extracted figure, rcheck or cut census was therefore run, and the floating
-bench ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The study did not
-model the nwell junction or the real diffusion lengths of a layout.
+bench ran on the schematic only. The delay bench ran at tt only, and on the SLEEP_B arcs with A high only. The
+study did not model the nwell junction or the real diffusion lengths of a layout.

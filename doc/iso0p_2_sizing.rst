@@ -239,6 +239,25 @@ iso0p_2, rise     3.64  3.910      +7.4%
 The hand ratios are 0.455 on the falling edge and 0.500 on the rising edge, against 0.490 and 0.501 simulated.
 The larger excess of the falling edge of iso0p_2 is the slow nand edge that section 6 describes.
 
+The delay from SLEEP to X with A high was run on the same bench, with SLEEP ramped in place of A (step
+``sleep``, ps). X falls when SLEEP rises and rises when SLEEP falls.
+
+==================  =====  =====  =====  =====  =====  =====  ======  ============
+cell, X edge        0.5    2      6      15     35     75     130 fF  slope ps/fF
+==================  =====  =====  =====  =====  =====  =====  ======  ============
+iso0p_1, rise       219.5  234.9  268.9  340.4  497.0  809.6  1239.2  7.811
+iso0p_1, fall       217.1  232.6  262.5  315.3  420.6  626.6  909.1   5.136
+iso0p_2, rise       435.8  447.2  469.5  509.4  589.8  746.9  962.0   3.911
+iso0p_2, fall       517.9  538.1  573.2  622.9  698.3  814.2  953.1   2.526
+isobufsrc_2, rise   77.3   91.0   122.6  191.9  344.7  648.6  1065.2  7.576
+isobufsrc_2, fall   32.9   39.0   51.6   71.9   105.2  169.8  258.2   1.608
+==================  =====  =====  =====  =====  =====  =====  ======  ============
+
+The SLEEP arcs of iso0p_2 are two to two and a half times as slow as those of iso0p_1 at light load, because
+sleep_b rises through XMP0 and nand rises through XMP2, both of 0.42/0.65. The kit cell gates its output
+directly with SLEEP and is six to sixteen times faster on these arcs at light load. The slopes at the largest
+load follow the output stage, as on the A arc.
+
 9. Model screen and the project's static bench
 ----------------------------------------------
 
@@ -278,7 +297,6 @@ state. A floating A therefore draws no crowbar current. The rows allow 36.4 pA a
 --------------------
 
 No layout of iso0p_2 exists yet. No extracted figure, rcheck or cut census was therefore run, and the floating
-bench ran on the schematic only. The delay bench ran at tt only and on the A to X arc only. The SLEEP arcs,
-which XMP0 of 0.42/0.65 slows, were not simulated. The study did not model the nwell junction or the real
-diffusion lengths of a layout. The figures of the extracted cell will come from the static and floating benches
-of sign-off once the cell is drawn.
+bench ran on the schematic only. The delay bench ran at tt only, and on the SLEEP arcs with A high only. The
+study did not model the nwell junction or the real diffusion lengths of a layout. The figures of the extracted
+cell will come from the static and floating benches of sign-off once the cell is drawn.

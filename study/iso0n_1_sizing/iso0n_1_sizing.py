@@ -149,11 +149,30 @@ def step_floating():
         print(f"  {key:6s} {current:9.3f} at {a_at_i:5.3f}   {error:.5f} at {a_at_x:5.3f}")
 
 
+def step_sleep():
+    variants = [bench.kit_variant(KIT),
+                bench.schematic_variant("iso0p_1", ISO0P_1, strips=STRIPS_1),
+                bench.schematic_variant("iso0n_1", ISO0N_1, strips=STRIPS_N),
+                bench.schematic_variant("iso0n_1_long", ISO0N_1, LONG, STRIPS_N)]
+    labels = [variant.label for variant in variants]
+    swept  = {label: "SLEEP_B" for label in labels} | {"iso0p_1": "SLEEP"}
+    result = bench.delay(variants, {label: {"A": 1} for label in labels}, RUN / "sleep", swept=swept,
+                         inverting={"iso0p_1": True})
+    save("sleep", {label: {"rise": d.rise, "fall": d.fall} for label, d in result.items()})
+    print(f"enable to X delay with A high at tt 25 C, 1.80 V, {bench.SLEW_NS} ns input, ps, loads in fF")
+    print("  " + " " * 40 + " ".join(f"{load * 1e3:7.1f}" for load in bench.LOADS_PF))
+    for label, delays in result.items():
+        for edge in ("rise", "fall"):
+            row = " ".join(f"{value:7.1f}" for value in getattr(delays, edge))
+            print(f"  {label:32s} X {edge:4s} {row}   slope {delays.slope(edge):6.3f} ps/fF")
+
+
 STEPS = {
     "extract": step_extract,
     "search":  step_search,
     "final":   step_final,
     "delay":   step_delay,
+    "sleep":   step_sleep,
     "bench":    step_bench,
     "floating": step_floating,
 }

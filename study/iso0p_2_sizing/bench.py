@@ -266,8 +266,15 @@ class Delays:
         return (values[-1] - values[-2]) / ((LOADS_PF[-1] - LOADS_PF[-2]) * 1e3)
 
 
-def delay(variants, enables, folder, corner="tt25"):
-    """A-to-X delay at every load of the grid; enables maps each label to its idle enable levels."""
+def delay(variants, levels, folder, corner="tt25", swept=None, inverting=None):
+    """Delay to X at every load of the grid, by output edge.
+
+    levels maps each label to the levels of its inputs that are held, swept
+    to the input that is ramped (A by default) and inverting to whether X
+    falls when that input rises.
+    """
+    swept     = swept or {}
+    inverting = inverting or {}
     values = deck_values(corner)
     vdd    = float(values["VDD"])
     half   = vdd / 2
@@ -281,10 +288,10 @@ def delay(variants, enables, folder, corner="tt25"):
             key  = f"{k}_{j}"
             pins = []
             for port in variant.ports:
-                if port == "A":
+                if port == swept.get(variant.label, "A"):
                     pins.append("a")
-                elif port in enables[variant.label]:
-                    pins.append("vdd" if enables[variant.label][port] else "vgnd")
+                elif port in levels[variant.label]:
+                    pins.append("vdd" if levels[variant.label][port] else "vgnd")
                 elif port in ("VGND", "VNB"):
                     pins.append("vgnd")
                 elif port in ("VPB", "VPWR"):
@@ -294,8 +301,9 @@ def delay(variants, enables, folder, corner="tt25"):
             inst.append(f"xd{key} {' '.join(pins)} {variant.label}")
             inst.append(f"cl{key} x{key} 0 {load * 1e-12:.4e}")
             for edge in ("rise", "fall"):
-                name = f"t{edge}{key}"
-                meas.append(f"meas tran {name} trig v(a) val={half:.3f} {edge}=1 "
+                name  = f"t{edge}{key}"
+                cause = {"rise": "fall", "fall": "rise"}[edge] if inverting.get(variant.label) else edge
+                meas.append(f"meas tran {name} trig v(a) val={half:.3f} {cause}=1 "
                             f"targ v(x{key}) val={half:.3f} {edge}=1")
                 meas.append(f"echo {name} = $&{name}")
                 names.append(name)

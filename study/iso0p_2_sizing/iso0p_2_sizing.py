@@ -193,6 +193,22 @@ def step_budget():
               f"allowed {found.allowed(dev.name):7.1f} ohm")
 
 
+def step_sleep():
+    variants = [bench.kit_variant(KIT),
+                bench.schematic_variant("iso0p_1", ISO0P_1, strips=STRIPS_1),
+                bench.schematic_variant("iso0p_2", ISO0P_2, strips=STRIPS_2)]
+    labels = [variant.label for variant in variants]
+    result = bench.delay(variants, {label: {"A": 1} for label in labels}, RUN / "sleep",
+                         swept={label: "SLEEP" for label in labels}, inverting={label: True for label in labels})
+    save("sleep", {label: {"rise": d.rise, "fall": d.fall} for label, d in result.items()})
+    print(f"SLEEP to X delay with A high at tt 25 C, 1.80 V, {bench.SLEW_NS} ns input, ps, loads in fF")
+    print("  " + " " * 40 + " ".join(f"{load * 1e3:7.1f}" for load in bench.LOADS_PF))
+    for label, delays in result.items():
+        for edge in ("rise", "fall"):
+            row = " ".join(f"{value:7.1f}" for value in getattr(delays, edge))
+            print(f"  {label:32s} X {edge:4s} {row}   slope {delays.slope(edge):6.3f} ps/fF")
+
+
 STEPS = {
     "extract": step_extract,
     "device":  step_device,
@@ -201,6 +217,7 @@ STEPS = {
     "budget":  step_budget,
     "final":   step_final,
     "delay":   step_delay,
+    "sleep":   step_sleep,
     "bench":    step_bench,
     "floating": step_floating,
 }
