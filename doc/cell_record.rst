@@ -49,8 +49,8 @@ liberty  list of string  Liberty roles of an input (``isolation_cell_data_pin``,
                          ``level_shifter_data_pin``), optional
 =======  ==============  ======================================================================================
 
-Every cell has the ground pin VGND, the power pin VPWR and the body pins VNB and VPB. A cell with an input in the
-VPWRIN domain has VPWRIN as a power pin.
+Every cell has the ground pin VGND, the power pin VPWR and the body pins VNB and VPB. A cell with an input in
+the VPWRIN domain has VPWRIN as a power pin.
 
 4. Bench nodes and states
 -------------------------
