@@ -648,3 +648,97 @@ reading the plan.
      - Minor
      - Not investigated yet.
      - None yet (pending row release1:stretch:iso1p_1_rcheck_tight).
+
+
+7. Review of the cell record
+----------------------------
+
+The cell record (``doc/cell_record.rst``) changes section 6 of the plan. One
+reviewer read only the issue that asks for it, the plan, the record's format
+and two example records (lsupiso0_1 and iso0n_1), ran a short TOML check and
+no simulation, and hunted for faults that would let a cell be built or signed
+off wrongly or make a later cell bypass the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - No tool reads the records yet, and only the four release-1 records are
+       compared with the tables in the code, so iso0p_2 and iso0n_1 would go
+       into the hand-kept tables with nothing checking them.
+     - Serious
+     - The generator, characteriser, benches, sign-off configuration, Makefile
+       and block read the records, and the tables go.
+     - None yet (pending row release2:record:wiring).
+   * - D2
+     - isolatch_1 cannot be written as a record. A state has no key for a
+       stored value, two hold states that differ only in Q are refused as
+       duplicates, and nothing names the latch's enable, data pin or the edge
+       that setup and hold refer to.
+     - Serious
+     - A state key for stored values and a table for the sequential cell,
+       with uniqueness over vector, stored value and pair together.
+     - None yet (pending row review:record_latch).
+   * - D3
+     - lsupiso0_1's record lists xh as floating with the input domain off,
+       but its one off state names no undriven node, so the same fact is held
+       twice and the two copies disagree.
+     - Serious
+     - One source for the fact, or a loader that refuses a record whose
+       floating list differs from the undriven nodes of its off states.
+     - None yet (pending row review:record_floating).
+   * - D4
+     - The record has no shifter direction, corner set or configuration, so a
+       cell list built from the records would put lsdn_1 in the library's own
+       configuration as an up-shifter.
+     - Serious
+     - A shifter table with the direction and the configuration, refused
+       when a cell with VPWRIN lacks it.
+     - None yet (pending row review:record_direction).
+   * - D5
+     - The enable is stated three times (the enable table, the port's Liberty
+       role and the function) and the three can disagree. iso0n_1 with
+       ``asserted = 1`` still loads. The roles lack
+       ``level_shifter_enable_pin`` for lsupiso0_1's SLEEP.
+     - Moderate
+     - The enable table as the one source; the loader evaluates the function
+       with the enable asserted and requires a constant output.
+     - None yet (pending row review:enable_sense).
+   * - D6
+     - A clamp's gated input cannot be told from an always-on one, because
+       the port's supply stands for both its level and whether its domain
+       switches off, and the floating bench's swept pins and start states
+       are not in the record.
+     - Moderate
+     - A port key for the domain apart from its supply, and a table for the
+       floating bench.
+     - None yet (pending row review:record_domain).
+   * - D7
+     - The kit comparison is a bare list of cells. It does not say whether
+       lsupiso0_1's anchor is the sum of its two kit cells, nor how kit pins
+       map to ours (LOWLVPWR to VPWRIN).
+     - Moderate
+     - Kit entries with their pin map and how they combine.
+     - None yet (pending row review:record_kit).
+   * - D8
+     - Closed value lists shut out later cells. Height is single or double
+       only (no 4.07 um rows), supplies are VPWR or VPWRIN only (no retention
+       supply), and the drive says nothing of the load grid or of the base
+       cell that iso0p_2's slope is judged against.
+     - Moderate
+     - Template and site keys, supply names from the template, an explicit
+       load grid and a base cell.
+     - None yet (pending row review:record_open_lists).
+
+The same reviewer found these parts sound: the loader refuses missing,
+unknown, mistyped and out-of-range keys and names the file and key; ports are
+checked against the schematic's subcircuit line and its pin information;
+every pin has its own supply; the enable sense is an explicit level; each
+state gives the pair's value; and the static limits of the two new clamps
+agree with 0.9 times the kit table.
