@@ -40,10 +40,6 @@ def open_design(path):
     return design, block
 
 
-def load(path):
-    return open_design(path)[1]
-
-
 # ----------------------------------------------------------------------------
 # Followpins: ground on even row edges, power on odd ones
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from sleepshift import generate, rules
 from sleepshift.draw import access
-from sleepshift.draw.canvas import Canvas
+from sleepshift.draw.canvas import Canvas, Rect
 
 SHIFTER_A = ("A sits inside the met1 ring of xb and xh and leaves by a via inside it; the routed block "
              "met no violation there")
@@ -59,7 +59,10 @@ def test_closed_ring_of_the_own_net_does_not_block(table):
 
 def test_pin_too_small_for_an_mcon_fails(table):
     canvas = Canvas("toy", table)
-    canvas.pin("A", "li1", canvas.rect("li1", 1.2, 1.2, 1.36, 1.4, "A"))
+    # the canvas refuses li1 under li.1, so the narrow pin is planted past it
+    narrow = Rect("li1", 1.2, 1.2, 1.36, 1.4, "A")
+    canvas.shapes.append(narrow)
+    canvas.pin("A", "li1", narrow)
     assert not access.reaches_side(canvas, table, "A", 3.0, 2.72)
 
 

@@ -105,8 +105,8 @@ def test_leakage_of_one_state_by_hand():
     currents = datasheet.leakage_currents(library, library.cells["sleepshift__iso0p_1"])
     # A&!SLEEP on VPB: 0.00510309 nW / 1.80 V = 0.0028350 nA
     assert currents["A&!SLEEP"]["VPB"] == pytest.approx(2.83505, rel=1e-6)
-    # the same state on VPWR: 0.00007114 nW / 1.80 V
-    assert currents["A&!SLEEP"]["VPWR"] == pytest.approx(0.039522, rel=1e-4)
+    # the same state on VPWR: 0.00007034 nW / 1.80 V
+    assert currents["A&!SLEEP"]["VPWR"] == pytest.approx(0.039078, rel=1e-4)
 
 
 def test_leakage_of_small_case_and_its_unit(tmp_path):

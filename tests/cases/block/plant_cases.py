@@ -55,7 +55,8 @@ def main(path, case, out=None):
         odb.dbChip.create(db, odb.dbTech.create(db, "nokit"))
         odb.write_db(db, out)
         return 0
-    block = checks.load(path)
+    # the design owns the block: keep it alive while the block is used
+    design, block = checks.open_design(path)
     wanted = checks.SHIFTER_COUNT
     if case == "shifters_one_short":
         wanted = len(shifters(block)) + 1
