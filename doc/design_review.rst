@@ -141,8 +141,9 @@ B marks budgets and L marks limits, errors and mode changes.
      - lsup_1's Liberty gives A's capacitance at the shortest edge, and
        ``doc/input_load.rst`` (written by ``make views``) gives it at every
        input transition: at tt the falling edge draws 16.2 fF at 0.01 ns and
-       17.4 fF at 1.5 ns. Not built yet: the same for lsupiso0_1 and the
-       datasheets (issue of the datasheets).
+       17.4 fF at 1.5 ns. The datasheets of lsup_1 and lsupiso0_1
+       (``doc/cells``, ``make docs``) give A's load at each transition at tt
+       and ss, tested in ``tests/test_datasheet.py``.
    * - L1
      - The broken region at ss spans W from 0.42 um to 0.43 um with L from
        0.40 um to 0.52 um. The neighbouring healthy bin 0.42/0.6 left the
@@ -204,7 +205,10 @@ B marks budgets and L marks limits, errors and mode changes.
      - static_lsup_1 prints the VPWRIN = 0 V figure unjudged (3.96 nA at tt
        and 25 C, signoff run), and ``tests/test_benches.py`` has a case
        where the bench refuses a bare ``.op`` that sits near the metastable
-       point. Not built yet: the same for lsupiso0_1.
+       point. The datasheet of lsup_1 states that a domain that powers down
+       needs lsupiso0_1 with SLEEP asserted and quotes the unjudged figure,
+       and the datasheet of lsupiso0_1 states that its static figures
+       include the VPWRIN = 0 V states with SLEEP high.
    * - L6
      - The contact budget named no definition of on resistance, and with the
        linear value at 50 mV no device meets it.
