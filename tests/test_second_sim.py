@@ -209,12 +209,12 @@ LOAD_KEYS  = {"load":  ["charge_rise", "charge_fall", "quiet_high", "quiet_low"]
 LOAD_VALUE = re.compile(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
-def read_load_output(log):
-    """Measures of the input-load deck; a missing, doubled or garbled one fails."""
+def read_measure_lines(log, keys):
+    """Measures of a deck by line; a missing, doubled or garbled line fails."""
     values, seen = {}, []
     for line in log.splitlines():
         head, _, rest = line.strip().partition(" ")
-        if head not in LOAD_KEYS:
+        if head not in keys:
             continue
         if head in seen:
             raise ValueError(f"line '{head}' is printed twice")
@@ -226,12 +226,16 @@ def read_load_output(log):
                 raise ValueError(f"unread measure '{word}' in: {line.strip()}")
             names.append(pair.group(1))
             values[pair.group(1)] = float(pair.group(2))
-        if names != LOAD_KEYS[head]:
-            raise ValueError(f"line '{head}' holds {names}, not {LOAD_KEYS[head]}")
-    missing = [head for head in LOAD_KEYS if head not in seen]
+        if names != keys[head]:
+            raise ValueError(f"line '{head}' holds {names}, not {keys[head]}")
+    missing = [head for head in keys if head not in seen]
     if missing:
         raise ValueError(f"no line {missing} in the deck's output")
     return values
+
+
+def read_load_output(log):
+    return read_measure_lines(log, LOAD_KEYS)
 
 
 def read_load_table(text, cell, corner, pin, slew):
@@ -396,28 +400,7 @@ OTHER_SHARE = 0.10
 
 
 def read_kit_output(log):
-    """Measures of the kit deck by line; a missing, doubled or garbled one fails."""
-    values, seen = {}, []
-    for line in log.splitlines():
-        head, _, rest = line.strip().partition(" ")
-        if head not in KIT_KEYS:
-            continue
-        if head in seen:
-            raise ValueError(f"line '{head}' is printed twice")
-        seen.append(head)
-        names = []
-        for word in rest.split():
-            pair = LOAD_VALUE.fullmatch(word)
-            if not pair:
-                raise ValueError(f"unread measure '{word}' in: {line.strip()}")
-            names.append(pair.group(1))
-            values[pair.group(1)] = float(pair.group(2))
-        if names != KIT_KEYS[head]:
-            raise ValueError(f"line '{head}' holds {names}, not {KIT_KEYS[head]}")
-    missing = [head for head in KIT_KEYS if head not in seen]
-    if missing:
-        raise ValueError(f"no line {missing} in the deck's output")
-    return values
+    return read_measure_lines(log, KIT_KEYS)
 
 
 def kit_figures(values):
