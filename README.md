@@ -30,12 +30,23 @@ Release 2 and release 3 are not built yet; `signoff/pending` lists every item th
 ## 2. Using the repository
 
 Two commands serve a fresh machine of the `chip` kind.
-The first builds the library into `build/` (GDS, LEF, Liberty and Verilog); the second also routes the block, runs the tests and the whole sign-off, and prints the pending list.
+The first builds the library into `build/` (GDS, LEF, Liberty and Verilog); the second also routes the block, runs the tests, prints the pending list and then runs the whole sign-off, whose verdict is the last line.
 
 ```
 make
 make check
 ```
+
+`PDK_ROOT` must name the folder that holds the process kit (`PDK` selects the kit, `sky130A` when unset), and `FLOW_HOME` the flow folder of OpenROAD-flow-scripts.
+A step started without them stops with one line that names the variable and the path it tried.
+`make` rebuilds only the steps whose inputs changed, and a step that fails removes its own outputs and those that later steps made from them, so no stale view is left for sign-off to compare.
+
+The wall times below were measured on 2026-12-20 on a shared machine, from a clean clone.
+
+| step | cores it uses | 8 cores | 2 cores |
+|---|---|---|---|
+| `make` (generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | about 1.5 min | about 3 min |
+| `make check` after `make` (block, tests, sign-off) | the block flow and `signoff run` use every core | about 6 min | about 9 min |
 
 `make views` copies a fresh build of the LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`, which sign-off compares with every new build.
 
