@@ -641,9 +641,14 @@ reading the plan.
        characterisation, ``signoff run --only rebuilt`` passes 11 of 11 on
        the views left in build/.
      - Moderate
-     - Steps write to a temporary name, move into place on success and
-       remove their outputs on failure (issue of bad input).
-     - None yet.
+     - Fixed. The generator, the extraction and the characteriser write
+       each output under a temporary name and move it into place only when
+       the whole step has passed. A failed step removes its own outputs and
+       the views that later steps made from them, and the generator no
+       longer writes the Verilog models that the characteriser owns.
+     - ``tests/test_bad_input.py``: a broken generator (three cases), a
+       broken extraction and a broken characterisation, each on a copy after
+       a good build, then ``signoff run --only rebuilt`` fails.
    * - V5
      - After the fix of V1 the largest error left is the drain of iso1p_1's
        XMP2 in ngspice(lrlc), 144.4 ohm planned against 174.6 ohm from
