@@ -41,12 +41,12 @@ make check
 A step started without them stops with one line that names the variable and the path it tried.
 `make` rebuilds only the steps whose inputs changed, and a step that fails removes its own outputs and those that later steps made from them, so no stale view is left for sign-off to compare.
 
-The wall times below were measured on 2026-12-20 on a shared machine, from a clean clone.
+The wall times below were measured on 2026-12-20 on a machine shared with other jobs, from a clean clone; the 2-core figures ran under `taskset -c 6,7`.
 
-| step | cores it uses | 8 cores | 2 cores |
+| command | cores it uses | 8 cores | 2 cores |
 |---|---|---|---|
-| `make` (generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | about 1.5 min | about 3 min |
-| `make check` after `make` (block, tests, sign-off) | the block flow and `signoff run` use every core | about 6 min | about 9 min |
+| `make` (generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | 1.6 min | 2.8 min |
+| `make check` from a clean clone, `make` included (block, tests, sign-off) | the block flow and `signoff run` use every core | 8.1 min | 13.2 min |
 
 `make views` copies a fresh build of the LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`, which sign-off compares with every new build.
 
