@@ -41,7 +41,7 @@ make check
 A step started without them stops with one line that names the variable and the path it tried.
 `make` rebuilds only the steps whose inputs changed, and a step that fails removes its own outputs and those that later steps made from them, so no stale view is left for sign-off to compare.
 
-The wall times below were measured on 2026-12-20 on a machine shared with other jobs, from a clean clone; the 2-core figures ran under `taskset -c 6,7`.
+The wall times below were measured on 2026-12-20 on a machine shared with other jobs, from a clean clone. The 2-core figures ran under `taskset -c 6,7`.
 
 | command | cores it uses | 8 cores | 2 cores |
 |---|---|---|---|
