@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lsdn_1_sizing.py  sizing study of the down-shifter lsdn_1
+# ----------------------------------------------------------------------------
+"""Sizing study of the down-shifter lsdn_1."""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+STUDY = Path(__file__).resolve().parent
+ROOT  = STUDY.parents[1]
+RUN   = ROOT / "build" / "study" / "lsdn_1_sizing"
+sys.path.insert(0, str(ROOT))
+
+from sleepshift import cdl, ngspice  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Conditions and limits
+# ----------------------------------------------------------------------------
+# name: process, VPWR, temperature, VPWRIN
+CONDITIONS = {
+    "tt25":   ("tt", 1.40, 25,  1.80),
+    "tt100":  ("tt", 1.40, 100, 1.80),
+    "ss25":   ("ss", 1.28, 25,  1.60),
+    "ss100":  ("ss", 1.28, 100, 1.60),
+    "ssm40":  ("ss", 1.28, -40, 1.60),
+}
+STATIC_LIMIT  = {"tt25": 0.46, "tt100": 40.8, "ss100": 15.5}
+STATIC_CONDS  = ("tt25", "tt100", "ss100")
+INPUT_CONDS   = ("tt25", "tt100", "ss25", "ss100")
+INPUT_LIMIT   = 5.0
+FLOOR_LIMIT   = 1.20
+
+# name: process, temperature, VPWRIN
+FLOOR_CONDS = {
+    "ss_m40": ("ss", -40, 1.60),
+    "ss_100": ("ss", 100, 1.60),
+}
+VPWR_START = 1.28
+VPWR_STEP  = 0.01
+VPWR_STEPS = 60
+BATCH      = 10
+EDGE_RISE  = 5.0e-9
+EDGE_FALL  = 30.0e-9
+EDGE_TR    = 0.1e-9
+WINDOW     = 20.0e-9
+T_STOP     = 55.0e-9
+
+KIT_CELL   = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+DRIVER     = "sky130_fd_sc_hd__inv_1"
+# kit pair: a_714_58 is pulled low by A (as xb), a_620_911 by A's inverse (as xh)
+KIT_PAIR   = ("a_714_58", "a_620_911")
+WORKERS    = 2
+
+# ----------------------------------------------------------------------------
+# Candidate circuits
+# ----------------------------------------------------------------------------
+NFET   = "sky130_fd_pr__nfet_01v8"
+PFET   = "sky130_fd_pr__pfet_01v8_hvt"
+PORTS  = ["A", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X"]
+CDL    = STUDY / "sleepshift__lsdn_1.cdl"
+REGION = 0.29
+
+# name: drain, gate, source, body, model
+TOPOLOGY = {
+    "pair": {
+        "XN1": ("xb", "A",    "VGND", "VNB", NFET),
+        "XN2": ("xh", "VPWR", "A",    "VNB", NFET),
+        "XP1": ("xb", "xh",   "VPWR", "VPB", PFET),
+        "XP2": ("xh", "xb",   "VPWR", "VPB", PFET),
+        "XN3": ("X",  "xb",   "VGND", "VNB", NFET),
+        "XP3": ("X",  "xb",   "VPWR", "VPB", PFET),
+    },
+    "buffer": {
+        "XN1": ("xb", "A",    "VGND", "VNB", NFET),
+        "XP1": ("xb", "A",    "VPWR", "VPB", PFET),
+        "XN3": ("X",  "xb",   "VGND", "VNB", NFET),
+        "XP3": ("X",  "xb",   "VPWR", "VPB", PFET),
+    },
+}
+# xb is high when A is low in both circuits
+PAIR = {"pair": ("xb", "xh"), "buffer": ("xb",)}
+
+
+def allowed(model, w, l):
+    if model == PFET and 0.42 <= w <= 0.43 and 0.34 <= l <= 0.60:
+        return False
+    return w >= 0.42 and l >= 0.15
+
+
+def subckt(label, topology, sizes):
+    """Subcircuit text of one candidate. Each source and drain is its own 0.29 um region."""
+    lines = [f".subckt {label} {' '.join(PORTS)}"]
+    for name, (d, g, s, b, model) in TOPOLOGY[topology].items():
+        w, l = sizes[name]
+        if not allowed(model, w, l):
+            raise ValueError(f"{label}: {name} {w}/{l} is outside the size rules")
+        area, perim = w * REGION, 2 * (w + REGION)
+        lines.append(f"{name} {d} {g} {s} {b} {model} w={w:.2f} l={l:.2f} "
+                     f"ad={area:.5f} pd={perim:.4f} as={area:.5f} ps={perim:.4f}")
+    lines.append(f".ends {label}")
+    return "\n".join(lines)
+
+
+def read_chosen():
+    """Topology and sizes of the chosen schematic."""
+    sub = cdl.read(CDL)
+    if sub.name != "sleepshift__lsdn_1" or sub.ports != PORTS:
+        raise SystemExit(f"{CDL}: no subcircuit sleepshift__lsdn_1 with ports {' '.join(PORTS)}")
+    for topology, devices in TOPOLOGY.items():
+        found = {dev.name: (dev.drain, dev.gate, dev.source, dev.body, dev.model) for dev in sub.devices}
+        if found == devices:
+            return topology, {dev.name: (dev.w, dev.l) for dev in sub.devices}
+    raise SystemExit(f"{CDL}: the devices match no topology of the study")
+
+
+# ----------------------------------------------------------------------------
+# Kit files, read where they lie
+# ----------------------------------------------------------------------------
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(root) / os.environ.get("PDK", "sky130A")
+
+
+def model_lib():
+    path = kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SystemExit(f"no model library at {path}")
+    return path
+
+
+def kit_schematic(cell):
+    """One subcircuit of the kit's schematic netlist, with '#' dropped from net names."""
+    path = kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SystemExit(f"no kit netlist at {path}")
+    match = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends\b", path.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"{path}: no subcircuit {cell}")
+    return match.group(0).replace("#", "")
+
+
+def kit_ports(cell):
+    return kit_schematic(cell).splitlines()[0].split()[2:]
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+def fill(template, **values):
+    text = (STUDY / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise ValueError(f"{template}: unfilled {left}")
+    return text
+
+
+def run_one(job):
+    folder, text = job
+    ngspice.prepare(folder)
+    (folder / "deck.sp").write_text(text)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=1800, env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (folder / "run.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"^\s*error|could not find|singular|timestep too small|"
+                                         r"no such vector|unknown subckt", log, re.I | re.M):
+        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    return proc.stdout
+
+
+def run_all(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(run_one, jobs))
+
+
+def printed(text, names, where):
+    """Values of 'name = number' lines; each name must appear once."""
+    found = {}
+    for match in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    values = {}
+    for name in names:
+        got = found.get(name.lower(), [])
+        if len(got) != 1:
+            raise RuntimeError(f"{where}: {name} printed {len(got)} times")
+        values[name] = got[0]
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Static bench
+# ----------------------------------------------------------------------------
+# state: A high
+STATES = {"a0": False, "a1": True}
+
+
+def static(variants, conds, tag):
+    """Per state: VPWR+VPB, VPWRIN and A currents drawn (pA). variants: (label, topology, sizes or None)."""
+    cells, inst, sets, prints, keys = [], [], [], [], []
+    for k, (label, topology, sizes) in enumerate(variants):
+        if sizes is None:
+            cells.append(kit_schematic(KIT_CELL))
+            order = kit_ports(KIT_CELL)
+            pair  = KIT_PAIR
+        else:
+            cells.append(subckt(f"dut{k}", topology, sizes))
+            order = PORTS
+            pair  = PAIR[topology]
+        for state, a_high in STATES.items():
+            key  = f"{k}{state}"
+            nets = {"A": f"a{key}", "VGND": "vgnd", "VNB": "vgnd", "VPB": f"p{key}",
+                    "VPWR": f"p{key}", "VPWRIN": f"i{key}", "X": f"x{key}"}
+            name = KIT_CELL if sizes is None else f"dut{k}"
+            inst += [f"x{key} {' '.join(nets[p] for p in order)} {name}",
+                     f"vp{key} p{key} 0 @VDD@", f"vi{key} i{key} 0 @VIN@",
+                     f"va{key} a{key} 0 {'@VIN@' if a_high else '0'}"]
+            sets.append(" ".join(f"v(x{key}.{node})={'0' if a_high == (j == 0) else '@VDD@'}"
+                                 for j, node in enumerate(pair)))
+            items = [f"i(vp{key})", f"i(vi{key})", f"i(va{key})", *[f"v(x{key}.{node})" for node in pair]]
+            prints += items
+            keys.append((label, state, key, pair, a_high, items))
+    jobs = []
+    for cond in conds:
+        process, vdd, temp, vin = CONDITIONS[cond]
+        text = fill("static.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, CELLS="\n".join(cells),
+                    INSTANCES="\n".join(inst), NODESETS="\n".join(f".nodeset {s}" for s in sets),
+                    PRINTS="\n".join(f"print {p}" for p in prints), VDD=f"{vdd:.2f}", VIN=f"{vin:.2f}")
+        jobs.append((RUN / tag / cond, text))
+    result = {}
+    for cond, out in zip(conds, run_all(jobs)):
+        vdd = CONDITIONS[cond][1]
+        for label, state, key, pair, a_high, items in keys:
+            found = printed(out, items, f"{tag}/{cond}")
+            first = found[f"v(x{key}.{pair[0]})"]
+            if (first > vdd / 2) == a_high or min(abs(first), abs(first - vdd)) > 0.1 * vdd:
+                raise RuntimeError(f"{tag}/{cond}: {label} {state} left its state ({pair[0]} = {first:.3f} V)")
+            result.setdefault(label, {}).setdefault(cond, {})[state] = {
+                "vpwr":   -found[f"i(vp{key})"] * 1e12,
+                "vpwrin": -found[f"i(vi{key})"] * 1e12,
+                "a":      -found[f"i(va{key})"] * 1e12,
+                "xb":     first,
+            }
+    return result
+
+
+def worst_vpwr(table, cond):
+    return max(table[cond][s]["vpwr"] for s in STATES)
+
+
+def worst_input(table, cond):
+    return max(abs(table[cond][s]["vpwrin"]) + abs(table[cond][s]["a"]) for s in STATES)
+
+
+# ----------------------------------------------------------------------------
+# Output-floor bench
+# ----------------------------------------------------------------------------
+def crossing(times, values, threshold, rising, after):
+    for t, v in zip(times, values):
+        if t >= after and ((v >= threshold) if rising else (v <= threshold)):
+            return t
+    return None
+
+
+def judge_step(path, vpwr):
+    """Pass, rise time and fall time (from the middle of the input edge) of one step."""
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    head  = lines[0].split()
+    if "v(x)" not in head:
+        raise RuntimeError(f"{path}: no v(x) column")
+    col   = head.index("v(x)")
+    rows  = [line.split() for line in lines[1:] if line.strip()]
+    times = [float(r[0]) for r in rows]
+    x     = [float(r[col]) for r in rows]
+    if not times or times[-1] < T_STOP * 0.999:
+        raise RuntimeError(f"{path} is short or empty")
+    start_low = all(v <= 0.1 * vpwr for t, v in zip(times, x) if 1e-9 <= t <= EDGE_RISE)
+    mid_rise  = EDGE_RISE + EDGE_TR / 2
+    mid_fall  = EDGE_FALL + EDGE_TR / 2
+    t_high    = crossing(times, x, 0.9 * vpwr, True, mid_rise)
+    t_low     = crossing(times, x, 0.1 * vpwr, False, mid_fall)
+    up        = None if t_high is None or t_high > EDGE_FALL else t_high - mid_rise
+    down      = None if t_low is None else t_low - mid_fall
+    ok        = start_low and up is not None and up <= WINDOW and down is not None and down <= WINDOW
+    return ok, up, down
+
+
+def dut_lines(topology, sizes, vdd):
+    """Cell text, instance line and node sets of the floor and stress decks."""
+    if sizes is None:
+        nets = {"A": "a", "VGND": "vgnd", "VPB": "vpwr", "VPWRIN": "vpwrin", "VPWR": "vpwr", "X": "x"}
+        text = kit_schematic(KIT_CELL) + f"\nxdut {' '.join(nets[p] for p in kit_ports(KIT_CELL))} {KIT_CELL}"
+        pair = KIT_PAIR
+    else:
+        text = subckt("dut", topology, sizes) + "\nxdut a vgnd vgnd vpwr vpwr vpwrin x dut"
+        pair = PAIR[topology]
+    sets = " ".join(f"v(xdut.{node})={vdd if j == 0 else 0}" for j, node in enumerate(pair))
+    return text, f".nodeset {sets}"
+
+
+def floor(topology, sizes, cond, tag):
+    """Lowest passing VPWR of one condition, stepping down in batches. Returns floor and steps."""
+    process, temp, vin = FLOOR_CONDS[cond]
+    levels     = [round(VPWR_START - k * VPWR_STEP, 3) for k in range(VPWR_STEPS)]
+    text, sets = dut_lines(topology, sizes, VPWR_START)
+    steps, best = [], None
+    for start in range(0, VPWR_STEPS, BATCH):
+        batch   = list(enumerate(levels))[start:start + BATCH]
+        control = []
+        for k, vpwr in batch:
+            control += [f"alterparam vpwr = {vpwr:.3f}", "reset",
+                        f"tran 10p {T_STOP:.3g}", f"wrdata step_{k:02d}.txt v(a) v(x)"]
+        folder = RUN / tag / cond / f"batch_{start // BATCH}"
+        deck   = fill("floor.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, VPWR=f"{levels[0]:.2f}",
+                      VIN=f"{vin:.2f}", CELLS=kit_schematic(DRIVER), DUT=text, NODESETS=sets,
+                      STEPS="\n".join(control))
+        run_one((folder, deck))
+        for k, vpwr in batch:
+            ok, up, down = judge_step(folder / f"step_{k:02d}.txt", vpwr)
+            steps.append((vpwr, ok, up, down))
+            if not ok:
+                return best, steps
+            best = vpwr
+    return best, steps
+
+
+def floors(variants, conds, tag):
+    jobs = [(label, topology, sizes, cond) for label, topology, sizes in variants for cond in conds]
+
+    def one(job):
+        label, topology, sizes, cond = job
+        return floor(topology, sizes, cond, f"{tag}/{label}")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = list(pool.map(one, jobs))
+    result = {}
+    for (label, _, _, cond), (best, steps) in zip(jobs, found):
+        result.setdefault(label, {})[cond] = {"floor": best, "steps": steps}
+    return result
+
+
+def fmt(value, form=".2f"):
+    return "none" if value is None else format(value, form)
+
+
+# ----------------------------------------------------------------------------
+# Candidates of the scan
+# ----------------------------------------------------------------------------
+OUTPUT = {"XN3": (0.42, 0.15), "XP3": (0.42, 0.15)}
+
+
+def pair(n1, n2, p1, p2, n3=(0.42, 0.15), p3=(0.42, 0.15)):
+    return ("pair", {"XN1": n1, "XN2": n2, "XP1": p1, "XP2": p2, "XN3": n3, "XP3": p3})
+
+
+def buffer(n1, p1, n3=(0.42, 0.15), p3=(0.42, 0.15)):
+    return ("buffer", {"XN1": n1, "XP1": p1, "XN3": n3, "XP3": p3})
+
+
+SCAN = [
+    buffer((0.42, 0.15), (0.42, 0.15)),
+    buffer((0.42, 0.15), (0.42, 1.00)),
+    buffer((0.65, 0.15), (1.00, 0.15), (0.65, 0.15), (1.00, 0.15)),
+    pair((0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 0.15)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.42, 0.15), (0.42, 0.15)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.42, 0.30), (0.42, 0.30)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.42, 1.00), (0.42, 1.00)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.75, 0.15), (0.75, 0.15)),
+    pair((0.65, 0.15), (0.65, 0.15), (1.00, 0.15), (1.00, 0.15)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (1.00, 0.15)),
+    pair((0.65, 0.15), (0.65, 0.15), (0.75, 0.15), (0.75, 0.15), (0.42, 0.15), (1.00, 0.15)),
+]
+
+# N1, P1 and N3 held at the narrowest size, P2 and N2 lengthened for the input domain
+REFINE = [
+    *[pair((0.42, 0.15), (0.42, l2), (0.42, 0.15), (0.42, lp2), (0.42, 0.15), (1.00, 0.15))
+      for l2 in (0.15, 0.30, 0.50) for lp2 in (0.15, 1.00, 2.00)],
+    *[pair((0.42, 0.15), (0.42, 0.30), (0.42, 0.15), (0.42, lp2), (0.42, 0.15), (0.75, 0.15))
+      for lp2 in (1.00, 2.00)],
+]
+
+ORDER = {"pair": ("XN1", "XN2", "XP1", "XP2", "XN3", "XP3"), "buffer": ("XN1", "XP1", "XN3", "XP3")}
+
+
+def label_of(topology, sizes):
+    return topology + "_" + "_".join(f"{sizes[n][0]:.2f}x{sizes[n][1]:.2f}" for n in ORDER[topology])
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+def save(name, data):
+    RUN.mkdir(parents=True, exist_ok=True)
+    (RUN / f"{name}.json").write_text(json.dumps(data, indent=1))
+
+
+def load(name):
+    path = RUN / f"{name}.json"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing, run its step first")
+    return json.loads(path.read_text())
+
+
+def variants_of(candidates):
+    return [(label_of(topology, sizes), topology, sizes) for topology, sizes in candidates]
+
+
+def print_states(label, table):
+    print(f"{label}: per state (pA drawn): VPWR+VPB, VPWRIN, A; first pair node (V)")
+    for cond in table:
+        for state, v in table[cond].items():
+            print(f"  {cond:6s} {state:3s} vpwr {v['vpwr']:9.4f}  vpwrin {v['vpwrin']:9.4f}  "
+                  f"a {v['a']:9.4f}  xb {v['xb']:.3f}")
+
+
+def print_row(label, table, found):
+    row = " ".join(f"{worst_vpwr(table, c):7.3f}" for c in STATIC_CONDS)
+    row += " " + " ".join(f"{worst_input(table, c):6.3f}" for c in ("tt25", "tt100", "ss100"))
+    fl = " ".join(f"{fmt(found[c]['floor']):>5s}" for c in FLOOR_CONDS)
+    print(f"  {label:64s} {row}  {fl}")
+
+
+def print_head():
+    print(f"  {'candidate':64s} {'tt25':>7s} {'tt100':>7s} {'ss100':>7s} {'in25':>6s} {'in100':>6s} "
+          f"{'inss':>6s}  {'m40':>5s} {'100':>5s}")
+
+
+def step_scan():
+    variants = [(KIT_CELL, None, None), *variants_of(SCAN)]
+    statics  = static(variants, list(CONDITIONS), "scan_static")
+    found    = floors(variants, FLOOR_CONDS, "scan_floor")
+    save("scan", {"static": statics, "floor": found})
+    report_scan(statics, found)
+
+
+def step_refine():
+    variants = variants_of(REFINE)
+    statics  = static(variants, list(CONDITIONS), "refine_static")
+    found    = floors(variants, FLOOR_CONDS, "refine_floor")
+    save("refine", {"static": statics, "floor": found})
+    report_scan(statics, found)
+
+
+def report_scan(statics, found):
+    print("scan: worst VPWR+VPB current (pA), worst input-domain current (pA), output floor (V, ss -40 C, 100 C)")
+    print_head()
+    for label in found:
+        print_row(label, statics[label], found[label])
+
+
+def step_final():
+    topology, sizes = read_chosen()
+    variants = [(KIT_CELL, None, None), ("lsdn_1", topology, sizes)]
+    table    = static(variants, list(CONDITIONS), "final_static")
+    found    = floors(variants, FLOOR_CONDS, "final_floor")
+    save("final", {"static": table, "floor": found})
+    for label in table:
+        print_states(label, table[label])
+    print("worst VPWR+VPB current against the limit (pA)")
+    for cond in STATIC_CONDS:
+        print(f"  {cond:6s} lsdn_1 {worst_vpwr(table['lsdn_1'], cond):8.4f}  "
+              f"kit {worst_vpwr(table[KIT_CELL], cond):8.4f}  limit {STATIC_LIMIT[cond]}")
+    print(f"worst input-domain current |I(VPWRIN)| + |I(A)| (pA), limit {INPUT_LIMIT}")
+    for cond in INPUT_CONDS:
+        print(f"  {cond:6s} lsdn_1 {worst_input(table['lsdn_1'], cond):8.4f}  "
+              f"kit {worst_input(table[KIT_CELL], cond):8.4f}")
+    print(f"output floor (V), limit {FLOOR_LIMIT}, and the times of the last passing and first failing step")
+    for label in found:
+        for cond in FLOOR_CONDS:
+            item = found[label][cond]
+            for vpwr, ok, up, down in item["steps"][-2:]:
+                print(f"  {label:48s} {cond:7s} floor {fmt(item['floor'])}  step {vpwr:.2f} "
+                      f"{'pass' if ok else 'fail'} rise {fmt(up and up * 1e9)} ns fall {fmt(down and down * 1e9)} ns")
+
+
+def step_delay():
+    topology, sizes = read_chosen()
+    process, vdd, temp, vin = CONDITIONS["tt25"]
+    cells = [kit_schematic(KIT_CELL), subckt("lsdn_1", topology, sizes)]
+    inst  = [f"x0 a vgnd vdd vpwrin vdd x0 {KIT_CELL}", "c0 x0 0 5f",
+             "x1 a vgnd vgnd vdd vdd vpwrin x1 lsdn_1", "c1 x1 0 5f"]
+    meas  = []
+    for k in (0, 1):
+        for edge in ("rise", "fall"):
+            meas += [f"meas tran t{edge}{k} trig v(a) val={vin / 2:.3f} {edge}=1 "
+                     f"targ v(x{k}) val={vdd / 2:.3f} {edge}=1", f"echo t{edge}{k} = $&t{edge}{k}"]
+    text = fill("delay.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, VDD=f"{vdd:.2f}", VIN=f"{vin:.2f}",
+                CELLS="\n".join(cells), INSTANCES="\n".join(inst), MEASURES="\n".join(meas))
+    out    = run_one((RUN / "delay", text))
+    values = printed(out, [f"t{e}{k}" for k in (0, 1) for e in ("rise", "fall")], "delay")
+    result = {label: [values[f"trise{k}"] * 1e12, values[f"tfall{k}"] * 1e12]
+              for k, label in enumerate((KIT_CELL, "lsdn_1"))}
+    save("delay", result)
+    print("A to X delay at tt 25 C, VPWR 1.40 V, VPWRIN 1.80 V, 0.1 ns edge, 5 fF (ps)")
+    for label, (rise, fall) in result.items():
+        print(f"  {label:48s} rise {rise:7.1f}  fall {fall:7.1f}")
+
+
+def off_devices(topology, sizes, a_high):
+    """Devices of the chosen cell that are off in one state, with their terminal nets."""
+    high = {"xb": not a_high, "xh": a_high, "X": a_high}
+    found = []
+    for name, (d, g, s, b, model) in TOPOLOGY[topology].items():
+        gate_high = high.get(g, g in ("VPWR",) or (g == "A" and a_high))
+        on = gate_high if model == NFET else not gate_high
+        if not on:
+            found.append((name, d, g, s, b, model))
+    return found
+
+
+def step_devices():
+    """VPWR+VPB current of the A-low state at tt 100 C from the off current of each device.
+
+    Every high node of the state is fed from VPWR through an on device, so the
+    current drawn at each high terminal of an off device counts.
+    """
+    topology, sizes = read_chosen()
+    process, vdd, temp, vin = CONDITIONS["tt100"]
+    level = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0, "A": 0.0,
+             "xb": vdd, "xh": 0.0, "X": 0.0}
+    lines, prints = [], []
+    for name, d, g, s, b, model in off_devices(topology, sizes, False):
+        w, l = sizes[name]
+        area, perim = w * REGION, 2 * (w + REGION)
+        nets = []
+        for role, net in (("d", d), ("g", g), ("s", s), ("b", b)):
+            lines.append(f"v{role}_{name} {role}_{name} 0 {level[net]:.2f}")
+            nets.append(f"{role}_{name}")
+        lines.append(f"{name} {' '.join(nets)} {model} w={w:.2f} l={l:.2f} "
+                     f"ad={area:.5f} pd={perim:.4f} as={area:.5f} ps={perim:.4f}")
+        prints += [f"i(v{role}_{name})" for role in "dgsb"]
+    text = fill("device.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, DEVICES="\n".join(lines),
+                PRINTS="\n".join(f"print {p}" for p in prints))
+    out    = run_one((RUN / "devices", text))
+    values = printed(out, prints, "devices")
+    total  = 0.0
+    print(f"off devices of the A-low state at tt 100 C, VPWR {vdd} V: current drawn from VPWR and VPB (pA)")
+    for name, d, g, s, b, model in off_devices(topology, sizes, False):
+        drawn = sum(-values[f"i(v{role}_{name})"] for role, net in zip("dgsb", (d, g, s, b))
+                    if level[net] == vdd)
+        total += drawn * 1e12
+        print(f"  {name} {model.split('__')[1]:14s} {sizes[name][0]:.2f}/{sizes[name][1]:.2f}  {drawn * 1e12:8.3f}")
+    print(f"  sum {total:.3f}")
+    save("devices", {"sum_pa": total})
+
+
+def step_stress():
+    """Largest voltage across any two terminals of each device over a transient and a collapsed row."""
+    topology, sizes = read_chosen()
+    process, vdd, temp, vin = CONDITIONS["tt25"]
+    text, _ = dut_lines(topology, sizes, vdd)
+    nets    = {"A": "a", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "VPWRIN": "vpwrin",
+               "X": "x", "xb": "xdut.xb", "xh": "xdut.xh"}
+    used    = sorted({nets[n] for dev in TOPOLOGY[topology].values() for n in dev[:4]})
+    deck    = fill("stress.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, VDD=f"{vdd:.2f}",
+                   VIN=f"{vin:.2f}", CELLS=kit_schematic(DRIVER), DUT=text,
+                   VECTORS=" ".join(f"v({n})" for n in used))
+    folder  = RUN / "stress"
+    run_one((folder, deck))
+    lines = (folder / "stress.txt").read_text().splitlines()
+    head  = lines[0].split()
+    rows  = [[float(v) for v in line.split()] for line in lines[1:] if line.strip()]
+    if not rows or rows[-1][0] < 79e-9:
+        raise RuntimeError("stress.txt is short or empty")
+    column = {net: head.index(f"v({net})") for net in used}
+    worst  = {}
+    print(f"largest terminal-to-terminal voltage of each device, tt 25 C, VPWR {vdd} V then 0 V, VPWRIN {vin} V")
+    for name, dev in TOPOLOGY[topology].items():
+        terms = dict(zip("dgsb", (nets[n] for n in dev[:4])))
+        best  = (0.0, "")
+        for i, p in enumerate("dgsb"):
+            for q in "dgsb"[i + 1:]:
+                peak = max(abs(r[column[terms[p]]] - r[column[terms[q]]]) for r in rows)
+                best = max(best, (peak, p + q))
+        worst[name] = best
+        print(f"  {name} {best[0]:.3f} V across {best[1]}")
+    save("stress", worst)
+
+
+def step_screen():
+    python = ROOT / "build" / "venv" / "bin" / "python"
+    proc   = subprocess.run([str(python), "-m", "sleepshift.screen", "--out", "build/screen_lsdn",
+                             "--jobs", "2", str(CDL)], cwd=ROOT, capture_output=True, text=True)
+    print(f"screen of {CDL.relative_to(ROOT)}: exit {proc.returncode}")
+    print(proc.stdout + proc.stderr)
+
+
+def step_report():
+    for name in ("scan", "refine"):
+        scan = load(name)
+        report_scan(scan["static"], scan["floor"])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+STEPS = {
+    "scan":    step_scan,
+    "refine":  step_refine,
+    "final":   step_final,
+    "delay":   step_delay,
+    "devices": step_devices,
+    "stress":  step_stress,
+    "screen":  step_screen,
+    "report":  step_report,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("step", choices=[*STEPS, "all"])
+    args = parser.parse_args()
+    for name in (STEPS if args.step == "all" else [args.step]):
+        STEPS[name]()
+
+
+if __name__ == "__main__":
+    main()
