@@ -485,27 +485,61 @@ def step_final():
                       f"{'pass' if ok else 'fail'} rise {fmt(up and up * 1e9)} ns fall {fmt(down and down * 1e9)} ns")
 
 
-def step_delay():
-    topology, sizes = read_chosen()
+def delay(variants, tag):
+    """A-to-X rise and fall delay at tt 25 C into 5 fF (ps). variants: (label, topology, sizes or None)."""
     process, vdd, temp, vin = CONDITIONS["tt25"]
-    cells = [kit_schematic(KIT_CELL), subckt("lsdn_1", topology, sizes)]
-    inst  = [f"x0 a vgnd vdd vpwrin vdd x0 {KIT_CELL}", "c0 x0 0 5f",
-             "x1 a vgnd vgnd vdd vdd vpwrin x1 lsdn_1", "c1 x1 0 5f"]
-    meas  = []
-    for k in (0, 1):
+    cells, inst, meas = [], [], []
+    for k, (label, topology, sizes) in enumerate(variants):
+        if sizes is None:
+            cells.append(kit_schematic(KIT_CELL))
+            nets = {"A": "a", "VGND": "vgnd", "VPB": "vdd", "VPWRIN": "vpwrin", "VPWR": "vdd", "X": f"x{k}"}
+            inst.append(f"x{k} {' '.join(nets[p] for p in kit_ports(KIT_CELL))} {KIT_CELL}")
+        else:
+            cells.append(subckt(f"dut{k}", topology, sizes))
+            inst.append(f"x{k} a vgnd vgnd vdd vdd vpwrin x{k} dut{k}")
+        inst.append(f"c{k} x{k} 0 5f")
         for edge in ("rise", "fall"):
             meas += [f"meas tran t{edge}{k} trig v(a) val={vin / 2:.3f} {edge}=1 "
                      f"targ v(x{k}) val={vdd / 2:.3f} {edge}=1", f"echo t{edge}{k} = $&t{edge}{k}"]
     text = fill("delay.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, VDD=f"{vdd:.2f}", VIN=f"{vin:.2f}",
                 CELLS="\n".join(cells), INSTANCES="\n".join(inst), MEASURES="\n".join(meas))
-    out    = run_one((RUN / "delay", text))
-    values = printed(out, [f"t{e}{k}" for k in (0, 1) for e in ("rise", "fall")], "delay")
-    result = {label: [values[f"trise{k}"] * 1e12, values[f"tfall{k}"] * 1e12]
-              for k, label in enumerate((KIT_CELL, "lsdn_1"))}
-    save("delay", result)
+    out    = run_one((RUN / tag, text))
+    names  = [f"t{e}{k}" for k in range(len(variants)) for e in ("rise", "fall")]
+    values = printed(out, names, tag)
+    return {label: [values[f"trise{k}"] * 1e12, values[f"tfall{k}"] * 1e12]
+            for k, (label, _, _) in enumerate(variants)}
+
+
+def print_delay(result):
     print("A to X delay at tt 25 C, VPWR 1.40 V, VPWRIN 1.80 V, 0.1 ns edge, 5 fF (ps)")
     for label, (rise, fall) in result.items():
-        print(f"  {label:48s} rise {rise:7.1f}  fall {fall:7.1f}")
+        print(f"  {label:64s} rise {rise:7.1f}  fall {fall:7.1f}")
+
+
+def step_delay():
+    topology, sizes = read_chosen()
+    result = delay([(KIT_CELL, None, None), ("lsdn_1", topology, sizes)], "delay")
+    save("delay", result)
+    print_delay(result)
+
+
+# output stage and P1 at sizes the model screen has passed in other cells
+OUTPUT_TRIAL = [
+    pair((0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 1.00), (0.65, 0.15), (1.00, 0.15)),
+    pair((0.42, 0.15), (0.42, 0.15), (0.42, 0.15), (0.42, 1.00), (0.65, 0.15), (1.00, 0.17)),
+    pair((0.42, 0.15), (0.42, 0.15), (1.00, 0.17), (0.42, 1.00), (0.65, 0.15), (1.00, 0.17)),
+    pair((0.42, 0.15), (0.42, 0.15), (1.00, 0.17), (0.42, 1.00), (0.42, 0.15), (1.00, 0.17)),
+]
+
+
+def step_output():
+    variants = [(KIT_CELL, None, None), *variants_of(OUTPUT_TRIAL)]
+    timing   = delay(variants, "output_delay")
+    statics  = static(variants[1:], list(CONDITIONS), "output_static")
+    found    = floors(variants[1:], FLOOR_CONDS, "output_floor")
+    save("output", {"static": statics, "floor": found, "delay": timing})
+    report_scan(statics, found)
+    print_delay(timing)
 
 
 def off_devices(topology, sizes, a_high):
@@ -556,6 +590,32 @@ def step_devices():
     save("devices", {"sum_pa": total})
 
 
+def step_drive():
+    """Saturation current of the stage pulling xb down and the stage pulling X up at tt 25 C."""
+    topology, sizes = read_chosen()
+    process, vdd, temp, vin = CONDITIONS["tt25"]
+    # device: drain, gate, source and body levels
+    bias = {"XN1": (vdd, vin, 0.0, 0.0), "XP3": (0.0, 0.0, vdd, vdd)}
+    lines, prints = [], []
+    for name, levels in bias.items():
+        model = TOPOLOGY[topology][name][4]
+        w, l  = sizes[name]
+        nets  = []
+        for role, level in zip("dgsb", levels):
+            lines.append(f"v{role}_{name} {role}_{name} 0 {level:.2f}")
+            nets.append(f"{role}_{name}")
+        lines.append(f"{name} {' '.join(nets)} {model} w={w:.2f} l={l:.2f}")
+        prints.append(f"i(vd_{name})")
+    text = fill("device.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, DEVICES="\n".join(lines),
+                PRINTS="\n".join(f"print {p}" for p in prints))
+    out    = run_one((RUN / "drive", text))
+    values = printed(out, prints, "drive")
+    print(f"saturation current at tt 25 C, |Vds| = VPWR {vdd} V, gate at its driven level (uA)")
+    for name in bias:
+        print(f"  {name} {sizes[name][0]:.2f}/{sizes[name][1]:.2f}  {abs(values[f'i(vd_{name})']) * 1e6:8.1f}")
+    save("drive", {name: abs(values[f"i(vd_{name})"]) for name in bias})
+
+
 def step_stress():
     """Largest voltage across any two terminals of each device over a transient and a collapsed row."""
     topology, sizes = read_chosen()
@@ -572,20 +632,25 @@ def step_stress():
     lines = (folder / "stress.txt").read_text().splitlines()
     head  = lines[0].split()
     rows  = [[float(v) for v in line.split()] for line in lines[1:] if line.strip()]
-    if not rows or rows[-1][0] < 79e-9:
+    if not rows or rows[-1][0] < 1.19e-6:
         raise RuntimeError("stress.txt is short or empty")
     column = {net: head.index(f"v({net})") for net in used}
+    spans  = {"row on": [r for r in rows if r[0] < 50e-9], "row off": [r for r in rows if r[0] >= 50e-9]}
     worst  = {}
-    print(f"largest terminal-to-terminal voltage of each device, tt 25 C, VPWR {vdd} V then 0 V, VPWRIN {vin} V")
+    print(f"largest terminal-to-terminal voltage of each device, tt 25 C, VPWRIN {vin} V, "
+          f"VPWR {vdd} V (row on) then ramped to 0 V over 1 us (row off)")
     for name, dev in TOPOLOGY[topology].items():
         terms = dict(zip("dgsb", (nets[n] for n in dev[:4])))
-        best  = (0.0, "")
-        for i, p in enumerate("dgsb"):
-            for q in "dgsb"[i + 1:]:
-                peak = max(abs(r[column[terms[p]]] - r[column[terms[q]]]) for r in rows)
-                best = max(best, (peak, p + q))
-        worst[name] = best
-        print(f"  {name} {best[0]:.3f} V across {best[1]}")
+        for span, part in spans.items():
+            best = (0.0, "", 0.0)
+            for i, p in enumerate("dgsb"):
+                for q in "dgsb"[i + 1:]:
+                    for r in part:
+                        volts = abs(r[column[terms[p]]] - r[column[terms[q]]])
+                        if volts > best[0]:
+                            best = (volts, p + q, r[0])
+            worst.setdefault(name, {})[span] = best
+            print(f"  {name} {span:8s} {best[0]:.3f} V across {best[1]} at {best[2] * 1e9:.1f} ns")
     save("stress", worst)
 
 
@@ -611,7 +676,9 @@ STEPS = {
     "refine":  step_refine,
     "final":   step_final,
     "delay":   step_delay,
+    "output":  step_output,
     "devices": step_devices,
+    "drive":   step_drive,
     "stress":  step_stress,
     "screen":  step_screen,
     "report":  step_report,
