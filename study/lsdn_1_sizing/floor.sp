@@ -14,10 +14,8 @@ vgnd    vgnd   0 0
 vvpwr   vpwr   0 {vpwr}
 vvpwrin vpwrin 0 {vin}
 
-* sky130_fd_sc_hd__inv_1 on VPWRIN drives A, its own input ideal and inverted
-@CELLS@
-vin     in     0 pwl(0 {vin} 5n {vin} '5n+tr' 0 30n 0 '30n+tr' {vin})
-xdrv    in vgnd vgnd vpwrin vpwrin a sky130_fd_sc_hd__inv_1
+* driver of A, sky130_fd_sc_hd__inv_1 on VPWRIN or an ideal source
+@DRIVER@
 
 * cell under test and load
 @DUT@

@@ -310,7 +310,17 @@ def dut_lines(topology, sizes, vdd):
     return text, f".nodeset {sets}"
 
 
-def floor(topology, sizes, cond, tag):
+def driver_lines(driver):
+    if driver == "inv1":
+        return "\n".join([kit_schematic(DRIVER),
+                          "vin in 0 pwl(0 {vin} 5n {vin} '5n+tr' 0 30n 0 '30n+tr' {vin})",
+                          f"xdrv in vgnd vgnd vpwrin vpwrin a {DRIVER}"])
+    if driver == "ideal":
+        return "va a 0 pwl(0 0 5n 0 '5n+tr' {vin} 30n {vin} '30n+tr' 0)"
+    raise ValueError(f"unknown driver {driver}")
+
+
+def floor(topology, sizes, cond, tag, driver="inv1"):
     """Lowest passing VPWR of one condition, stepping down in batches. Returns floor and steps."""
     process, temp, vin = FLOOR_CONDS[cond]
     levels     = [round(VPWR_START - k * VPWR_STEP, 3) for k in range(VPWR_STEPS)]
@@ -324,7 +334,7 @@ def floor(topology, sizes, cond, tag):
                         f"tran 10p {T_STOP:.3g}", f"wrdata step_{k:02d}.txt v(a) v(x)"]
         folder = RUN / tag / cond / f"batch_{start // BATCH}"
         deck   = fill("floor.sp", LIB=model_lib(), PROCESS=process, TEMP=temp, VPWR=f"{levels[0]:.2f}",
-                      VIN=f"{vin:.2f}", CELLS=kit_schematic(DRIVER), DUT=text, NODESETS=sets,
+                      VIN=f"{vin:.2f}", DRIVER=driver_lines(driver), DUT=text, NODESETS=sets,
                       STEPS="\n".join(control))
         run_one((folder, deck))
         for k, vpwr in batch:
@@ -336,12 +346,12 @@ def floor(topology, sizes, cond, tag):
     return best, steps
 
 
-def floors(variants, conds, tag):
+def floors(variants, conds, tag, driver="inv1"):
     jobs = [(label, topology, sizes, cond) for label, topology, sizes in variants for cond in conds]
 
     def one(job):
         label, topology, sizes, cond = job
-        return floor(topology, sizes, cond, f"{tag}/{label}")
+        return floor(topology, sizes, cond, f"{tag}/{label}", driver)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = list(pool.map(one, jobs))
@@ -516,6 +526,20 @@ def print_delay(result):
         print(f"  {label:64s} rise {rise:7.1f}  fall {fall:7.1f}")
 
 
+def step_ideal():
+    topology, sizes = read_chosen()
+    variants = [(KIT_CELL, None, None), ("lsdn_1", topology, sizes)]
+    found    = floors(variants, FLOOR_CONDS, "ideal_floor", "ideal")
+    save("ideal", found)
+    print("output floor with an ideal source on A (V), and the times of the last two steps")
+    for label in found:
+        for cond in FLOOR_CONDS:
+            item = found[label][cond]
+            for vpwr, ok, up, down in item["steps"][-2:]:
+                print(f"  {label:48s} {cond:7s} floor {fmt(item['floor'])}  step {vpwr:.2f} "
+                      f"{'pass' if ok else 'fail'} rise {fmt(up and up * 1e9)} ns fall {fmt(down and down * 1e9)} ns")
+
+
 def step_delay():
     topology, sizes = read_chosen()
     result = delay([(KIT_CELL, None, None), ("lsdn_1", topology, sizes)], "delay")
@@ -675,6 +699,7 @@ STEPS = {
     "scan":    step_scan,
     "refine":  step_refine,
     "final":   step_final,
+    "ideal":   step_ideal,
     "delay":   step_delay,
     "output":  step_output,
     "devices": step_devices,
