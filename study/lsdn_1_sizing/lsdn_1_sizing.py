@@ -675,6 +675,30 @@ def step_stress():
     save("stress", worst)
 
 
+def step_bench():
+    """The chosen schematic on the project's static bench, as a second simulation of step final."""
+    from sleepshift.benches import static as bench
+
+    topology, sizes = read_chosen()
+    cell = bench.Cell(inputs=("A",), input_supply="VPWRIN", pair=PAIR[topology], internal=PAIR[topology],
+                      pair_high={(0,): True, (1,): False}, off_levels={"A": 0})
+    print("project static bench on the study netlist (pA): i_max_pa, i_in_max_pa")
+    found = {}
+    for cond in STATIC_CONDS + ("ss25",):
+        process, vdd, temp, vin = CONDITIONS[cond]
+        folder  = RUN / "bench" / cond
+        folder.mkdir(parents=True, exist_ok=True)
+        header  = folder / "header.sp"
+        netlist = folder / "lsdn_1.spice"
+        header.write_text(f".lib '{model_lib()}' {process}\n.option gmin=1e-15\n.temp {temp}\n")
+        netlist.write_text(subckt("sleepshift__lsdn_1", topology, sizes) + "\n")
+        _, _, results = bench.run("sleepshift__lsdn_1", folder, header, netlist, vdd, vin, temp, cell=cell)
+        figures = {name: value for name, value, _ in bench.figures(cell, results)}
+        found[cond] = figures
+        print(f"  {cond:6s} {figures['i_max_pa']:9.4f} {figures['i_in_max_pa']:9.4f}")
+    save("bench", found)
+
+
 def step_screen():
     python = ROOT / "build" / "venv" / "bin" / "python"
     proc   = subprocess.run([str(python), "-m", "sleepshift.screen", "--out", "build/screen_lsdn",
@@ -702,6 +726,7 @@ STEPS = {
     "devices": step_devices,
     "drive":   step_drive,
     "stress":  step_stress,
+    "bench":   step_bench,
     "screen":  step_screen,
     "report":  step_report,
 }
