@@ -244,6 +244,11 @@ With an ideal source on A in place of inv_1 (step ``ideal``) the floors are unch
 -40 C with an ideal source, 30 mV above its schematic. If the extraction of lsdn_1 moves its floor by as much,
 it will reach 1.05 V and meet the stretch floor with no margin.
 
+The floor was also run at the sf and fs corners with the voltages of the ss corner and inv_1 as driver (step
+``skew``), for information. lsdn_1 reaches 1.05 V at sf -40 C, 0.85 V at fs -40 C and 0.69 V at fs 100 C,
+against 1.06 V, 0.84 V and 0.69 V for the kit's schematic. The highest floor of lsdn_1 over every corner run is
+therefore 1.05 V at sf -40 C, which meets the row with 0.15 V of margin.
+
 The delay from A to X into 5 fF at tt25 is 177.8 ps rising and 244.7 ps falling, against 308.5 ps and 190.0 ps
 for the kit's schematic (step ``delay``).
 
@@ -301,7 +306,8 @@ domain in a 1.40 V row, and its poly and diffusion should stay over the n row, c
 9. What was not run
 -------------------
 
-The study ran no extracted netlist of lsdn_1, no sf, fs or ff corner, and no mismatch. The static bench was run
+The study ran no extracted netlist of lsdn_1 and no mismatch. The ff corner was not run, the static bench was
+not run at sf or fs, and the floor was not run at sf 100 C. The static bench was run
 with VPWRIN on only. The Liberty characterisation, the project's benches under ``signoff`` and the stress check on
 the kit cell were not run. The issue's schematic figure of 0.085 pA
 for the pair was not reproduced (section 4).

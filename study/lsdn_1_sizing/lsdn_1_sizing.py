@@ -42,6 +42,12 @@ FLOOR_CONDS = {
     "ss_m40": ("ss", -40, 1.60),
     "ss_100": ("ss", 100, 1.60),
 }
+# other process corners at the ss voltages, for information
+SKEW_CONDS = {
+    "sf_m40": ("sf", -40, 1.60),
+    "fs_m40": ("fs", -40, 1.60),
+    "fs_100": ("fs", 100, 1.60),
+}
 VPWR_START = 1.28
 VPWR_STEP  = 0.01
 VPWR_STEPS = 60
@@ -322,7 +328,7 @@ def driver_lines(driver):
 
 def floor(topology, sizes, cond, tag, driver="inv1"):
     """Lowest passing VPWR of one condition, stepping down in batches. Returns floor and steps."""
-    process, temp, vin = FLOOR_CONDS[cond]
+    process, temp, vin = {**FLOOR_CONDS, **SKEW_CONDS}[cond]
     levels     = [round(VPWR_START - k * VPWR_STEP, 3) for k in range(VPWR_STEPS)]
     text, sets = dut_lines(topology, sizes, VPWR_START)
     steps, best = [], None
@@ -537,6 +543,16 @@ def step_ideal():
                       f"{'pass' if ok else 'fail'} rise {fmt(up and up * 1e9)} ns fall {fmt(down and down * 1e9)} ns")
 
 
+def step_skew():
+    topology, sizes = read_chosen()
+    variants = [(KIT_CELL, None, None), ("lsdn_1", topology, sizes)]
+    found    = floors(variants, SKEW_CONDS, "skew_floor")
+    save("skew", found)
+    print("output floor at the skewed corners with inv_1 on A (V)")
+    for label in found:
+        print(f"  {label:48s} " + "  ".join(f"{c} {fmt(found[label][c]['floor'])}" for c in SKEW_CONDS))
+
+
 def step_delay():
     topology, sizes = read_chosen()
     result = delay([(KIT_CELL, None, None), ("lsdn_1", topology, sizes)], "delay")
@@ -721,6 +737,7 @@ STEPS = {
     "refine":  step_refine,
     "final":   step_final,
     "ideal":   step_ideal,
+    "skew":    step_skew,
     "delay":   step_delay,
     "output":  step_output,
     "devices": step_devices,
