@@ -141,10 +141,10 @@ tt25. The issue's figure of 0.085 pA was not reproduced as a VPWR current, and t
 is the 0.086 pA drawn out of A in the A-low state.
 
 In the pair the floors are set by the rising edge of X, where XP3 must lift 5 fF near its threshold at -40 C.
-Wider pair pfets leave the floor unchanged, long pair pfets of 0.42/1.00 raise it to 1.20 V, and a wider XP3
-lowers it from 1.05 V to 1.02 V. The input-domain figure has two parts. With A low, XN2 is on and passes the
-leakage of XP2 and of its drain junction into A (2.46 pA at tt100 with XP2 0.42/0.15). With A high, the
-junction of XN2's source on A leaks into the substrate (1.03 pA for a 0.42 um device, 1.39 pA for 0.65 um).
+Wider pair pfets leave the floor at -40 C unchanged, long pair pfets of 0.42/1.00 raise it to 1.20 V, and a
+wider XP3 lowers it from 1.05 V to 1.02 V. The input-domain figure has two parts. With A low, XN2 is on and
+passes the leakage of XP2 and of its drain junction into A (2.46 pA at tt100 with XP2 0.42/0.15). With A high,
+the junction of XN2's source on A leaks into the substrate (1.03 pA for a 0.42 um device, 1.39 pA for 0.65 um).
 
 The refinement (step ``refine``) held XN1, XP1 and XN3 at 0.42/0.15 and XP3 at 1.00/0.15 or 0.75/0.15, and
 varied the lengths of XN2 and XP2. Its results are shown below in the units of the scan.
