@@ -191,20 +191,20 @@ The committed schematic was run on the static and floor benches beside the kit's
 The currents of each state are shown below (pA drawn from each source). A negative A current flows out of the
 cell into the driver of A.
 
-=========  =====  ======  ======  ======
-condition  A      VPWR    VPWRIN  A
-=========  =====  ======  ======  ======
-tt25       low    0.076   0       -0.026
-tt25       high   0.109   0       0.002
-tt100      low    7.093   0       -1.136
-tt100      high   11.242  0       1.028
-ss25       low    0.015   0       -0.008
-ss25       high   0.029   0       0.002
-ss100      low    4.164   0       -1.118
-ss100      high   6.424   0       1.026
-ssm40      low    0.013   0       -0.007
-ssm40      high   0.007   0       0.002
-=========  =====  ======  ======  ======
+=========  =======  ======  ======  =========
+condition  A level  VPWR    VPWRIN  A current
+=========  =======  ======  ======  =========
+tt25       low      0.076   0       -0.026
+tt25       high     0.109   0       0.002
+tt100      low      7.093   0       -1.136
+tt100      high     11.242  0       1.028
+ss25       low      0.015   0       -0.008
+ss25       high     0.029   0       0.002
+ss100      low      4.164   0       -1.118
+ss100      high     6.424   0       1.026
+ssm40      low      0.013   0       -0.007
+ssm40      high     0.007   0       0.002
+=========  =======  ======  ======  =========
 
 The figures of the locked rows follow from that table and are shown below, with the margin left to the row and
 the kit's schematic beside them.
