@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from sleepshift import generate, rules
 from sleepshift.draw import access
-from sleepshift.draw.canvas import Canvas
+from sleepshift.draw.canvas import Canvas, Rect
 
 SHIFTER_A = ("A sits inside the met1 ring of xb and xh and leaves by a via inside it; the routed block "
              "met no violation there")
@@ -18,8 +18,12 @@ def table():
 
 
 @pytest.mark.parametrize("name, pin", [
+    ("sleepshift__iso0n_1", "A"),
+    ("sleepshift__iso0n_1", "SLEEP_B"),
     ("sleepshift__iso0p_1", "A"),
     ("sleepshift__iso0p_1", "SLEEP"),
+    ("sleepshift__iso0p_2", "A"),
+    ("sleepshift__iso0p_2", "SLEEP"),
     ("sleepshift__iso1p_1", "A"),
     ("sleepshift__iso1p_1", "SLEEP"),
     pytest.param("sleepshift__lsup_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
@@ -57,9 +61,10 @@ def test_closed_ring_of_the_own_net_does_not_block(table):
     assert access.reaches_side(ring(table, 0.0, net="A"), table, "A", 3.0, 2.72)
 
 
+# the canvas refuses li1 under li.1, so the narrow pin is listed directly
 def test_pin_too_small_for_an_mcon_fails(table):
     canvas = Canvas("toy", table)
-    canvas.pin("A", "li1", canvas.rect("li1", 1.2, 1.2, 1.36, 1.4, "A"))
+    canvas.pins.append(("A", "li1", Rect("li1", 1.2, 1.2, 1.36, 1.4, "A")))
     assert not access.reaches_side(canvas, table, "A", 3.0, 2.72)
 
 

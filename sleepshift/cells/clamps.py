@@ -1,10 +1,14 @@
 # ----------------------------------------------------------------------------
 # clamps.py  placement and wiring of the isolation clamps
 # ----------------------------------------------------------------------------
-"""iso0p_1 (X = A & !SLEEP) and iso1p_1 (X = A | SLEEP)."""
+"""The clamps to 0 (X = A & !SLEEP, X = A & SLEEP_B) and to 1 (X = A | SLEEP)."""
 
 from sleepshift.draw.canvas import DrawError
 from sleepshift.draw.row import Column, RowCell
+
+# second output finger moved right, so that the output spine between the
+# fingers keeps one li1 space from the poly contact pad of each gate
+FINGER_SPREAD = 0.39     # um
 
 
 # ----------------------------------------------------------------------------
@@ -65,6 +69,58 @@ def strip_mcon(cell, strip, net, y):
     return cell.mcon(strip.cx, y, net, across=True)
 
 
+def sleep_wiring(cell, clear_of):
+    """sleep_b: both inverter drains at the left end, and the nand gate of column 1."""
+    r = cell.rules
+    low_y = cell.met1_floor + r["m1.4"] + cell.cut / 2
+    high_y = cell.met1_ceiling - r["m1.4"] - cell.cut / 2
+    gate = gate_mcon(cell, 1, "sleep_b", clear_of)
+    drain_n = strip_mcon(cell, cell.contact("n", 0).strip, "sleep_b", low_y)
+    drain_p = strip_mcon(cell, cell.contact("p", 0).strip, "sleep_b", high_y)
+    cell.met1(drain_n.x0, drain_n.y0, drain_n.x1, drain_p.y1, "sleep_b")
+    cell.met1(drain_n.x0, drain_n.y0, gate.x1, drain_n.y1, "sleep_b")
+    cell.met1(gate.x0, drain_n.y0, gate.x1, gate.y1, "sleep_b")
+
+
+def nand_wiring(cell, pin_column, gate_column, spine):
+    """nand: the drains on both sides of the input pin to the output gate.
+
+    The pfet drain left of the gate column joins the gate on met1. The nfet
+    drain joins it on li1 under the input pin of pin_column, so that met1
+    leaves both input pins open to the cell's right edge below the gate.
+    """
+    r = cell.rules
+    high_y = cell.met1_ceiling - r["m1.4"] - cell.cut / 2
+
+    # pfet drain to the output gate on met1
+    gate = gate_mcon(cell, gate_column, "nand", cell.track_x(spine.x1 - cell.cut / 2))
+    drain_p = strip_mcon(cell, cell.contact("p", gate_column - 1).strip, "nand", high_y)
+    cell.met1(drain_p.x0, drain_p.y0, gate.x1, drain_p.y1, "nand")
+    cell.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "nand")
+
+    # nfet drain to the output gate on li1
+    drain_n = cell.contact("n", gate_column, "nand").strip
+    pin = next(shape for net, layer, shape in cell.canvas.pins if net == cell.columns[pin_column].gate)
+    top = pin.y0 - r["li.3"]
+    bottom = top - r["li.1"]
+    ground = cell.contact("n", gate_column, "VGND").strip
+    if bottom < drain_n.y1 - 1e-9 or bottom < ground.y1 + r["li.3"] - 1e-9:
+        raise DrawError(f"{cell.subckt.name}: no room for nand on li1 below the input pin")
+    cell.li(drain_n.x0, drain_n.y0, drain_n.x1, top, "nand")
+    cell.li(drain_n.x0, bottom, gate.cx + cell.cut / 2, top, "nand")
+    cell.li(gate.cx - cell.cut / 2, bottom, gate.cx + cell.cut / 2, gate.cy, "nand")
+    return gate
+
+
+def finger_gate(cell, column, first):
+    """Poly contact of a second finger's gate, joined on met1 to the first's mcon."""
+    net = cell.columns[column].gate
+    pad = cell.poly_contact(column, across=False)
+    second = cell.mcon(pad.cx, pad.cy, net, across=False)
+    cell.met1(first.x0, second.y0, second.x1, second.y1, net)
+    return second
+
+
 # ----------------------------------------------------------------------------
 # iso1p_1: nor of A and SLEEP, then an inverter
 # ----------------------------------------------------------------------------
@@ -98,7 +154,7 @@ def iso1p_1(subckt, rules, template, budget=None):
 
 
 # ----------------------------------------------------------------------------
-# iso0p_1: nand of A and SLEEP_B, then an inverter; SLEEP_B from SLEEP
+# iso0p_1: inverter on SLEEP, nand of A and sleep_b, then an inverter
 # ----------------------------------------------------------------------------
 def iso0p_1(subckt, rules, template, budget=None):
     cell = RowCell(
@@ -112,44 +168,55 @@ def iso0p_1(subckt, rules, template, budget=None):
         budget=budget)
     cell.draw_frame()
     cell.draw_devices()
-    sleep_track = input_pin(cell, 0)
+    input_pin(cell, 0)
     a_track = input_pin(cell, 2)
     spine = output_pin(cell, 4, "X")
-
-    r = cell.rules
-    low_y = cell.met1_floor + r["m1.4"] + cell.cut / 2
-    high_y = cell.met1_ceiling - r["m1.4"] - cell.cut / 2
-
-    # sleep_b: both inverter drains at the left end, and the nand gate
-    gate = gate_mcon(cell, 1, "sleep_b", a_track)
-    drain_n = strip_mcon(cell, cell.contact("n", 0).strip, "sleep_b", low_y)
-    drain_p = strip_mcon(cell, cell.contact("p", 0).strip, "sleep_b", high_y)
-    cell.met1(drain_n.x0, drain_n.y0, drain_n.x1, drain_p.y1, "sleep_b")
-    cell.met1(drain_n.x0, drain_n.y0, gate.x1, drain_n.y1, "sleep_b")
-    cell.met1(gate.x0, drain_n.y0, gate.x1, gate.y1, "sleep_b")
-
-    # nand: pfet drain to the output gate on met1
-    gate = gate_mcon(cell, 3, "nand", cell.track_x(spine.x1 - cell.cut / 2))
-    drain_p = strip_mcon(cell, cell.contact("p", 2).strip, "nand", high_y)
-    cell.met1(drain_p.x0, drain_p.y0, gate.x1, drain_p.y1, "nand")
-    cell.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "nand")
-
-    # nand: nfet drain to the output gate on li1, under the input pin of
-    # column 2, so that met1 leaves both input pins open to the cell's right
-    # edge below the gate
-    drain_n = cell.contact("n", 3, "nand").strip
-    pin = next(shape for net, layer, shape in cell.canvas.pins if net == cell.columns[2].gate)
-    top = pin.y0 - r["li.3"]
-    bottom = top - r["li.1"]
-    if bottom < drain_n.y1 - 1e-9 or bottom < cell.contact("n", 3, "VGND").strip.y1 + r["li.3"] - 1e-9:
-        raise DrawError(f"{cell.subckt.name}: no room for nand on li1 below the input pin")
-    cell.li(drain_n.x0, drain_n.y0, drain_n.x1, top, "nand")
-    cell.li(drain_n.x0, bottom, gate.cx + cell.cut / 2, top, "nand")
-    cell.li(gate.cx - cell.cut / 2, bottom, gate.cx + cell.cut / 2, gate.cy, "nand")
+    sleep_wiring(cell, a_track)
+    nand_wiring(cell, 2, 3, spine)
     return cell
 
 
-CELLS = {
-    "sleepshift__iso0p_1": iso0p_1,
-    "sleepshift__iso1p_1": iso1p_1,
-}
+# ----------------------------------------------------------------------------
+# iso0n_1: nand of A and SLEEP_B, then an inverter
+# ----------------------------------------------------------------------------
+def iso0n_1(subckt, rules, template, budget=None):
+    cell = RowCell(
+        subckt, rules, template,
+        columns=[Column("SLEEP_B", n="XMN2", p="XMP2"),
+                 Column("A", n="XMN1", p="XMP1"),
+                 Column("nand", n="XMN3", p="XMP3")],
+        slots={"n": ["VGND", "mid", ("nand", "VGND"), "X"],
+               "p": ["VPWR", "nand", "VPWR", "X"]},
+        budget=budget)
+    cell.draw_frame()
+    cell.draw_devices()
+    input_pin(cell, 0)
+    input_pin(cell, 1)
+    spine = output_pin(cell, 3, "X")
+    nand_wiring(cell, 1, 2, spine)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# iso0p_2: iso0p_1 with an output inverter of two fingers
+# ----------------------------------------------------------------------------
+def iso0p_2(subckt, rules, template, budget=None):
+    cell = RowCell(
+        subckt, rules, template,
+        columns=[Column("SLEEP", n="XMN0", p="XMP0"),
+                 Column("sleep_b", n="XMN2", p="XMP2"),
+                 Column("A", n="XMN1", p="XMP1"),
+                 Column("nand", n="XMN3", p="XMP3"),
+                 Column("nand", n="XMN4", p="XMP4")],
+        slots={"n": ["sleep_b", "VGND", "mid", ("nand", "VGND"), "X", "VGND"],
+               "p": ["sleep_b", "VPWR", "nand", "VPWR", "X", "VPWR"]},
+        spread={4: FINGER_SPREAD}, budget=budget)
+    cell.draw_frame()
+    cell.draw_devices()
+    input_pin(cell, 0)
+    a_track = input_pin(cell, 2)
+    spine = output_pin(cell, 4, "X")
+    sleep_wiring(cell, a_track)
+    gate = nand_wiring(cell, 2, 3, spine)
+    finger_gate(cell, 4, gate)
+    return cell
