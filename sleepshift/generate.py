@@ -1,14 +1,11 @@
 # ----------------------------------------------------------------------------
 # generate.py  writes GDS, LEF and Verilog of every cell
 # ----------------------------------------------------------------------------
-"""Command line: python3 -m sleepshift.generate [--build DIR] [CELL ...]"""
-
 import argparse
 import sys
 from pathlib import Path
 
-from sleepshift import cdl, kit, logic, rules, screen
-from sleepshift.cells import clamps, shifters
+from sleepshift import cdl, kit, logic, record, rules, screen
 from sleepshift.contacts import budget as contact_budget
 from sleepshift.contacts import plan as terminal_plan
 from sleepshift.contacts import techfile
@@ -16,7 +13,7 @@ from sleepshift.draw.canvas import DrawError
 from sleepshift.stage import Stage, StageError
 from sleepshift.views import lef, verilog
 
-FAMILIES = {**clamps.CELLS, **shifters.CELLS}
+FAMILIES = {name: record.placement(found) for name, found in record.library().items()}
 
 # contact and sheet values that the terminal plan and the calculator read
 TECH_CONTACTS = ("ndc", "pdc", "pc", "mcon", "via")

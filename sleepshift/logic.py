@@ -6,13 +6,6 @@
 import itertools
 import re
 
-FUNCTIONS = {
-    "sleepshift__iso0p_1": ("X", "A & !SLEEP"),
-    "sleepshift__iso1p_1": ("X", "A | SLEEP"),
-    "sleepshift__lsup_1":  ("X", "A"),
-    "sleepshift__lsupiso0_1": ("X", "A & !SLEEP"),
-}
-
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 
@@ -128,10 +121,14 @@ class Function:
 
 
 def function_of(cell):
-    if cell not in FUNCTIONS:
-        raise LogicError(f"{cell}: no function")
-    output, text = FUNCTIONS[cell]
-    return output, Function(text)
+    """Output and function of a cell, from its record."""
+    from sleepshift import record
+
+    try:
+        found = record.get(cell)
+    except record.RecordError as error:
+        raise LogicError(f"{cell}: no function ({error})") from None
+    return found.output, found.function
 
 
 def when(state):

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 """One record per cell, cells/<cell>.toml, beside its schematic."""
 
+import functools
+import importlib
 import re
 import tomllib
 from dataclasses import dataclass
@@ -382,3 +384,30 @@ def load_all(folder=ROOT / "cells"):
     for name in sorted(schematics - set(records)):
         raise RecordError(f"{folder / (name + '.cdl')}: no record {name}.toml beside it")
     return {name: load(records[name]) for name in sorted(records)}
+
+
+# ----------------------------------------------------------------------------
+# The library, as every tool reads it
+# ----------------------------------------------------------------------------
+@functools.cache
+def library(folder=ROOT / "cells"):
+    """Every record of cells/, read once per process."""
+    return load_all(folder)
+
+
+def get(name):
+    """The record of one cell of the library."""
+    found = library()
+    if name not in found:
+        raise RecordError(f"{name}: no record cells/{name}.toml (cells: {', '.join(found)})")
+    return found[name]
+
+
+def placement(found):
+    """The function of sleepshift/cells/<family>.py that the record names."""
+    module = importlib.import_module(f"sleepshift.cells.{found.family}")
+    draw = getattr(module, found.draw, None)
+    if not callable(draw):
+        raise RecordError(f"{found.path}: placement.draw: sleepshift/cells/{found.family}.py has no "
+                          f"function {found.draw}")
+    return draw

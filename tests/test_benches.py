@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_benches.py  static and input-floor command benches of lsup_1
+# test_benches.py  static and input-floor command benches of the cells
 # ----------------------------------------------------------------------------
 import os
 import re

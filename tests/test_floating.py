@@ -115,10 +115,27 @@ def test_starts_of_the_shifter_and_of_a_clamp():
 def test_forced_state_and_enable_in_the_deck():
     cell = static.CELLS[SHIFTER]
     ports = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X"]
-    lines = floating.copy_lines(SHIFTER, cell, floating.Start("s1", False, False), ports, 1.8)
+    lines = floating.copy_lines(SHIFTER, cell, floating.Start("s1", False, False), ports, 1.8, ("SLEEP", 1))
     assert ".ic v(xs1.xh)=1.8 v(xs1.xb)=0" in lines
     assert "visleep_s1 SLEEP_s1 0 1.8" in lines and "vvvpwrin_s1 VPWRIN_s1 0 0" in lines
     assert any(line.startswith("via_s1 A_s1 0 pwl(0 0.0 0.2 0.0 1.2 1.8 2.2 0.0)") for line in lines), lines
+
+
+def test_active_low_enable_is_held_low():
+    name = "sleepshift__iso0n_1"
+    ports = ["A", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "X"]
+    lines = floating.copy_lines(name, static.CELLS[name], floating.Start("s0", False), ports, 1.8,
+                                floating.ENABLES[name])
+    assert "visleep_b_s0 SLEEP_B_s0 0 0.0" in lines
+    assert floating.CLAMPS[name] == 0
+
+
+def test_cell_without_an_enable_is_refused(tmp_path):
+    with pytest.raises(static.BenchError, match="no clamp level"):
+        floating.run("sleepshift__lsup_1", tmp_path, None, None, 1.8)
+    with pytest.raises(static.BenchError, match="no enable is defined"):
+        floating.run("sleepshift__nocell", tmp_path, None, None, 1.8, cell=static.CELLS["sleepshift__iso0p_1"],
+                     clamp=0)
 
 
 # ----------------------------------------------------------------------------

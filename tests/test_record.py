@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from sleepshift import logic, record
+from sleepshift import generate, logic, record
 from sleepshift.benches import floating, static
 from sleepshift.cells import clamps, shifters
 from sleepshift.char import __main__ as char_main
@@ -64,74 +64,111 @@ def test_kit_cells_exist():
 
 
 # ----------------------------------------------------------------------------
-# Release-1 records against today's tables
+# Tables of the tools, taken from the records, against release 1's own
 # ----------------------------------------------------------------------------
+# the tables that the tools kept by hand before they read the records
+FUNCTIONS = {
+    "sleepshift__iso0p_1":    ("X", "A & !SLEEP"),
+    "sleepshift__iso1p_1":    ("X", "A | SLEEP"),
+    "sleepshift__lsup_1":     ("X", "A"),
+    "sleepshift__lsupiso0_1": ("X", "A & !SLEEP"),
+}
+STATIC = {
+    "sleepshift__iso0p_1": static.Cell(inputs=("A", "SLEEP")),
+    "sleepshift__iso1p_1": static.Cell(inputs=("A", "SLEEP")),
+    "sleepshift__lsup_1":  static.Cell(inputs=("A",), input_supply="VPWRIN", pair=("xb", "xh"),
+                                       internal=("xb", "xh"), pair_high={(0,): True, (1,): False}),
+    "sleepshift__lsupiso0_1": static.Cell(inputs=("A", "SLEEP"), input_supply="VPWRIN", pair=("xb", "xh"),
+                                          internal=("xb", "xh"),
+                                          pair_high={(0, 0): True, (1, 0): False, (0, 1): True, (1, 1): True},
+                                          undriven={(1, 1): ("xh",)}, input_domain=("A",),
+                                          off_levels={"SLEEP": 1}),
+}
+CLAMPS      = {"sleepshift__iso0p_1": 0, "sleepshift__iso1p_1": 1, "sleepshift__lsupiso0_1": 0}
+FLOAT_NODES = {"sleepshift__lsupiso0_1": ("xh",)}
+LEVELS      = {"sleepshift__lsup_1": {"A": "vpwrin"}, "sleepshift__lsupiso0_1": {"A": "vpwrin"}}
+SUPPLY      = {"sleepshift__lsup_1": "VPWRIN", "sleepshift__lsupiso0_1": "VPWRIN"}
+SETTLE      = {"sleepshift__lsup_1": 8.0, "sleepshift__lsupiso0_1": 8.0}
+ROLES = {
+    "sleepshift__iso0p_1":    {"A": "isolation_cell_data_pin", "SLEEP": "isolation_cell_enable_pin"},
+    "sleepshift__iso1p_1":    {"A": "isolation_cell_data_pin", "SLEEP": "isolation_cell_enable_pin"},
+    "sleepshift__lsup_1":     {"A": "level_shifter_data_pin"},
+    "sleepshift__lsupiso0_1": {"A": "isolation_cell_data_pin level_shifter_data_pin",
+                               "SLEEP": "isolation_cell_enable_pin"},
+}
+ISOLATION = {"sleepshift__iso0p_1", "sleepshift__iso1p_1", "sleepshift__lsupiso0_1"}
+DRAW      = {"sleepshift__iso0p_1": ("clamps", "iso0p_1"), "sleepshift__iso1p_1": ("clamps", "iso1p_1"),
+             "sleepshift__lsup_1": ("shifters", "lsup_1"), "sleepshift__lsupiso0_1": ("shifters", "lsupiso0_1")}
+
+
 @pytest.fixture(scope="module")
 def records():
     return record.load_all()
 
 
 @pytest.mark.parametrize("name", RELEASE)
-def test_function_agrees_with_logic(records, name):
-    found = records[name]
-    assert logic.FUNCTIONS[name] == (found.output, found.function.text)
+def test_release_1_tables_are_unchanged(name):
+    assert logic.function_of(name)[0] == FUNCTIONS[name][0]
+    assert logic.function_of(name)[1].text == FUNCTIONS[name][1]
+    assert static.CELLS[name] == STATIC[name]
+    assert floating.CLAMPS.get(name) == CLAMPS.get(name)
+    assert floating.FLOAT_NODES.get(name) == FLOAT_NODES.get(name)
+    assert char_main.LEVELS.get(name) == LEVELS.get(name)
+    assert char_main.INPUT_SUPPLY.get(name) == SUPPLY.get(name)
+    assert char_main.SETTLE.get(name) == SETTLE.get(name)
+    assert char_main.roles(name, sorted(ROLES[name])) == ROLES[name]
+    assert char_main.isolation(name) == (name in ISOLATION)
+    family, draw = DRAW[name]
+    assert generate.FAMILIES[name] is getattr({"clamps": clamps, "shifters": shifters}[family], draw)
 
 
-@pytest.mark.parametrize("name", RELEASE)
+def test_every_record_reaches_every_table(records):
+    names = list(records)
+    assert list(char_main.CELLS) == names
+    assert list(static.CELLS) == names
+    assert sorted(generate.FAMILIES) == names
+    with_enable = [name for name in names if records[name].enable]
+    assert list(floating.ENABLES) == with_enable and list(floating.CLAMPS) == with_enable
+
+
+@pytest.mark.parametrize("name", RELEASE + NEW)
 def test_static_states_agree(records, name):
     found, cell = records[name], static.CELLS[name]
-    assert cell.inputs == found.inputs
-    assert cell.input_supply == found.input_supply
-    assert cell.pair == found.pair
-    assert cell.internal == found.internal
-    for port in found.inputs:
-        assert cell.from_input_supply(port) == (found.domain_of(port) == "VPWRIN"), port
     walked = [(state.levels, state.domain_on, state.pair_high) for state in static.states(cell)]
     listed = [(state.levels, state.domain, state.pair) for state in found.states]
     assert walked == listed
     for state in found.states:
-        levels = tuple(state.levels[port] for port in cell.inputs)
-        assert tuple(cell.undriven.get(levels, ())) == state.undriven, state
-
-    # off states held by an asserted enable count in the static figure
-    held = [state for state in found.states if not state.domain and found.enable
-            and state.levels[found.enable[0]] == found.enable[1]]
-    assert bool(cell.off_levels) == bool(held)
-    for state in held:
-        for port in found.inputs:
-            if found.domain_of(port) == "VPWR":
-                assert cell.off_levels.get(port, 0) == state.levels[port]
+        if state.domain:
+            levels = tuple(state.levels[port] for port in cell.inputs)
+            assert tuple(cell.undriven.get(levels, ())) == state.undriven, state
 
 
-@pytest.mark.parametrize("name", RELEASE)
-def test_floating_tables_agree(records, name):
-    found = records[name]
-    assert floating.CLAMPS.get(name) == found.clamp()
-    assert tuple(floating.FLOAT_NODES.get(name, ())) == found.floating
-    if found.enable:
-        assert found.enable == (floating.ENABLE, 1)
+def test_enable_sense_of_the_new_clamps():
+    assert floating.ENABLES["sleepshift__iso0n_1"] == ("SLEEP_B", 0)
+    assert floating.ENABLES["sleepshift__iso0p_2"] == ("SLEEP", 1)
+    assert char_main.roles("sleepshift__iso0n_1", ["A", "SLEEP_B"]) == {
+        "A": "isolation_cell_data_pin", "SLEEP_B": "isolation_cell_enable_pin"}
+    assert char_main.isolation("sleepshift__iso0n_1")
 
 
-@pytest.mark.parametrize("name", RELEASE)
-def test_char_tables_agree(records, name):
-    found = records[name]
-    assert name in char_main.CELLS
-    assert char_main.SETTLE.get(name) == found.settle_ns
-    levels = {port: "vpwrin" for port in found.inputs if found.domain_of(port) == "VPWRIN"}
-    assert char_main.LEVELS.get(name, {}) == levels
-    assert char_main.INPUT_SUPPLY.get(name, "") == found.input_supply
-    roles = {port: " ".join(found.port(port).liberty) for port in found.inputs}
-    assert char_main.roles(name, list(found.function.inputs)) == roles
-
-
-@pytest.mark.parametrize("name", RELEASE)
-def test_placement_and_height_agree(records, name):
-    found = records[name]
-    family = {"clamps": clamps.CELLS, "shifters": shifters.CELLS}[found.family]
-    assert family[name].__name__ == found.draw
+@pytest.mark.parametrize("name", RELEASE + NEW)
+def test_height_agrees_with_the_lef(records, name):
     lef = (ROOT / "lef" / f"{name}.lef").read_text()
     height = float(re.search(r"SIZE\s+\S+\s+BY\s+(\S+)", lef).group(1))
-    assert {"single": 2.72, "double": 5.44}[found.height] == pytest.approx(height)
+    assert {"single": 2.72, "double": 5.44}[records[name].height] == pytest.approx(height)
+
+
+def test_placement_that_is_not_drawn_fails(records):
+    found = records["sleepshift__iso0p_1"]
+    missing = record.Record(**{**found.__dict__, "draw": "iso0p_9"})
+    with pytest.raises(RecordError, match=re.escape("placement.draw: sleepshift/cells/clamps.py has no function "
+                                                    "iso0p_9")):
+        record.placement(missing)
+
+
+def test_unknown_cell_has_no_function():
+    with pytest.raises(logic.LogicError, match="sleepshift__nocell: no function"):
+        logic.function_of("sleepshift__nocell")
 
 
 # ----------------------------------------------------------------------------

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # floating.py  supply current of a clamp while its input floats
 # ----------------------------------------------------------------------------
-"""Command bench: python3 -m sleepshift.benches.floating CELL [--out DIR]"""
-
 import argparse
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sleepshift import kit
+from sleepshift import kit, record
 from sleepshift.benches import static
 from sleepshift.benches.static import BenchError
 from sleepshift.rules import ROOT
@@ -18,25 +16,18 @@ from sleepshift.rules import ROOT
 # Conditions
 # ----------------------------------------------------------------------------
 SWEPT    = "A"
-ENABLE   = "SLEEP"
 OUTPUT   = "X"
 STEP_V   = 0.01      # V, largest move of A between two solutions
 RAMP_S   = 1.0       # s, one ramp of A between 0 V and VPWR
 HOLD_S   = 0.2       # s, A at its start level after the stored state is let go
 STEP_TOL = 1e-6      # V, rounding of the printed sweep
 
-# level of X in sleep, as a share of VPWR
-CLAMPS = {
-    "sleepshift__iso0p_1":    0,
-    "sleepshift__iso1p_1":    1,
-    "sleepshift__lsupiso0_1": 0,
-}
+# enable pin and its asserted level, and the level of X in sleep as a share of VPWR
+ENABLES = {name: found.enable for name, found in record.library().items() if found.enable}
+CLAMPS  = {name: found.clamp() for name, found in record.library().items() if found.enable}
 
-# pair nodes with no driver while the input domain is off; with VPWRIN at 0 V
-# N2 is off at any level of A, and xh keeps whatever charge the start left
-FLOAT_NODES = {
-    "sleepshift__lsupiso0_1": ("xh",),
-}
+# pair nodes with no driver while the input domain is off
+FLOAT_NODES = {name: found.floating for name, found in record.library().items() if found.floating}
 
 
 # ----------------------------------------------------------------------------
@@ -76,10 +67,11 @@ def ramp_times(vdd):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def copy_lines(cell_name, cell, start, ports, vdd):
-    """One copy of the cell on its own sources; its nets end in _N."""
+def copy_lines(cell_name, cell, start, ports, vdd, enable):
+    """One copy of the cell on its own sources, the enable asserted; its nets end in _N."""
     suffix = start.name
     net = {port: f"{port}_{suffix}" for port in ports}
+    pin, asserted = enable
     first, last = (vdd, 0.0) if start.a_high else (0.0, vdd)
     rise = HOLD_S + RAMP_S
     lines = [f"* sweep {start.label()}",
@@ -88,7 +80,7 @@ def copy_lines(cell_name, cell, start, ports, vdd):
              f"vvnb_{suffix} {net['VNB']} 0 0",
              f"vvpwr_{suffix} {net['VPWR']} 0 {vdd}",
              f"vvpb_{suffix} {net['VPB']} 0 {vdd}",
-             f"vi{ENABLE.lower()}_{suffix} {net[ENABLE]} 0 {vdd}",
+             f"vi{pin.lower()}_{suffix} {net[pin]} 0 {vdd if asserted else 0.0}",
              f"vi{SWEPT.lower()}_{suffix} {net[SWEPT]} 0 pwl(0 {first} {HOLD_S} {first} {rise} {last} "
              f"{rise + RAMP_S} {first})"]
     if cell.input_supply:
@@ -109,14 +101,14 @@ def vectors(cell, start):
     return found
 
 
-def sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd):
+def sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd, enable):
     tmax, stop = ramp_times(vdd)
     lines = [f"* floating input of {cell_name}, one copy of the cell for each start",
              f'.include "{header.path.resolve()}"',
              f'.include "{Path(netlist).resolve()}"']
     shown = []
     for start in chosen:
-        lines += copy_lines(cell_name, cell, start, ports, vdd)
+        lines += copy_lines(cell_name, cell, start, ports, vdd, enable)
         shown += list(vectors(cell, start).values())
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}",
@@ -223,16 +215,20 @@ def judge(cell, start, table, vdd, clamp, loose=()):
 
 
 def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True, False), cell=None, clamp=None,
-        loose=None):
-    """Sweeps of a clamp of CLAMPS, or of a cell, clamp level and loose nodes given by the caller."""
+        loose=None, enable=None):
+    """Sweeps of a clamp of CLAMPS, or of a cell, clamp level, loose nodes and enable given by the caller."""
     if cell is None or clamp is None:
         if cell_name not in CLAMPS or cell_name not in static.CELLS:
             raise BenchError(f"{cell_name}: no clamp level is defined for this cell")
         cell, clamp = static.CELLS[cell_name], CLAMPS[cell_name]
     if loose is None:
         loose = FLOAT_NODES.get(cell_name, ())
-    if set(cell.inputs) != {SWEPT, ENABLE}:
-        raise BenchError(f"{cell_name}: inputs {cell.inputs}, the bench drives {SWEPT} and {ENABLE} only")
+    if enable is None:
+        if cell_name not in ENABLES:
+            raise BenchError(f"{cell_name}: no enable is defined for this cell")
+        enable = ENABLES[cell_name]
+    if set(cell.inputs) != {SWEPT, enable[0]}:
+        raise BenchError(f"{cell_name}: inputs {cell.inputs}, the bench drives {SWEPT} and {enable[0]} only")
     header = static.read_header(header_path, temp)
     if abs(header.gmin - static.GMIN) > static.GMIN * 1e-6:
         raise BenchError(f"{header.path}: gmin is {header.gmin:g}, the floating current needs {static.GMIN:g}")
@@ -242,7 +238,7 @@ def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True,
         raise BenchError(f"{netlist}: {cell_name} lacks ports {sorted(needed - set(ports))}")
 
     chosen = starts(cell, pair_states)
-    text, shown = sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd)
+    text, shown = sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd, enable)
     static.run_ngspice(text, out, "floating")
     table = read_table(Path(out) / "floating.txt", shown)
     return header, [judge(cell, start, table, vdd, clamp, loose) for start in chosen]
@@ -277,7 +273,9 @@ def main(argv=None):
         return 1
 
     # sweeps, then figures
-    print(f"floating bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, {ENABLE} high, input domain at "
+    pin, asserted = ENABLES[args.cell]
+    print(f"floating bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, {pin} {'high' if asserted else 'low'}, "
+          f"input domain at "
           f"0 V, A in steps of at most {STEP_V * 1e3:.0f} mV, options {header.options}")
     for sweep in sweeps:
         print(f"sweep {sweep.start.label():24s} held {state_name(sweep.held):5s}  VPWR+VPB {sweep.current * 1e12:12.3f} pA "

@@ -1,15 +1,13 @@
 # ----------------------------------------------------------------------------
 # rcheck.py  planned contact and terminal resistance against Magic
 # ----------------------------------------------------------------------------
-"""Command bench: python3 -m sleepshift.benches.rcheck CELL [--out DIR] [--gds DIR]"""
-
 import argparse
 import json
 import os
 import sys
 from pathlib import Path
 
-from sleepshift import cdl
+from sleepshift import cdl, record
 from sleepshift.contacts import calc, census, check, measured, techfile
 from sleepshift.contacts.magic import MagicError, NetworkError
 from sleepshift.rules import ROOT
@@ -77,8 +75,8 @@ def schematic_devices(subckt):
 
 
 def run(cell, out, netlist=None, folder=None):
-    if not (ROOT / "cells" / f"{cell}.cdl").is_file():
-        raise check.CheckError(f"{cell}: no such cell, cells/ holds no schematic of it")
+    if cell not in record.library():
+        raise check.CheckError(f"{cell}: no such cell, cells/ holds no record of it")
     folder = Path(folder) if folder is not None else ROOT / "build" / "gds"
     gds = folder / f"{cell}.gds"
     plan_path = folder / f"{cell}.plan.json"
@@ -109,7 +107,7 @@ def main(argv=None):
     out = Path(args.out) if args.out else ROOT / "build" / "rcheck" / args.cell
     try:
         pairs, loose, tight, misses = run(args.cell, out, os.environ.get("SIGNOFF_NETLIST"), args.gds)
-    except (check.CheckError, census.CensusError, calc.CalcError, MagicError, NetworkError,
+    except (check.CheckError, census.CensusError, calc.CalcError, MagicError, NetworkError, record.RecordError,
             techfile.TechError, measured.MeasureError, measured.MatchError, cdl.CdlError, OSError) as error:
         print(f"rcheck: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # static.py  static supply currents of a cell over its states
 # ----------------------------------------------------------------------------
-"""Command bench: python3 -m sleepshift.benches.static CELL [--out DIR]"""
-
 import argparse
 import itertools
 import os
@@ -13,7 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sleepshift import kit, ngspice
+from sleepshift import kit, ngspice, record
 from sleepshift.rules import ROOT
 
 # ----------------------------------------------------------------------------
@@ -66,18 +64,25 @@ class Cell:
         return bool(self.input_supply) and (self.input_domain is None or name in self.input_domain)
 
 
-CELLS = {
-    "sleepshift__iso0p_1": Cell(inputs=("A", "SLEEP")),
-    "sleepshift__iso1p_1": Cell(inputs=("A", "SLEEP")),
-    "sleepshift__lsup_1":  Cell(inputs=("A",), input_supply="VPWRIN", pair=("xb", "xh"),
-                                internal=("xb", "xh"), pair_high={(0,): True, (1,): False}),
-    # in sleep with A high, N2 lifts xh to about VPWRIN less a threshold and
-    # nothing else drives it; xb is held high by XPS
-    "sleepshift__lsupiso0_1": Cell(inputs=("A", "SLEEP"), input_supply="VPWRIN", pair=("xb", "xh"),
-                                   internal=("xb", "xh"),
-                                   pair_high={(0, 0): True, (1, 0): False, (0, 1): True, (1, 1): True},
-                                   undriven={(1, 1): ("xh",)}, input_domain=("A",), off_levels={"SLEEP": 1}),
-}
+def from_record(found):
+    """The bench's view of a cell record."""
+    domain = tuple(name for name in found.inputs if found.domain_of(name) == "VPWRIN")
+    on = [state for state in found.states if state.domain]
+    held = [state for state in found.states if not state.domain and found.enable
+            and state.levels[found.enable[0]] == found.enable[1]]
+    off_levels = {}
+    for state in held:
+        off_levels |= {name: level for name, level in state.levels.items() if name not in domain}
+    return Cell(inputs=found.inputs, input_supply=found.input_supply, pair=found.pair, internal=found.internal,
+                pair_high={tuple(state.levels[name] for name in found.inputs): state.pair
+                           for state in on if state.pair is not None},
+                undriven={tuple(state.levels[name] for name in found.inputs): state.undriven
+                          for state in on if state.undriven},
+                input_domain=domain if found.input_supply and domain != found.inputs else None,
+                off_levels=off_levels)
+
+
+CELLS = {name: from_record(found) for name, found in record.library().items()}
 
 
 @dataclass

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # vpwrin_min.py  lowest input supply at which a shifter switches
 # ----------------------------------------------------------------------------
-"""Command bench: python3 -m sleepshift.benches.vpwrin_min CELL [--out DIR]"""
-
 import argparse
 import os
 import re

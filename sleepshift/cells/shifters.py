@@ -43,7 +43,7 @@ def lsup_1(subckt, rules, template, budget=None):
 
 
 # ----------------------------------------------------------------------------
-# lsupiso0_1: lsup_1 with a footer under XN1, a pull-up on xb and SLEEP_B
+# lsupiso0_1: lsup_1 with a footer under XN1, a pull-up on xb and sleep_b
 # ----------------------------------------------------------------------------
 def lsupiso0_1(subckt, rules, template, budget=None):
     cell = DoubleCell(
@@ -54,10 +54,10 @@ def lsupiso0_1(subckt, rules, template, budget=None):
                 Column("xh", n=None, p="XP1"),
                 Column("VPWRIN", n="XN2", p=None),
                 Column("A", n="XN1", p=None),
-                Column("SLEEP_B", n="XNF", p="XPS"),
+                Column("sleep_b", n="XNF", p="XPS"),
                 Column("SLEEP", n="XNI", p="XPI")],
-               {"n": [None, None, "xh", ("A", "xb"), "nf", "VGND", "SLEEP_B"],
-                "p": ["xh", "VPWR", "xb", None, "xb", "VPWR", "SLEEP_B"]}),
+               {"n": [None, None, "xh", ("A", "xb"), "nf", "VGND", "sleep_b"],
+                "p": ["xh", "VPWR", "xb", None, "xb", "VPWR", "sleep_b"]}),
         align={0: 0}, budget=budget)
     up, low_y, high_y = core_start(cell)
     r = rules
@@ -75,7 +75,7 @@ def lsupiso0_1(subckt, rules, template, budget=None):
     # upper half, A: the pin over XN1's poly contact and XN2's source
     a_pin(up)
 
-    # upper half, SLEEP pin and SLEEP_B: both inverter drains joined in li1
+    # upper half, SLEEP pin and sleep_b: both inverter drains joined in li1
     # at the right end, one li1 space clear of the pin, then met1 below the
     # pin to the gate of XNF and XPS, which leaves the pin room for a via
     input_pin(up, 5)
@@ -83,11 +83,11 @@ def lsupiso0_1(subckt, rules, template, budget=None):
     low = up.contact("n", 6).strip
     high = up.contact("p", 6).strip
     x0 = max(low.x0, high.x0, pin.x1 + r["li.3"])
-    up.li(x0, low.y0, max(low.x1, high.x1, x0 + r["li.1"]), high.y1, "SLEEP_B")
-    low_b = strip_mcon(up, low, "SLEEP_B", low_y)
-    gate = gate_mcon(up, 4, "SLEEP_B", up.gate_c[5])
-    up.met1(gate.x0, low_b.y0, low_b.x1, low_b.y1, "SLEEP_B")
-    up.met1(gate.x0, low_b.y0, gate.x1, gate.y1, "SLEEP_B")
+    up.li(x0, low.y0, max(low.x1, high.x1, x0 + r["li.1"]), high.y1, "sleep_b")
+    low_b = strip_mcon(up, low, "sleep_b", low_y)
+    gate = gate_mcon(up, 4, "sleep_b", up.gate_c[5])
+    up.met1(gate.x0, low_b.y0, low_b.x1, low_b.y1, "sleep_b")
+    up.met1(gate.x0, low_b.y0, gate.x1, gate.y1, "sleep_b")
 
     vpwrin_pin(cell, 2)
     return cell
@@ -200,9 +200,3 @@ def draw_diode(cell, x, y, net):
     cell.diode_cuts.append((net, round(x, 4), round(y, 4)))
     cell.li(x - half, y - half - r["li.5"], x + half, y + half + r["li.5"], net)
     return cell.mcon(x, y, net, across=False)
-
-
-CELLS = {
-    "sleepshift__lsup_1":     lsup_1,
-    "sleepshift__lsupiso0_1": lsupiso0_1,
-}

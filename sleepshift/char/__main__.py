@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # __main__.py  characterise the cells and write Liberty per corner
 # ----------------------------------------------------------------------------
-"""Command line: python3 -m sleepshift.char [--corner NAME ...] [CELL ...]"""
-
 import argparse
 import os
 import re
@@ -11,7 +9,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from sleepshift import cdl, kit, logic
+from sleepshift import cdl, kit, logic, record
 from sleepshift.char import corners as corner_data
 from sleepshift.char import sim
 from sleepshift.char.arcs import arcs_of, slowest
@@ -19,30 +17,30 @@ from sleepshift.rules import ROOT
 from sleepshift.stage import Stage, StageError
 from sleepshift.views import liberty, verilog
 
-CELLS = ("sleepshift__iso0p_1", "sleepshift__iso1p_1", "sleepshift__lsup_1", "sleepshift__lsupiso0_1")
-ISOLATION = {"A": "isolation_cell_data_pin", "SLEEP": "isolation_cell_enable_pin"}
+CELLS = tuple(record.library())
 
-# Inputs driven from another supply than VPWR, and that supply's pin
-LEVELS = {"sleepshift__lsup_1": {"A": "vpwrin"}, "sleepshift__lsupiso0_1": {"A": "vpwrin"}}
-INPUT_SUPPLY = {"sleepshift__lsup_1": "VPWRIN", "sleepshift__lsupiso0_1": "VPWRIN"}
+# inputs driven from another supply than VPWR, and that supply's pin
+LEVELS = {name: {port: found.input_supply.lower() for port in found.inputs
+                 if found.domain_of(port) == found.input_supply}
+          for name, found in record.library().items() if found.input_supply}
+INPUT_SUPPLY = {name: found.input_supply for name, found in record.library().items() if found.input_supply}
 
 # A shifter's pair flips slowly at ss from the low input supply: each edge
 # gets a longer window before the next
-SETTLE = {"sleepshift__lsup_1": 8.0, "sleepshift__lsupiso0_1": 8.0}
+SETTLE = {name: found.settle_ns for name, found in record.library().items() if found.settle_ns is not None}
 
 
 def roles(cell, inputs):
     """Liberty attributes of each input pin, space-separated."""
-    isolation = all(name in ISOLATION for name in inputs) and "SLEEP" in inputs
-    found = {}
-    for name in inputs:
-        role = []
-        if isolation:
-            role.append(ISOLATION[name])
-        if name in LEVELS.get(cell, {}):
-            role.append("level_shifter_data_pin")
-        found[name] = " ".join(role)
-    return found
+    found = record.get(cell)
+    return {name: " ".join(found.port(name).liberty) for name in inputs}
+
+
+def isolation(cell):
+    """Whether Liberty marks the cell an isolation cell: it has an enable."""
+    return record.get(cell).enable is not None
+
+
 SETTLE_SHARE = 0.1
 SPECIFY_POINT = (0.1, 0.005)     # ns, pF
 SPECIFY_CORNER = "tt"
@@ -209,7 +207,7 @@ def cell_data(cell, corner, shapes, results, area):
     if supply:
         shifter = {"supply": supply, "volts": sim.level(corner, supply.lower()), "vdd": corner.vdd}
     return liberty.CellData(cell, area, output, function.liberty(), inputs, timings, entries,
-                            isolation=all(name in ISOLATION for name in function.inputs) and "SLEEP" in function.inputs,
+                            isolation=isolation(cell),
                             shifter=shifter)
 
 

@@ -118,10 +118,10 @@ def static_action(name, cell, folder, header, netlist, corner):
     return action
 
 
-def floating_action(name, cell, clamp, loose, folder, header, netlist, corner):
+def floating_action(name, cell, clamp, loose, enable, folder, header, netlist, corner):
     def action():
         _, sweeps = floating.run(name, folder, header, netlist, corner.vdd, corner.temp, cell=cell, clamp=clamp,
-                                 loose=loose)
+                                 loose=loose, enable=enable)
         return floating.greatest(sweeps, "current"), floating.greatest(sweeps, "error")
     return action
 
@@ -193,7 +193,8 @@ def plan(pairs, netlists, work, options, chosen):
                 loose = floating.FLOAT_NODES.get(pair.ours, ()) if side == "ours" else ()
                 for corner in chosen["floating"].values():
                     jobs.append(Job("floating", pair, side, corner.name,
-                                    floating_action(name, cell, clamp, loose, base / "floating" / corner.name,
+                                    floating_action(name, cell, clamp, loose, floating.ENABLES[pair.ours],
+                                                    base / "floating" / corner.name,
                                                     header(corner), dc, corner)))
             if pair.shifter:
                 for corner in chosen["floor"].values():
