@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 SHELL   := /bin/bash
 
-CELLS   := sleepshift__iso0p_1 sleepshift__iso1p_1 sleepshift__lsup_1 sleepshift__lsupiso0_1
+CELLS   := $(sort $(basename $(notdir $(wildcard cells/*.toml))))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 
 # ----------------------------------------------------------------------------
@@ -26,8 +26,8 @@ INPUTLOAD := $(BUILD)/lib/input_load.rst
 
 PACKAGE      := $(wildcard sleepshift/*.py)
 DRAWING_SRC  := $(PACKAGE) $(wildcard sleepshift/draw/*.py sleepshift/cells/*.py sleepshift/views/*.py \
-                sleepshift/contacts/*.py) $(wildcard cells/*.cdl) rules/sky130.toml rules/template.toml
-CHAR_SRC     := $(PACKAGE) $(wildcard sleepshift/char/*.py sleepshift/views/*.py) $(wildcard cells/*.cdl) \
+                sleepshift/contacts/*.py) $(wildcard cells/*.cdl cells/*.toml) rules/sky130.toml rules/template.toml
+CHAR_SRC     := $(PACKAGE) $(wildcard sleepshift/char/*.py sleepshift/views/*.py) $(wildcard cells/*.cdl cells/*.toml) \
                 signoff/sleepshift.toml signoff/sleepshift.limits.toml
 BLOCK_SRC    := $(wildcard block/*.tcl block/*.mk block/*.sdc block/rtl/*.v) lef/sleepshift__site.lef \
                 $(CELLS:%=lef/%.lef) lib/sleepshift__tt_025C_1v80.lib
@@ -56,6 +56,12 @@ cells: $(GDS)
 $(GDS) $(PLANS) $(LEFS) &: $(VENV)/.installed $(DRAWING_SRC)
 	$(PYTHON) -m sleepshift.generate --build $(BUILD) --lef $(BUILD)/lef \
 		--stale '$(BUILD)/extracted/*.spice' --stale '$(BUILD)/lib/*' --stale '$(BUILD)/verilog/*.v'
+
+# ----------------------------------------------------------------------------
+# Sign-off configuration from the cell records
+# ----------------------------------------------------------------------------
+signoff/sleepshift.toml: $(wildcard cells/*.toml) signoff/parts.toml sleepshift/config.py | $(VENV)/.installed
+	$(PYTHON) -m sleepshift.config
 
 # ----------------------------------------------------------------------------
 # Liberty and Verilog specify from ngspice runs on the extracted netlists

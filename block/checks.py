@@ -1,25 +1,31 @@
 # ----------------------------------------------------------------------------
 # checks.py  followpins, ports, shifters, cell use and antennas of the block
 # ----------------------------------------------------------------------------
-"""Run as: openroad -python -exit block/checks.py build/block/6_final.odb"""
-
 import sys
 from collections import Counter
 from pathlib import Path
 
 from openroad import Design, Tech
 
-ROW_UM = 2.72
-GATED_PORTS = "gin["
-CLAMPS = ("sleepshift__iso0p_1", "sleepshift__iso1p_1")
-SHIFTED_PORTS = "lin["
-SHIFTERS = ("sleepshift__lsup_1", "sleepshift__lsupiso0_1")
-SHIFTER_COUNT = 12
-LIBRARY = "sleepshift__"
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-# fewest instances of each cell, as in the wrapped gcd of issue 13
+from sleepshift import record  # noqa: E402
+
+RECORDS       = record.library()
+ROW_UM        = 2.72
+GATED_PORTS   = "gin["
+CLAMPS        = tuple(name for name, found in RECORDS.items() if found.enable and not found.input_supply)
+SHIFTED_PORTS = "lin["
+SHIFTERS      = tuple(name for name, found in RECORDS.items() if found.input_supply)
+SHIFTER_COUNT = 12
+LIBRARY       = "sleepshift__"
+
+# fewest instances of each cell, as in block/rtl/sleepshift_block.v
 USES = {
-    "sleepshift__iso0p_1":    32,
+    "sleepshift__iso0n_1":    2,
+    "sleepshift__iso0p_1":    28,
+    "sleepshift__iso0p_2":    2,
     "sleepshift__iso1p_1":    2,
     "sleepshift__lsup_1":     8,
     "sleepshift__lsupiso0_1": 4,
@@ -170,10 +176,11 @@ def shifter_errors(block, masters=SHIFTERS, count=SHIFTER_COUNT):
 # ----------------------------------------------------------------------------
 # Cell use: every library cell at least as often as USES asks
 # ----------------------------------------------------------------------------
-def usage_errors(block, uses=USES):
+def usage_errors(block, uses=USES, cells=tuple(RECORDS)):
     counts = Counter(inst.getMaster().getName() for inst in block.getInsts())
-    return [f"{counts[master]} instances of {master}, fewer than {least}"
-            for master, least in uses.items() if counts[master] < least]
+    errors = [f"{master} has a record but no least count of instances" for master in cells if master not in uses]
+    return errors + [f"{counts[master]} instances of {master}, fewer than {least}"
+                     for master, least in uses.items() if counts[master] < least]
 
 
 # ----------------------------------------------------------------------------

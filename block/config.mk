@@ -15,13 +15,12 @@ export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 # gcd's own synthesis setting: adders degrade it
 export ADDER_MAP_FILE :=
 
-# Library cells of this project
-export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(ROOT_DIR)/lef/sleepshift__iso0p_1.lef \
-                        $(ROOT_DIR)/lef/sleepshift__iso1p_1.lef $(ROOT_DIR)/lef/sleepshift__lsup_1.lef \
-                        $(ROOT_DIR)/lef/sleepshift__lsupiso0_1.lef
+# Library cells of this project, one for each record
+include $(BLOCK_DIR)/cells.mk
+export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(LIBRARY_CELLS:%=$(ROOT_DIR)/lef/%.lef)
 export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/sleepshift__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(ROOT_DIR)/build/gds/sleepshift__iso0p_1.gds $(ROOT_DIR)/build/gds/sleepshift__iso1p_1.gds \
-                        $(ROOT_DIR)/build/gds/sleepshift__lsup_1.gds $(ROOT_DIR)/build/gds/sleepshift__lsupiso0_1.gds
+export ADDITIONAL_GDS  = $(LIBRARY_CELLS:%=$(ROOT_DIR)/build/gds/%.gds)
+export SHIFTER_CELLS
 
 # Floorplan: the core starts on an even row edge (y = 2.72 k, k even) and is
 # tall enough for the shifter column

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pdn.tcl  core grid of the block with the VPWRIN stripe
+# pdn.tcl  core grid of the block and the VPWRIN domain
 # ----------------------------------------------------------------------------
 
 # global connections

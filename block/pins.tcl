@@ -9,7 +9,7 @@ set dbu   [$block getDefUnits]
 set x1    ""
 set x2    ""
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ni {sleepshift__lsup_1 sleepshift__lsupiso0_1}} {
+  if {[[$inst getMaster] getName] ni $::env(SHIFTER_CELLS)} {
     continue
   }
   if {[$inst getPlacementStatus] ne "FIRM"} {

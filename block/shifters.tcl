@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # shifters.tcl  stack the up-shifters in one column
 # ----------------------------------------------------------------------------
-# The shifters are fixed before placement so that their VPWRIN pins line up
-# on the one met2 track that the VPWRIN stripe of vpwrin.tcl covers.
+# The shifters (SHIFTER_CELLS of block/cells.mk) are fixed before placement,
+# so that their VPWRIN pins line up under the met2 stripe of vpwrin.tcl.
 set block  [ord::get_db_block]
 set dbu    [$block getDefUnits]
 set core   [$block getCoreArea]
@@ -15,7 +15,7 @@ set y0 [expr {[$core yMin] + 2 * $row_h}]
 # shifters in name order, numbered bits in their numeric order
 set named {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] in {sleepshift__lsup_1 sleepshift__lsupiso0_1}} {
+  if {[[$inst getMaster] getName] in $::env(SHIFTER_CELLS)} {
     dict set named [$inst getName] $inst
   }
 }

@@ -10,7 +10,7 @@ set die   [$block getDieArea]
 set dbu   [$block getDefUnits]
 set pins  {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] ni {sleepshift__lsup_1 sleepshift__lsupiso0_1}} {
+  if {[[$inst getMaster] getName] ni $::env(SHIFTER_CELLS)} {
     continue
   }
   if {[$inst getOrient] ne "R0"} {

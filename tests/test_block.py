@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from sleepshift import record
 
 ODB = ROOT / "build" / "block" / "6_final.odb"
 CHECKS = ROOT / "block" / "checks.py"
@@ -17,6 +18,7 @@ FLOORPLAN = ROOT / "build" / "block" / "results" / "sky130hd" / "sleepshift_bloc
 COLUMN = ROOT / "tests" / "cases" / "block" / "column.tcl"
 WIDEST_SHIFTER_UM = 7.82
 PIN_CLEARANCE_UM = 2.0
+SHIFTER_CELLS = " ".join(name for name, found in record.library().items() if found.input_supply == "VPWRIN")
 
 
 def openroad(*args):
@@ -76,7 +78,8 @@ def column(rows_short, site=12, loose=False):
     binary = shutil.which("openroad")
     assert binary, "openroad is not installed"
     assert FLOORPLAN.is_file(), f"{FLOORPLAN}: run make block first"
-    env = dict(os.environ, COLUMN_ODB=str(FLOORPLAN), COLUMN_ROWS_SHORT=str(rows_short), SHIFTER_SITE=str(site))
+    env = dict(os.environ, COLUMN_ODB=str(FLOORPLAN), COLUMN_ROWS_SHORT=str(rows_short), SHIFTER_SITE=str(site),
+               SHIFTER_CELLS=SHIFTER_CELLS)
     if loose:
         env["COLUMN_LOOSE"] = "1"
     result = subprocess.run([binary, "-exit", "-no_init", str(COLUMN)], env=env, capture_output=True, text=True,
@@ -123,7 +126,7 @@ def stripe(shape, gap):
     binary = shutil.which("openroad")
     assert binary, "openroad is not installed"
     assert PDN.is_file(), f"{PDN}: run make block first"
-    env = dict(os.environ, STRIPE_ODB=str(PDN), STRIPE_SHAPE=shape, STRIPE_GAP=str(gap))
+    env = dict(os.environ, STRIPE_ODB=str(PDN), STRIPE_SHAPE=shape, STRIPE_GAP=str(gap), SHIFTER_CELLS=SHIFTER_CELLS)
     result = subprocess.run([binary, "-exit", "-no_init", str(STRIPE)], env=env, capture_output=True, text=True,
                             timeout=300)
     return [line for line in result.stdout.splitlines() if line.startswith("stripe:")]

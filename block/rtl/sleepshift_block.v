@@ -17,6 +17,7 @@ module sleepshift_block (
     wire [31:0] req_msg;
     wire        req_val;
     wire        resp_rdy;
+    wire        sleep_b = ~sleep;
 
     genvar k;
 
@@ -34,13 +35,19 @@ module sleepshift_block (
         end
     endgenerate
 
-    // every message bit clamped to 0, the low twelve after their shifters
+    // every message bit clamped to 0, the low twelve after their shifters;
+    // the top four through the clamps of release 2, the last two with the
+    // active-low enable
     generate
         for (k = 0; k < 32; k = k + 1) begin : clamp
             if (k < 12) begin : shifted
                 sleepshift__iso0p_1 low (.A(lifted[k]), .SLEEP(sleep), .X(req_msg[k]));
-            end else begin : gated
+            end else if (k < 28) begin : gated
                 sleepshift__iso0p_1 low (.A(gin[k - 12]), .SLEEP(sleep), .X(req_msg[k]));
+            end else if (k < 30) begin : strong
+                sleepshift__iso0p_2 low (.A(gin[k - 12]), .SLEEP(sleep), .X(req_msg[k]));
+            end else begin : low_enable
+                sleepshift__iso0n_1 low (.A(gin[k - 12]), .SLEEP_B(sleep_b), .X(req_msg[k]));
             end
         end
     endgenerate
