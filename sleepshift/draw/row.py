@@ -267,9 +267,6 @@ class RowCell:
             for slot in range(count + 1):
                 self.contacts[row].extend(self._slot_contacts(row, slot))
 
-    def _width_l(self, row, column):
-        return self.device(row, column).l
-
     def _island_end(self, row, column):
         """x where the diffusion ends right of a column's gate, at an island's end."""
         edge = self.gate_x0[column] + self.lengths[column]

@@ -22,7 +22,7 @@ SUPPLIES = {
 }
 
 
-def _rect(shape, dx=0.0):
+def _rect(shape):
     return f"        RECT {shape[0]:.3f} {shape[1]:.3f} {shape[2]:.3f} {shape[3]:.3f} ;"
 
 
@@ -88,6 +88,8 @@ def cell_lef(cell, subckt):
              f"  FOREIGN {subckt.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;",
              f"  SITE {cell.site} ;"]
+
+    # pins
     pin_nets = {net for net, _, _ in canvas.pins}
     gates, diffusions = gate_areas(canvas), diffusion_areas(canvas)
     for port in sorted(subckt.ports):
@@ -122,6 +124,8 @@ def cell_lef(cell, subckt):
                     lines.append(_rect(_box(shape)))
         lines.append("    END")
         lines.append(f"  END {port}")
+
+    # every other shape of the routing layers
     lines.append("  OBS")
     for layer in ("li1", "met1", "met2"):
         pinned = {net for net, pin_layer, _ in canvas.pins if pin_layer == layer}
@@ -130,6 +134,7 @@ def cell_lef(cell, subckt):
             lines.append(f"      LAYER {layer} ;")
             lines.extend(_rect(_box(s)) for s in shapes)
     lines.append("  END")
+
     lines.append(f"END {subckt.name}")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"

@@ -129,6 +129,8 @@ def cell_vdd(cell):
 
 def _cell(cell):
     lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.4f};"]
+
+    # kind of cell
     if cell.isolation:
         lines.append('        is_isolation_cell : "true";')
     if cell.shifter:
@@ -137,6 +139,8 @@ def _cell(cell):
                   '        level_shifter_type : "LH";',
                   f'        input_voltage_range ({volts:.2f}, {volts:.2f});',
                   f'        output_voltage_range ({cell_vdd(cell):.2f}, {cell_vdd(cell):.2f});']
+
+    # leakage by state
     total = sum(entry["power"] for entry in cell.leakage)
     states = {entry["when"] for entry in cell.leakage}
     lines.append(f"        cell_leakage_power : {total / max(len(states), 1):.8f};")
@@ -146,6 +150,8 @@ def _cell(cell):
                   f'            when : "{entry["when"]}";',
                   f'            related_pg_pin : "{entry["pg"]}";',
                   "        }"]
+
+    # supply pins
     lines += [
         '        pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }',
         '        pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }',
@@ -155,6 +161,8 @@ def _cell(cell):
     if cell.shifter:
         name = cell.shifter["supply"]
         lines.append(f'        pg_pin ("{name}") {{ pg_type : "primary_power"; voltage_name : "{name}"; }}')
+
+    # inputs
     for pin in cell.inputs:
         lines += [f'        pin ("{pin.name}") {{',
                   '            direction : "input";',
@@ -168,6 +176,8 @@ def _cell(cell):
         for role in pin.role.split():
             lines.append(f'            {role} : "true";')
         lines.append("        }")
+
+    # output, its energy and its arcs
     lines += [f'        pin ("{cell.output}") {{',
               '            direction : "output";',
               f'            function : "{cell.function}";',
