@@ -20,6 +20,7 @@ from sleepshift.char import sim
 from sleepshift.char.__main__ import CELLS, interpolate
 from sleepshift import logic
 from sleepshift.logic import Function, LogicError
+from sleepshift.record import get as cell_record
 from sleepshift.rules import ROOT
 
 LIBERTY = (("tt", ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"),
@@ -583,7 +584,12 @@ def read_comparison(path, cell):
         kits.add(entry["kit_cell"])
     if len(kits) != 1:
         raise DatasheetError(f"{path}: {cell} is compared with {sorted(kits)}, not one kit cell")
-    return kits.pop(), found
+    kit = kits.pop()
+    named = [part.strip() for part in kit.split("+")]
+    if named != list(cell_record(cell).kit):
+        raise DatasheetError(f"{path}: {cell} is compared with {kit}, its record names "
+                             f"{' + '.join(cell_record(cell).kit)}")
+    return kit, found
 
 
 def read_input_load(path, cell):
@@ -939,7 +945,7 @@ def main(argv=None):
     parser.add_argument("--input-load", default=str(LOADS), help="input load table (reStructuredText)")
     parser.add_argument("--lef", default=str(ROOT / "lef"), help="folder of LEF views")
     parser.add_argument("--out", default=str(OUT), help="folder of datasheets")
-    parser.add_argument("cells", nargs="*", help="cells (default: every release-1 cell)")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell with a record)")
     args = parser.parse_args(argv)
 
     try:
