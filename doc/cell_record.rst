@@ -7,8 +7,8 @@ Cell record
 Each cell of the library is described once, in a record ``cells/<cell>.toml`` beside its schematic
 ``cells/<cell>.cdl``. The record holds what the tools need to know about the cell and cannot read from the
 schematic. It is plain TOML and is read by ``sleepshift.record``. The records of iso0p_1, iso1p_1, lsup_1 and
-lsupiso0_1 hold the values of the tables that the generator, characteriser and benches keep today, and those of
-iso0p_2 and iso0n_1 follow their sizing studies.
+lsupiso0_1 hold the values of the tables that the generator, characteriser and benches kept by hand before they
+read the records, and those of iso0p_2 and iso0n_1 follow their sizing studies.
 
 2. Keys
 -------
@@ -87,6 +87,42 @@ in ``tests/cases/record/``.
 6. Use
 ------
 
-The generator, characteriser, benches, sign-off configuration, Makefile and block do not read the records yet.
-Their tables are compared with the four release-1 records by ``tests/test_record.py``, so that the records can
-replace them without a change of any view or figure.
+Every tool of the library takes its list of cells and its knowledge of each cell from the records, as shown in
+the table below.
+
+=================================  =====================================================================
+tool                               what it reads from the record
+=================================  =====================================================================
+``sleepshift.generate``            the cell list and ``placement.draw`` of ``placement.family``
+``sleepshift.logic``               ``function`` and ``output``
+``sleepshift.char``                the cell list, the input supply and the inputs on it, ``char``, the
+                                   Liberty roles of each input, and ``enable`` (``is_isolation_cell``)
+``sleepshift.benches.static``      the inputs, their supplies, the pair, the internal nodes and the states
+``sleepshift.benches.floating``    ``enable`` (the pin held at its asserted level), the clamp level and
+                                   ``bench.floating``
+``sleepshift.benches.rcheck``      the cell list
+``sleepshift.views.datasheet``     the cell list and ``kit``, compared with the comparison's kit cell
+``sleepshift.config``              the cell list, the input supply and the benches of each cell
+``Makefile``                       the cell list (the names of ``cells/*.toml``)
+``block/checks.py``                the clamps with an enable and the shifters with an input supply
+=================================  =====================================================================
+
+``python3 -m sleepshift.config`` writes ``signoff/sleepshift.toml`` and ``block/cells.mk`` from the records.
+The configuration holds the ``[library]`` cell list, a ``[[cell]]`` entry for each cell with an input supply,
+and the benches of each cell (``static`` for every cell, ``floating`` for a cell with an enable, ``vpwrin_min``
+for a cell with an input supply and ``rcheck`` for every cell). The hand-written parts (``[spice]``,
+``[[rebuilt]]``, ``[routed]`` and ``[[fault]]``) are kept in ``signoff/parts.toml`` and copied in. The
+make variables of ``block/cells.mk`` give the routed block its LEF and GDS files and the shifter list of its
+Tcl scripts. ``tests/test_config.py`` compares both committed files with a fresh generation.
+
+A new cell therefore needs its schematic, its record and its placement function. The instances of the
+routed block are written in ``block/rtl/sleepshift_block.v``, and their least counts in ``block/checks.py``,
+which refuses a record without a count. The test of a sixth clamp in ``tests/test_config.py`` copies the
+tree, adds a clamp drawn by the placement of iso0p_1, and finds it in the generator's output, the
+characteriser's cell list, the static and floating bench tables, the configuration and the Makefile's list.
+It does not characterise the clamp or run its benches.
+
+The active-low enable of iso0n_1 is given by ``asserted = 0``. The floating bench holds SLEEP_B at 0 V, and
+the Liberty of iso0n_1 marks SLEEP_B with ``isolation_cell_enable_pin`` and A with
+``isolation_cell_data_pin``. The sense is carried by the function ``(A & SLEEP_B)``, as in the kit's
+lpflow_inputiso0n_1, which has no other attribute for it.
