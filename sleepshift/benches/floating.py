@@ -274,8 +274,8 @@ def main(argv=None):
 
     # sweeps, then figures
     pin, asserted = ENABLES[args.cell]
-    print(f"floating bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, {pin} {'high' if asserted else 'low'}, "
-          f"input domain at "
+    level = "high" if asserted else "low"
+    print(f"floating bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, {pin} {level}, input domain at "
           f"0 V, A in steps of at most {STEP_V * 1e3:.0f} mV, options {header.options}")
     for sweep in sweeps:
         print(f"sweep {sweep.start.label():24s} held {state_name(sweep.held):5s}  VPWR+VPB {sweep.current * 1e12:12.3f} pA "
