@@ -70,7 +70,7 @@ def introduction(facts):
         "Comparison with the kit cells",
         "=============================",
         "",
-        "Each cell of release 1 is shown beside the sky130_fd_sc_hd cell that it replaces. Both were extracted by",
+        "Each cell is shown beside the sky130_fd_sc_hd cell that it replaces. Both were extracted by",
         "``signoff extract`` and simulated on the same benches in the same run, with the project's benches",
         "(``sleepshift.benches``) and the characteriser's decks (``sleepshift.char``). This document is a report and",
         "not a pass mark. The limits that the cells must meet are held in the specification, and sign-off judges",

@@ -8,6 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from sleepshift import record
 from sleepshift.benches import static
 from sleepshift.rules import ROOT
 
@@ -17,7 +18,6 @@ from sleepshift.rules import ROOT
 LIBRARY = "sky130_fd_sc_hd__"
 SHIFTER = LIBRARY + "lpflow_lsbuf_lh_isowell_tap_1"
 CLAMP0  = LIBRARY + "lpflow_inputiso0p_1"
-CLAMP1  = LIBRARY + "lpflow_inputiso1p_1"
 CONFIG  = ROOT / "signoff" / "sleepshift.toml"
 TIME_LIMIT_S = 600
 
@@ -67,11 +67,18 @@ def same_nets(ports):
     return tuple((port, port) for port in ports)
 
 
-PAIRS = (
-    Pair("sleepshift__iso0p_1", "kit__iso0p_1", (Part(CLAMP0, same_nets(CLAMP_PORTS)),), CLAMP_PORTS,
-         static.Cell(inputs=("A", "SLEEP")), clamp=0),
-    Pair("sleepshift__iso1p_1", "kit__iso1p_1", (Part(CLAMP1, same_nets(CLAMP_PORTS)),), CLAMP_PORTS,
-         static.Cell(inputs=("A", "SLEEP")), clamp=1),
+def clamp_pair(found):
+    """A clamp beside the one kit cell of its record, port for port."""
+    short = found.name.removeprefix("sleepshift__")
+    return Pair(found.name, f"kit__{short}", (Part(found.kit[0], same_nets(found.port_names)),), found.port_names,
+                static.Cell(inputs=found.inputs), clamp=found.clamp())
+
+
+# clamps with one kit cell of the same ports come from their records
+CLAMP_PAIRS = tuple(clamp_pair(found) for found in record.library().values()
+                    if not found.input_supply and len(found.kit) == 1)
+
+SHIFTER_PAIRS = (
     # the kit shifter ties its nfet bodies to VGND, so the wrapper's VNB is left open
     Pair("sleepshift__lsup_1", "kit__lsup_1",
          (Part(SHIFTER, (("A", "A"), ("LOWLVPWR", "VPWRIN"), ("VGND", "VGND"), ("VPB", "VPB"), ("VPWR", "VPWR"),
@@ -92,6 +99,8 @@ PAIRS = (
                      input_domain=("A",), off_levels={"SLEEP": 1}, enable_sets=False),
          clamp=0, first_high=(False, True)),
 )
+
+PAIRS = tuple(sorted(CLAMP_PAIRS + SHIFTER_PAIRS, key=lambda pair: pair.ours))
 
 
 def kit_cells(pairs=PAIRS):
