@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT
 from sleepshift import drive
+from sleepshift.views import datasheet
 
 TT     = ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"
 SLEWS  = [0.01, 0.5]
@@ -30,6 +31,17 @@ def library(strong, weak=None):
 
 def test_committed_liberty_meets_the_ratio():
     assert drive.main([str(TT)]) == 0
+
+
+# Second simulation: the schematic runs of the iso0p_2 sizing study (step output, 0.46/0.15 output nfets) gave
+# 0.501 rising and 0.490 falling. The extracted tables read 0.501 and 0.518 at the fastest input, the wiring
+# of the output adding to the fall.
+@pytest.mark.parametrize("edge, study", [("cell_rise", 0.501), ("cell_fall", 0.490)])
+def test_slope_ratio_against_the_sizing_study(edge, study):
+    library = datasheet.read_liberty(TT)
+    strong = drive.slopes(library.cells[drive.STRONG].arcs["A"].tables[edge])
+    weak = drive.slopes(library.cells[drive.WEAK].arcs["A"].tables[edge])
+    assert strong[0] / weak[0] == pytest.approx(study, abs=0.04)
 
 
 @pytest.mark.parametrize("limit, code", [(0.53, 0), (0.52, 1)])
