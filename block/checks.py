@@ -46,8 +46,15 @@ def open_design(path):
     return design, block
 
 
+# designs opened by load(), kept alive with their blocks: a collected design
+# takes its block's memory with it and the next call on the block crashes
+OPENED = []
+
+
 def load(path):
-    return open_design(path)[1]
+    design, block = open_design(path)
+    OPENED.append(design)
+    return block
 
 
 # ----------------------------------------------------------------------------

@@ -35,8 +35,9 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
 # Magic flags licon.8a inside the kit's buf_16 (skywater-pdk issue 293) and
 # a2111oi_0, and sign-off runs Magic DRC on the routed GDS, so synthesis and
-# the resizer may not use them
-export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__a2111oi_0
+# the resizer may not use them. Synthesis would also take the library's own
+# clamps as logic gates, so they are placed only where the RTL names them.
+export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__a2111oi_0 $(LIBRARY_CELLS)
 
 # One seed, so that a run repeats
 export OR_SEED = 1
