@@ -303,7 +303,7 @@ def test_floating_job_without_its_sweep_fails(wrapped, monkeypatch, table):
 
     (folder / "floating").mkdir()
     monkeypatch.setattr(static, "run_ngspice", fake)
-    action = compare.floating_action(pair.wrapper, pair.kit, 0, (), folder / "floating", header,
+    action = compare.floating_action(pair.wrapper, pair.kit, 0, (), ("SLEEP", 1), folder / "floating", header,
                                      paths[pair.wrapper], SS)
     with pytest.raises(compare.CompareError, match="no sweep|no rows|no column"):
         job("floating", pair.ours, action)()

@@ -84,7 +84,7 @@ def test_shared_net_adds_both_sides(table):
 
 def test_region_with_two_nets_fails(table):
     canvas = toy(table)
-    canvas.rect("licon1", 0.1, 0.0, 0.27, 0.14, "D")
+    canvas.rect("licon1", 0.1, 0.33, 0.27, 0.5, "D")
     with pytest.raises(ValueError, match="has contacts of D and S"):
         lef.diffusion_areas(canvas)
 
