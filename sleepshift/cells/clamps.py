@@ -6,8 +6,8 @@
 from sleepshift.draw.canvas import DrawError
 from sleepshift.draw.row import Column, RowCell
 
-# second output finger moved right, so that the output spine between the
-# fingers keeps one li1 space from the poly contact pad of each gate
+# Move the second output finger right: the output spine between the fingers
+# must keep one li1 space from the poly contact pad of each gate.
 FINGER_SPREAD = 0.39     # um
 
 
