@@ -15,13 +15,12 @@ export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 # gcd's own synthesis setting: adders degrade it
 export ADDER_MAP_FILE :=
 
-# Library cells of this project
-export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(ROOT_DIR)/lef/sleepshift__iso0p_1.lef \
-                        $(ROOT_DIR)/lef/sleepshift__iso1p_1.lef $(ROOT_DIR)/lef/sleepshift__lsup_1.lef \
-                        $(ROOT_DIR)/lef/sleepshift__lsupiso0_1.lef
+# Library cells of this project, one for each record
+include $(BLOCK_DIR)/cells.mk
+export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(LIBRARY_CELLS:%=$(ROOT_DIR)/lef/%.lef)
 export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/sleepshift__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(ROOT_DIR)/build/gds/sleepshift__iso0p_1.gds $(ROOT_DIR)/build/gds/sleepshift__iso1p_1.gds \
-                        $(ROOT_DIR)/build/gds/sleepshift__lsup_1.gds $(ROOT_DIR)/build/gds/sleepshift__lsupiso0_1.gds
+export ADDITIONAL_GDS  = $(LIBRARY_CELLS:%=$(ROOT_DIR)/build/gds/%.gds)
+export SHIFTER_CELLS
 
 # Floorplan: the core starts on an even row edge (y = 2.72 k, k even) and is
 # tall enough for the shifter column
@@ -34,9 +33,11 @@ export SYNTH_INSBUF      = 0
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
-# Magic flags licon.8a inside the kit's buf_16 (skywater-pdk issue 293), and
-# sign-off runs Magic DRC on the routed GDS, so the resizer may not use it
-export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16
+# Magic flags licon.8a inside the kit's buf_16 (skywater-pdk issue 293) and
+# a2111oi_0, and sign-off runs Magic DRC on the routed GDS, so synthesis and
+# the resizer may not use them. Synthesis would also take the library's own
+# clamps as logic gates, so they are placed only where the RTL names them.
+export DONT_USE_CELLS = sky130_fd_sc_hd__buf_16 sky130_fd_sc_hd__a2111oi_0 $(LIBRARY_CELLS)
 
 # One seed, so that a run repeats
 export OR_SEED = 1

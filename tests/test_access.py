@@ -18,8 +18,12 @@ def table():
 
 
 @pytest.mark.parametrize("name, pin", [
+    ("sleepshift__iso0n_1", "A"),
+    ("sleepshift__iso0n_1", "SLEEP_B"),
     ("sleepshift__iso0p_1", "A"),
     ("sleepshift__iso0p_1", "SLEEP"),
+    ("sleepshift__iso0p_2", "A"),
+    ("sleepshift__iso0p_2", "SLEEP"),
     ("sleepshift__iso1p_1", "A"),
     ("sleepshift__iso1p_1", "SLEEP"),
     pytest.param("sleepshift__lsup_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
@@ -59,10 +63,8 @@ def test_closed_ring_of_the_own_net_does_not_block(table):
 
 def test_pin_too_small_for_an_mcon_fails(table):
     canvas = Canvas("toy", table)
-    # the canvas refuses li1 under li.1, so the narrow pin is planted past it
-    narrow = Rect("li1", 1.2, 1.2, 1.36, 1.4, "A")
-    canvas.shapes.append(narrow)
-    canvas.pin("A", "li1", narrow)
+    # the canvas refuses li1 under li.1, so the narrow pin is listed directly
+    canvas.pins.append(("A", "li1", Rect("li1", 1.2, 1.2, 1.36, 1.4, "A")))
     assert not access.reaches_side(canvas, table, "A", 3.0, 2.72)
 
 
