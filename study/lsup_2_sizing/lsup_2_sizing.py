@@ -128,6 +128,28 @@ def devices(c):
     return rows
 
 
+def read_cdl(path, name):
+    """Device rows of a schematic in the form of the cells' CDL files."""
+    text = Path(path).read_text()
+    if not re.search(rf"^\.SUBCKT {name} " + " ".join(PORTS) + r"\s*$", text, re.M):
+        raise SystemExit(f"{path}: no subcircuit {name} with ports {' '.join(PORTS)}")
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        nets   = [w for w in words[1:] if "=" not in w]
+        if len(nets) == 5 and nets[4] in (NFET, PFET):
+            w, l = float(params["w"]), float(params["l"])
+            if not allowed(nets[4], w, l):
+                raise SystemExit(f"{path}: {words[0]} {w}/{l} is outside the size rules")
+            rows.append((words[0], *nets, w, l))
+        elif not (len(nets) == 3 and nets[2] == DIODE):
+            raise SystemExit(f"{path}: unread device line '{line}'")
+    return rows
+
+
 def cell_lines(c, prefix, pins):
     """Flat device lines of one instance, each device with its own regions."""
     ports = dict(zip(PORTS, pins))
@@ -136,7 +158,7 @@ def cell_lines(c, prefix, pins):
         return ports.get(net, f"n{prefix}_{net}")
 
     lines = []
-    for name, d, g, s, b, model, w, l in devices(c):
+    for name, d, g, s, b, model, w, l in (devices(c) if isinstance(c, dict) else c):
         area, perim = w * REGION, 2 * (w + REGION)
         nets = " ".join(rename(n) for n in (d, g, s, b))
         lines.append(f"{name}_{prefix} {nets} {model} w={w:.2f} l={l:.2f} "
@@ -488,7 +510,17 @@ SCAN3 = [
       for n in (2, 3, 4) for l in (0.15, 0.20, 0.25)],
 ]
 
-SCANS = {"scan": SCAN, "scan2": SCAN2, "scan3": SCAN3}
+SCAN4 = [
+    *[candidate((0.65, 3), (0.65, 1), (0.42, l), (0.42, 0.65), p2r=(0.42, r))
+      for l in (0.20, 0.25) for r in (1.00, 1.50, 2.00)],
+]
+
+SCAN5 = [
+    *[candidate((0.65, 3), (0.65, n), (0.42, l), (0.42, 0.65), p2r=(0.42, 3.00))
+      for n, l in ((1, 0.22), (1, 0.23), (2, 0.22), (2, 0.25))],
+]
+
+SCANS = {"scan": SCAN, "scan2": SCAN2, "scan3": SCAN3, "scan4": SCAN4, "scan5": SCAN5}
 
 
 # ----------------------------------------------------------------------------
@@ -531,8 +563,9 @@ def step_static(scan):
 
 
 def step_floor(scan):
-    conds  = list(FLOOR_CONDS) if scan == "scan" else [c for c in FLOOR_CONDS if c.endswith("m40")]
-    result = floors(scan_variants(scan), conds, ("ideal", "inv1"), f"{scan}_floor")
+    conds   = list(FLOOR_CONDS) if scan == "scan" else [c for c in FLOOR_CONDS if c.endswith("m40")]
+    drivers = ("ideal",) if scan == "scan4" else ("ideal", "inv1")
+    result  = floors(scan_variants(scan), conds, drivers, f"{scan}_floor")
     save(f"{scan}_floor", result)
     print_floors(result)
 
@@ -540,7 +573,7 @@ def step_floor(scan):
 def print_floors(result):
     print("input floor (V, ideal/inv1) per condition")
     for label, item in result.items():
-        row = "  ".join(f"{c} {item[c]['ideal']['floor']}/{item[c]['inv1']['floor']}" for c in item)
+        row = "  ".join(f"{c} " + "/".join(str(item[c][d]["floor"]) for d in item[c]) for c in item)
         print(f"  {label}\n      {row}")
 
 
@@ -557,6 +590,117 @@ def step_report(scan):
               + f"  floor {worst_floor(f, 'ideal')}/{worst_floor(f, 'inv1')}")
 
 
+def step_table(scan):
+    """One row per candidate of every scan run so far, in the document's columns."""
+    for name in SCANS:
+        if not (RUN / f"{name}_delay.json").is_file():
+            continue
+        delays, statics = load(f"{name}_delay"), load(f"{name}_static")
+        found = load(f"{name}_floor") if (RUN / f"{name}_floor.json").is_file() else {}
+        print(name)
+        kit = delays[KIT_CELL]["20f"]
+        print(f"  kit  {kit[0]:4.0f} {kit[1]:4.0f}  "
+              + " ".join(f"{worst_vpwr(statics[KIT_CELL], c):5.2f}" for c in ("tt25", "tt100", "ss100"))
+              + f"  {max(worst_input(statics[KIT_CELL], c) for c in INPUT_CONDS):4.2f}")
+        for label, _ in scan_variants(name):
+            d, s = delays[label]["20f"], statics[label]
+            cells = []
+            for driver in ("ideal", "inv1"):
+                values = [found[label][c][driver]["floor"] for c in found.get(label, {})
+                          if driver in found[label][c]]
+                cells.append("--" if not values else "none" if None in values else f"{max(values):.2f}")
+            print(f"  {label:72s} {d[0]:4.0f} {d[1]:4.0f}  "
+                  + " ".join(f"{worst_vpwr(s, c):5.2f}" for c in ("tt25", "tt100", "ss100"))
+                  + f"  {max(worst_input(s, c) for c in INPUT_CONDS):4.2f}  " + " ".join(cells))
+
+
+# ----------------------------------------------------------------------------
+# Chosen schematic
+# ----------------------------------------------------------------------------
+CHOSEN_CDL = STUDY / "sleepshift__lsup_2.cdl"
+LSUP_1_CDL = ROOT / "cells" / "sleepshift__lsup_1.cdl"
+
+
+def chosen():
+    return read_cdl(CHOSEN_CDL, "sleepshift__lsup_2")
+
+
+def step_final(scan):
+    variants = [(KIT_CELL, None), ("lsup_2", chosen())]
+    table    = static(variants[1:], list(CONDITIONS), "final_static", states=list(STATES))["lsup_2"]
+    kit      = static(variants[:1], list(CONDITIONS), "final_kit")[KIT_CELL]
+    save("final_static", {"lsup_2": table, "kit": kit})
+    print("lsup_2 per state (pA): VPWR, VPWRIN pin, A pin; XB (V)")
+    for cond in table:
+        for state, v in table[cond].items():
+            print(f"  {cond:6s} {state:7s} vpwr {v['vpwr']:9.3f}  vpwrin {v['vpwrin']:8.3f}  "
+                  f"a {v['a']:8.3f}  xb {v['xb']:.3f}{'' if v['held'] else '  (state lost)'}")
+    print("worst VPWR current with VPWRIN on (pA), kit beside; input domain (pA)")
+    for cond in CONDITIONS:
+        limit = STATIC_LIMIT.get(cond, "")
+        print(f"  {cond:6s} lsup_2 {worst_vpwr(table, cond):8.2f}  kit {worst_vpwr(kit, cond):8.2f}  "
+              f"limit {limit:>5}  input {worst_input(table, cond):6.2f}  kit input {worst_input(kit, cond):6.2f}")
+
+
+def step_final_floor(scan):
+    conds = [*FLOOR_CONDS, *SF_CONDS]
+    found = floors([("lsup_2", chosen())], conds, ("ideal", "inv1"), "final_floor")["lsup_2"]
+    save("final_floor", found)
+    print("lsup_2 input floor (V), last step and its edge times (ns)")
+    for cond in conds:
+        for driver in ("ideal", "inv1"):
+            item = found[cond][driver]
+            passing = [s for s in item["steps"] if s[1]]
+            last = passing[-1] if passing else None
+            times = "none" if last is None else f"{last[2] * 1e9:.2f} / {last[3] * 1e9:.2f}"
+            print(f"  {cond:12s} {driver:5s} floor {item['floor']}  limit {FLOOR_LIMIT[driver]:.2f}"
+                  f"  rise / fall at the floor {times}")
+
+
+def step_final_delay(scan):
+    variants = [(KIT_CELL, None), ("lsup_1", read_cdl(LSUP_1_CDL, "sleepshift__lsup_1")),
+                ("lsup_2", chosen())]
+    result = delay(variants, "final_delay")
+    save("final_delay", result)
+    print("A to X delay at tt 25 C, VPWR 1.80 V, VPWRIN 1.20 V, 0.1 ns edge (ps, rise/fall)")
+    for label, item in result.items():
+        row = "  ".join(f"{load} {item[load][0]:6.1f}/{item[load][1]:6.1f}" for load in DELAY_LOADS)
+        print(f"  {label:48s} {row}")
+
+
+def step_hand(scan):
+    """Single-device currents that the hand estimates of the document use."""
+    # label, model, W, L, |Vgs| and |Vds| as fractions of VPWR
+    rows = [("n1_off",  NFET, 0.65, 0.15, 0.0, 1.0), ("p3_off", PFET, 1.00, 0.17, 0.0, 1.0),
+            ("p2_off",  PFET, 0.42, 0.65, 0.0, 1.0), ("p1_off", PFET, 0.42, 0.22, 0.0, 1.0),
+            ("p3_high", PFET, 1.00, 0.17, 1.0, 0.5)]
+    result = {}
+    for cond in ("tt25", "tt100", "ss100"):
+        vdd   = CONDITIONS[cond][1]
+        fixed = [(label, model, w, l, vgs * vdd, vds * vdd) for label, model, w, l, vgs, vds in rows]
+        result[cond] = device_currents(fixed, cond, "hand")
+    save("hand", result)
+    for cond, item in result.items():
+        print(cond, "  ".join(f"{k} {v * 1e6:.3f} pA" if k.endswith("off") else f"{k} {v:.1f} uA"
+                              for k, v in item.items()))
+
+
+def step_screen(scan):
+    sizes = sorted({(row[5], row[6], row[7]) for cands in SCANS.values() for c in cands for row in devices(c)})
+    every = RUN / "screen_scan" / "scan_sizes.cdl"
+    every.parent.mkdir(parents=True, exist_ok=True)
+    lines = [".SUBCKT scan_sizes d g s b"]
+    lines += [f"XM{k} d g s b {model} w={w:.2f} l={l:.2f}" for k, (model, w, l) in enumerate(sizes)]
+    every.write_text("\n".join(lines + [".ENDS scan_sizes"]) + "\n")
+    for path, out in ((CHOSEN_CDL, "screen"), (every, "screen_scan")):
+        proc = subprocess.run([sys.executable, "-m", "sleepshift.screen", "--out", str(RUN / out),
+                               "--jobs", "2", str(path)], cwd=ROOT, capture_output=True, text=True)
+        print(f"screen of {path.name}: exit {proc.returncode}")
+        print(proc.stdout + proc.stderr)
+        if proc.returncode != 0:
+            raise SystemExit("the model screen failed")
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -565,6 +709,12 @@ STEPS = {
     "static": step_static,
     "floor":  step_floor,
     "report": step_report,
+    "table":  step_table,
+    "final":  step_final,
+    "final_floor": step_final_floor,
+    "final_delay": step_final_delay,
+    "hand":   step_hand,
+    "screen": step_screen,
 }
 
 
