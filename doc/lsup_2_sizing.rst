@@ -21,23 +21,23 @@ P2 of 0.42/3.00 and the output inverter. lsup_2 differs from lsup_1 in four ways
 The sizes of the chosen schematic are listed below (W/L in um). The schematic is kept in
 ``study/lsup_2_sizing/sleepshift__lsup_2.cdl``, in the form of the CDL files of ``cells/``.
 
-=====================  ========================================  =========  ===========
-device                 function                                  lsup_1     lsup_2
-=====================  ========================================  =========  ===========
-XN1A, XN1B, XN1C       input nfet, gate A                        0.65/0.15  3 x 0.65/0.15
-XN2                    input nfet, gate VPWRIN, source A         0.65/0.15  0.65/0.15
-XP1                    pair pfet on XB, gate XH                  0.42/1.00  0.42/0.22
-XP2                    pair pfet on XH, gate XB                  0.42/3.00  0.42/0.65
-XR2                    series pfet of XP2, gate VGND                        0.42/3.00
-XN3A, XN3B             output nfet                               0.54/0.15  2 x 0.65/0.15
-XP3A, XP3B             output pfet                               1.00/0.17  2 x 1.00/0.17
-XD1                    antenna diode, VPWRIN to VNB              area 0.0725 um2, perimeter 1.08 um
-=====================  ========================================  =========  ===========
+================  ====================================  ============  =============
+device            function                              lsup_1        lsup_2
+================  ====================================  ============  =============
+XN1A, XN1B, XN1C  input nfet, gate A                    0.65/0.15     3 x 0.65/0.15
+XN2               input nfet, gate VPWRIN, source A     0.65/0.15     0.65/0.15
+XP1               pair pfet on XB, gate XH              0.42/1.00     0.42/0.22
+XP2               pair pfet on XH, gate XB              0.42/3.00     0.42/0.65
+XR2               series pfet of XP2, gate VGND                       0.42/3.00
+XN3A, XN3B        output nfet                           0.54/0.15     2 x 0.65/0.15
+XP3A, XP3B        output pfet                           1.00/0.17     2 x 1.00/0.17
+XD1               antenna diode, area (um2), perimeter  0.0725, 1.08  0.0725, 1.08
+================  ====================================  ============  =============
 
 Every nfet is at most 0.65 um wide and fits an n row of one half of the double-height cell. XP1 of 0.42/0.22 and
 XP2 of 0.42/0.65 lie outside the forbidden window of the hvt pfet (W 0.42 um to 0.43 um with L 0.34 um to
 0.60 um). XP2 is 0.65 um long to cut the gate-induced drain leakage that it sends from VPWR into XH, and from
-there through N2 into A, when A is low (section 5).
+there through N2 into A, when A is low (section 4).
 
 2. Testbench
 ------------
@@ -116,9 +116,9 @@ ss100      18.46       24.3             21.9
 =========  ==========  ===============  =====
 
 The schematic netlist has no junction areas. It reads 2.6% high at tt25 and 8.4% and 24% low at tt100 and
-ss100, where junction leakage is a larger share. The limits were not derived from this netlist, and the comparison of static current
-with the kit below uses the limits. The kit's input domain draws 3.50 pA at tt100 in the schematic, mostly from
-its input inverter on LOWLVPWR.
+ss100, where junction leakage is a larger share. The limits were not derived from this netlist, and the
+comparison of static current with the kit below uses the limits. The kit's input domain draws 3.50 pA at tt100
+in the schematic, all of it through its input inverter on LOWLVPWR.
 
 The delay of the kit cell on the delay bench is 186.0 ps rising and 364.2 ps falling at 5 fF, and 243.0 ps
 rising and 395.5 ps falling at 20 fF (step ``final_delay``). The same values were printed by every scan, since
@@ -158,12 +158,13 @@ kit tap_2                                              243   395   5.13  65.24  
 4 x 0.65   1 x 0.65  0.42/0.30  0.42/0.15 + 0.42/1.00  157   443   4.08  51.44  22.64  6.88   0.90   1.01
 =========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
 
-The core of lsup_1 with a doubled output stage misses the kit by a factor of 4.5 on the falling edge. Moving
-the long channel of P2 from its gated device to XR2 removes the gate of 0.42/3.00 (about 10 fF) from XB, and
-with two N1 fingers the falling delay drops from 1765 ps to 1025 ps at the same P1. The falling delay then follows the length of P1, and with P1 of 0.42/0.15 it beats the kit. Every
-candidate with the short XP2 misses the input-domain limit, with 6.88 pA at tt100. The excess is the
-gate-induced drain leakage of XP2, whose drain sits at 0 V on XH with its gate at VPWR when A is low. That
-current flows on through N2 into A. Four fingers of N1 miss the ss100 limit with 22.64 pA.
+The core of lsup_1 with a doubled output stage misses the kit by a factor of 4.5 on the falling edge. Moving the
+long channel of P2 from its gated device to XR2 removes the gate of 0.42/3.00 (about 10 fF) from XB, and with two
+N1 fingers the falling delay drops from 1765 ps to 1025 ps at the same P1. The falling delay then follows the
+length of P1, and with P1 of 0.42/0.15 it beats the kit. Every candidate with the short XP2 misses the input-domain
+limit, with 6.88 pA at tt100. The excess is the gate-induced drain leakage of XP2, whose drain sits at 0 V on XH
+with its gate at VPWR when A is low. That current flows on through N2 into A. Four fingers of N1 miss the ss100
+limit with 22.64 pA.
 
 The second scan (``--scan scan2``) tried two gated devices of 0.42/0.15 in series for XP2, and output nfets of
 0.54 um (marked with an asterisk). Its floors were not run, because the input-domain figure did not change.
@@ -219,19 +220,19 @@ kit tap_2                                              243   395   5.13  65.24  
 3 x 0.65   2 x 0.65  0.42/0.25  0.42/0.65 + 0.42/3.00  167   387   2.35  38.43  17.93  4.68   0.88   1.01
 =========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
 
-The trade is between the falling delay and the ideal-source floor at ss, 1.95 V and -40 C. In every failing step
-near that floor, X never rises, because N1 at a gate voltage of VPWRIN cannot pull XB below the switching point
-against P1, which is fully on. A shorter P1 speeds the falling edge and raises that floor, and more N1 fingers
-lower the floor, slow the falling edge through their drain junctions on XB, and add off current when A is low.
-The length of XR2 changed neither the floor nor the delay. A second N2 finger speeds the falling edge by 15 ps
-but adds 0.95 pA at tt100 and 1.37 pA at ss100 of junction leakage on A, which leaves 6% of margin on the input
-domain. The floor with
-inv_1 stays at 1.00 V to 1.02 V in every candidate, because the driver's hvt pfet at about 1 V of VPWRIN sets it.
+The trade is between the falling delay and the ideal-source floor at ss, 1.95 V and -40 C. In the failing steps
+near that floor, X rises late or not at all, because N1 at a gate voltage of VPWRIN cannot pull XB below the
+switching point against P1, which is fully on. A shorter P1 speeds the falling edge and raises that floor, and more
+N1 fingers lower the floor, slow the falling edge through their drain junctions on XB, and add off current when A
+is low. The length of XR2 changed neither the floor nor the delay. A second N2 finger speeds the falling edge by 15
+ps but adds 0.95 pA at tt100 and 1.37 pA at ss100 of junction leakage on A, which leaves 6% of margin on the input
+domain. The floor with inv_1 stays at 1.00 V to 1.02 V in every candidate, and X then rises 16 ns to 19 ns after A
+(section 6).
 
-Six points of scans 3 to 5 beat the kit on both edges while every row holds. With three N1 fingers and one N2
-finger, P1 of 0.42/0.15 and 0.42/0.20 hold the ideal-source floor at exactly 0.90 V, and P1 of 0.42/0.25 falls
-7 ps slower than the kit. The chosen point is N1 of three fingers, N2 of one and P1 of 0.42/0.22, the fastest
-point tried that keeps 10 mV on both floors and more than 10% on every static row.
+Six points of scans 3 and 5 beat the kit on both edges and meet every row at the conditions run. With three N1
+fingers and one N2 finger, P1 of 0.42/0.15 and 0.42/0.20 hold the ideal-source floor at exactly 0.90 V, and P1 of
+0.42/0.25 falls 7 ps slower than the kit. The chosen point is N1 of three fingers, N2 of one and P1 of 0.42/0.22,
+the fastest point tried that keeps 10 mV on both floors and more than 10% on every static row.
 
 5. Static current of the chosen schematic
 -----------------------------------------
@@ -344,22 +345,31 @@ At 20 fF lsup_2 rises 31% faster and falls 5.3% faster than the kit cell. The ma
 
 The rising edge was checked by hand. XB falls fast through the three N1 fingers, so X is charged by the two XP3
 fingers with their gates near 0 V. From 5 fF to 20 fF the delay should grow by
-15 fF x 0.9 V / 210 uA = 64.3 ps, where 210 uA is the current of the two fingers at |Vgs| of 1.80 V and
-|Vds| of 0.90 V (step ``hand``, tt25). The simulated growth is 60.8 ps.
+15 fF x 0.9 V / 210 uA = 64.3 ps, where 210 uA is the current of the two fingers with 1.80 V from gate to
+source and 0.90 V from drain to source (step ``hand``, tt25). The simulated growth is 60.8 ps, 5.4% less.
 
 8. Model screen
 ---------------
 
-@SCREEN@
+Step ``screen`` runs ``python3 -m sleepshift.screen`` with two jobs on the chosen schematic, and again on a
+schematic written into the run folder that holds every distinct (model, W, L) of the five scans. Both runs
+passed, on the five sizes of the chosen schematic (nfet 0.65/0.15 and hvt pfet 0.42/0.22, 0.42/0.65, 0.42/3.00
+and 1.00/0.17) and on the sixteen sizes of the scans, at tt, ss, ff, sf and fs and at -40, 25 and 100 C. The
+new sizes of the chosen schematic keep their on current in the order ss < tt < ff at 25 C (34.8, 44.0 and
+54.2 uA for 0.42/0.22, and 11.9, 14.5 and 17.4 uA for 0.42/0.65).
 
 9. What was not run
 -------------------
 
-All figures are schematic figures. The kit cell's delays were taken on its schematic netlist, not on the
-C-only extraction that the issue asks for, and lsup_2 has no layout yet, so no extracted figure, rcheck or cut
-census exists. The junction estimate of section 2 leaves out the nwell junction and every wiring resistance and
-capacitance. Extraction is expected to slow both cells, and the margin of 21 ps on the falling edge is smaller
-than the 10% by which extracted cells of release 1 read over schematic. The floors of the rows are taken on
-the ngspice(hrhc) extraction, and the floors here sit 10 mV inside both limits. The delay was taken at tt and
-25 C only, and the floor at sf at -40 C only. Mismatch and Monte Carlo models were not run, and no lvt device
-was tried.
+All figures are schematic figures. The kit cell's delays were taken on its schematic netlist, not on the C-only
+extraction that the issue asks for, and lsup_2 has no layout yet, so no extracted figure, rcheck or cut census
+exists and the project's benches (``sleepshift.benches.static`` and ``sleepshift.benches.vpwrin_min``) were not
+run on it. The junction estimate of section 2 leaves out the nwell junction and every wiring resistance and
+capacitance. Extraction will slow both cells, and the margin of 21 ps (5.3%) on the falling edge is smaller than
+the 10% by which extracted cells of release 1 read over their schematics, so the comparison on extracted cells
+can reverse it. The floors of the rows are taken on the ngspice(hrhc) extraction, and the floors here sit 10 mV
+inside both limits.
+
+The floors of scans 3 to 5 were run at -40 C only, those of scan 2 not at all, and those of scan 4 with the ideal
+source only. The delay was taken at tt and 25 C only, and the floor at sf at -40 C only. Mismatch and Monte Carlo
+models were not run, and no lvt device was tried.
