@@ -101,8 +101,8 @@ The delay bench runs at tt, 25 C, VPWR 1.80 V and VPWRIN 1.20 V. One ideal sourc
 every instance, each instance drives its own capacitor of 5 fF or 20 fF, and the delay is taken from 50% of A
 to 50% of X. The kit cell is in the same deck.
 
-3. Kit shifter on the same bench
---------------------------------
+3. Kit shifter and lsup_1 on the same benches
+---------------------------------------------
 
 The kit's schematic netlist was run through the static bench in every scan. Its worst state with VPWRIN on is
 shown below beside the kit figure from which each limit was derived (the limit divided by 0.9), in pA.
@@ -123,6 +123,23 @@ in the schematic, all of it through its input inverter on LOWLVPWR.
 The delay of the kit cell on the delay bench is 186.0 ps rising and 364.2 ps falling at 5 fF, and 243.0 ps
 rising and 395.5 ps falling at 20 fF (step ``final_delay``). The same values were printed by every scan, since
 the kit cell sits in every delay deck.
+
+The committed lsup_1 (``cells/sleepshift__lsup_1.cdl``) was run through the static and floor benches of this
+study (step ``lsup_1``) as a check of the benches against the lsup_1 sizing study. The figures are shown below
+beside those of that study (pA and V).
+
+=======================================  ===========  ============
+figure                                   this study   lsup_1 study
+=======================================  ===========  ============
+VPWR, worst state, tt25                  1.81         1.81
+VPWR, worst state, tt100                 15.54        15.54
+VPWR, worst state, ss100                 7.66         7.66
+floor, ss, 1.60 V, -40 C, ideal / inv_1  0.83 / 1.00  0.83 / 1.01
+floor, ss, 1.95 V, -40 C, ideal / inv_1  0.88 / 1.01  0.88 / 1.01
+=======================================  ===========  ============
+
+The one difference of 10 mV comes from the driver, which is the kit's schematic inv_1 here and its extracted
+netlist in the lsup_1 study.
 
 4. Circuit options and scan
 ---------------------------

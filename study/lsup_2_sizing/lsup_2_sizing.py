@@ -167,16 +167,6 @@ def cell_lines(c, prefix, pins):
     return lines
 
 
-def cdl_text(c, name="sleepshift__lsup_2"):
-    """The candidate in the form of the cells' CDL files."""
-    head = ["* " + "-" * 76, f"* {name}.cdl  up-shifter, A from VPWRIN, double drive", "* " + "-" * 76,
-            f".SUBCKT {name} {' '.join(PORTS)}",
-            "*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I VPWRIN:I X:O"]
-    body = [f"{n} {d} {g} {s} {b} {m} w={w:.2f} l={l:.2f}" for n, d, g, s, b, m, w, l in devices(c)]
-    tail = [f"XD1 VNB VPWRIN {DIODE} area=0.0725 perim=1.08", f".ENDS {name}"]
-    return "\n".join(head + body + tail) + "\n"
-
-
 def label_of(c):
     parts = [f"n1 {c['n1'][1]}x{c['n1'][0]:.2f}", f"n2 {c['n2'][1]}x{c['n2'][0]:.2f}",
              f"p1 {c['p1'][0]:.2f}/{c['p1'][1]:.2f}"]
@@ -637,9 +627,10 @@ def step_final(scan):
                   f"a {v['a']:8.3f}  xb {v['xb']:.3f}{'' if v['held'] else '  (state lost)'}")
     print("worst VPWR current with VPWRIN on (pA), kit beside; input domain (pA)")
     for cond in CONDITIONS:
-        limit = STATIC_LIMIT.get(cond, "")
+        limit, stretch = STATIC_LIMIT.get(cond, ""), STRETCH.get(cond, "")
         print(f"  {cond:6s} lsup_2 {worst_vpwr(table, cond):8.2f}  kit {worst_vpwr(kit, cond):8.2f}  "
-              f"limit {limit:>5}  input {worst_input(table, cond):6.2f}  kit input {worst_input(kit, cond):6.2f}")
+              f"limit {limit:>5}  stretch {stretch:>5}  input {worst_input(table, cond):6.2f}  "
+              f"kit input {worst_input(kit, cond):6.2f}")
 
 
 def step_final_floor(scan):
@@ -666,6 +657,18 @@ def step_final_delay(scan):
     for label, item in result.items():
         row = "  ".join(f"{load} {item[load][0]:6.1f}/{item[load][1]:6.1f}" for load in DELAY_LOADS)
         print(f"  {label:48s} {row}")
+
+
+def step_lsup_1(scan):
+    """lsup_1 on these benches, beside the figures of its own sizing study."""
+    cell  = [("lsup_1", read_cdl(LSUP_1_CDL, "sleepshift__lsup_1"))]
+    table = static(cell, ("tt25", "tt100", "ss100"), "lsup_1_static")["lsup_1"]
+    found = floors(cell, ("ss_1v60_m40", "ss_1v95_m40"), ("ideal", "inv1"), "lsup_1_floor")["lsup_1"]
+    save("lsup_1", {"static": table, "floor": found})
+    print("lsup_1 worst VPWR current with VPWRIN on (pA): "
+          + " ".join(f"{c} {worst_vpwr(table, c):.2f}" for c in table))
+    print("lsup_1 floors (V, ideal/inv1): "
+          + " ".join(f"{c} {found[c]['ideal']['floor']}/{found[c]['inv1']['floor']}" for c in found))
 
 
 def step_hand(scan):
@@ -714,6 +717,7 @@ STEPS = {
     "final_floor": step_final_floor,
     "final_delay": step_final_delay,
     "hand":   step_hand,
+    "lsup_1": step_lsup_1,
     "screen": step_screen,
 }
 
