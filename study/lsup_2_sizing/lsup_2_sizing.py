@@ -80,14 +80,16 @@ DELAY_LOADS = ("5f", "20f")
 # ----------------------------------------------------------------------------
 # Candidate circuits
 # ----------------------------------------------------------------------------
-NFET   = "sky130_fd_pr__nfet_01v8"
-PFET   = "sky130_fd_pr__pfet_01v8_hvt"
-DIODE  = "sky130_fd_pr__diode_pw2nd_05v5"
-PORTS  = ["A", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X"]
-REGION = 0.29
-OUT_N  = (0.65, 0.15)
-OUT_P  = (1.00, 0.17)
-LETTER = "ABCDEFGH"
+NFET        = "sky130_fd_pr__nfet_01v8"
+PFET        = "sky130_fd_pr__pfet_01v8_hvt"
+DIODE       = "sky130_fd_pr__diode_pw2nd_05v5"
+DIODE_AREA  = 0.0725
+DIODE_PERIM = 1.08
+PORTS       = ["A", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X"]
+REGION      = 0.29
+OUT_N       = (0.65, 0.15)
+OUT_P       = (1.00, 0.17)
+LETTER      = "ABCDEFGH"
 
 
 def allowed(model, w, l):
@@ -99,8 +101,10 @@ def allowed(model, w, l):
 def devices(c):
     """Device rows (name, d, g, s, b, model, w, l) of one candidate.
 
-    c holds n1 and n2 as (W, fingers), p1 and p2 as (W, L), p1r and p2r as
-    (W, L) or None, and out as (n fingers, p fingers).
+    c holds n1 and n2 as (W, fingers), p1 and p2 as (W, L), p2n as the number
+    of XB-gated devices in series, p2r as the (W, L) of a series pfet with its
+    gate on VGND or None, out as (n fingers, p fingers) and outn as the width
+    of the output nfet.
     """
     rows = []
 
@@ -145,7 +149,10 @@ def read_cdl(path, name):
             if not allowed(nets[4], w, l):
                 raise SystemExit(f"{path}: {words[0]} {w}/{l} is outside the size rules")
             rows.append((words[0], *nets, w, l))
-        elif not (len(nets) == 3 and nets[2] == DIODE):
+        elif len(nets) == 3 and nets[2] == DIODE:
+            if (float(params["area"]), float(params["perim"])) != (DIODE_AREA, DIODE_PERIM):
+                raise SystemExit(f"{path}: {words[0]} is not the diode of the benches")
+        else:
             raise SystemExit(f"{path}: unread device line '{line}'")
     return rows
 
@@ -163,15 +170,14 @@ def cell_lines(c, prefix, pins):
         nets = " ".join(rename(n) for n in (d, g, s, b))
         lines.append(f"{name}_{prefix} {nets} {model} w={w:.2f} l={l:.2f} "
                      f"ad={area:.5f} pd={perim:.4f} as={area:.5f} ps={perim:.4f}")
-    lines.append(f"XD1_{prefix} {rename('VNB')} {rename('VPWRIN')} {DIODE} area=0.0725 perim=1.08")
+    lines.append(f"XD1_{prefix} {rename('VNB')} {rename('VPWRIN')} {DIODE} "
+                 f"area={DIODE_AREA} perim={DIODE_PERIM}")
     return lines
 
 
 def label_of(c):
     parts = [f"n1 {c['n1'][1]}x{c['n1'][0]:.2f}", f"n2 {c['n2'][1]}x{c['n2'][0]:.2f}",
              f"p1 {c['p1'][0]:.2f}/{c['p1'][1]:.2f}"]
-    if c.get("p1r"):
-        parts.append(f"r1 {c['p1r'][0]:.2f}/{c['p1r'][1]:.2f}")
     stack = f"{c['p2n']}x" if c.get("p2n", 1) > 1 else ""
     parts.append(f"p2 {stack}{c['p2'][0]:.2f}/{c['p2'][1]:.2f}")
     if c.get("p2r"):
@@ -473,9 +479,8 @@ def device_currents(rows, cond, tag):
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-def candidate(n1, n2, p1, p2, out=(2, 2), p1r=None, p2r=None, p2n=1, outn=OUT_N[0]):
-    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "out": out, "p1r": p1r, "p2r": p2r, "p2n": p2n,
-            "outn": outn}
+def candidate(n1, n2, p1, p2, out=(2, 2), p2r=None, p2n=1, outn=OUT_N[0]):
+    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "out": out, "p2r": p2r, "p2n": p2n, "outn": outn}
 
 
 LSUP_1_CORE = candidate((0.65, 1), (0.65, 1), (0.42, 1.00), (0.42, 3.00))
