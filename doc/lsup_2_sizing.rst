@@ -251,6 +251,22 @@ fingers and one N2 finger, P1 of 0.42/0.15 and 0.42/0.20 hold the ideal-source f
 0.42/0.25 falls 7 ps slower than the kit. The chosen point is N1 of three fingers, N2 of one and P1 of 0.42/0.22,
 the fastest point tried that keeps 10 mV on both floors and more than 10% on every static row.
 
+A sixth scan (``--scan scan6``) moved the gate of XP2 from XB to a small inverter on X (nfet 0.42/0.15, hvt pfet
+0.42/0.65), which removes the gate of XP2 from XB. Its floors were run at ss and -40 C as in scans 3 to 5.
+
+=========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
+N1         N2        P1         P2 chain               rise  fall  tt25  tt100  ss100  input  ideal  inv_1
+=========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
+kit tap_2                                              243   395   5.13  65.24  18.46  3.50
+3 x 0.65   1 x 0.65  0.42/0.25  0.42/0.65 + 0.42/3.00  171   352   2.68  42.52  19.05  3.70   0.89   1.01
+3 x 0.65   1 x 0.65  0.42/0.28  0.42/0.65 + 0.42/3.00  170   379   2.43  42.52  19.06  3.70   0.88   1.01
+3 x 0.65   1 x 0.65  0.42/0.30  0.42/0.65 + 0.42/3.00  170   398   2.39  42.52  19.06  3.70   0.88   1.01
+=========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
+
+With P1 of 0.42/0.25 this option falls 23 ps faster than the chosen point at the same floors, and its ss100
+figure of 19.05 pA keeps 13% of margin. It was not taken, because the latch then waits for X, so its floor and
+its delay depend on the load that the user puts on X, and the floor bench ran with 5 fF only.
+
 5. Static current of the chosen schematic
 -----------------------------------------
 
@@ -375,17 +391,42 @@ and 1.00/0.17) and on the sixteen sizes of the scans, at tt, ss, ff, sf and fs a
 new sizes of the chosen schematic keep their on current in the order ss < tt < ff at 25 C (34.8, 44.0 and
 54.2 uA for 0.42/0.22, and 11.9, 14.5 and 17.4 uA for 0.42/0.65).
 
-9. What was not run
+9. Risks for the layout
+-----------------------
+
+The falling edge is sensitive to wiring capacitance on the two pair nodes. Capacitance added to the chosen
+schematic in the delay bench (step ``wiring``) gave the delays below at 20 fF (ps).
+
+===============  =====  =====
+added            rise   fall
+===============  =====  =====
+none             167.8  374.5
+1 fF on XB       173.4  403.3
+2 fF on XB       178.9  431.3
+1 fF on XH       168.1  392.2
+2 fF on XH       168.4  409.0
+kit (schematic)  243.0  395.5
+===============  =====  =====
+
+About 0.7 fF on XB or 1.2 fF on XH takes up the margin of 21 ps against the kit. The layout must therefore keep
+XB and XH short, share the drains of the three N1 fingers (two regions instead of the three of the bench) and
+place XP1 next to the output stage. The three N1 fingers and the two output fingers need the n rows of both
+halves of the double-height cell. N2's source on A adds diffusion area on the input net, which the LEF must list
+for the antenna check.
+
+10. What was not run
 -------------------
 
 All figures are schematic figures. The kit cell's delays were taken on its schematic netlist, not on the C-only
 extraction that the issue asks for, and lsup_2 has no layout yet, so no extracted figure, rcheck or cut census
-exists and the project's benches (``sleepshift.benches.static`` and ``sleepshift.benches.vpwrin_min``) were not
-run on it. The junction estimate of section 2 leaves out the nwell junction and every wiring resistance and
+exists and the project's benches (``sleepshift.benches.static`` and ``sleepshift.benches.vpwrin_min``) were not run
+on it. The junction estimate of section 2 leaves out the nwell junction and every wiring resistance and
 capacitance. Extraction will slow both cells, and the margin of 21 ps (5.3%) on the falling edge is smaller than
-the 10% by which extracted cells of release 1 read over their schematics, so the comparison on extracted cells
-can reverse it. The floors of the rows are taken on the ngspice(hrhc) extraction, and the floors here sit 10 mV
-inside both limits.
+the 10% by which extracted cells of release 1 read over their schematics, so the comparison on extracted cells can
+reverse it. The floors of the rows are taken on the ngspice(hrhc) extraction, and the floors here sit 10 mV inside
+both limits. For lsup_1 the sign-off run of 2026-12-20 on that extraction read 1.02 V with inv_1 at ss, 1.95 V and
+-40 C, 10 mV above its figure on this bench (section 3), so lsup_2 with inv_1 may land on its limit after
+extraction.
 
 The floors of scans 3 to 5 were run at -40 C only, those of scan 2 not at all, and those of scan 4 with the ideal
 source only. The delay was taken at tt and 25 C only, and the floor at sf at -40 C only. Mismatch and Monte Carlo

@@ -103,8 +103,9 @@ def devices(c):
 
     c holds n1 and n2 as (W, fingers), p1 and p2 as (W, L), p2n as the number
     of XB-gated devices in series, p2r as the (W, L) of a series pfet with its
-    gate on VGND or None, out as (n fingers, p fingers) and outn as the width
-    of the output nfet.
+    gate on VGND or None, out as (n fingers, p fingers), outn as the width
+    of the output nfet, and echo as the nfet and pfet (W, L) of an inverter on
+    X that drives the gate of P2 in place of XB, or None.
     """
     rows = []
 
@@ -115,7 +116,7 @@ def devices(c):
 
     fingers("XN1", "xb", "A", "VGND", "VNB", NFET, (c["n1"][0], 0.15), c["n1"][1])
     fingers("XN2", "xh", "VPWRIN", "A", "VNB", NFET, (c["n2"][0], 0.15), c["n2"][1])
-    for side, node, gate in (("1", "xb", "xh"), ("2", "xh", "xb")):
+    for side, node, gate in (("1", "xb", "xh"), ("2", "xh", "xbb" if c.get("echo") else "xb")):
         count = c.get(f"p{side}n", 1)
         chain = [node] + [f"p{side}{LETTER[k].lower()}" for k in range(count - 1)]
         chain.append(f"p{side}s" if c.get(f"p{side}r") else "VPWR")
@@ -126,6 +127,9 @@ def devices(c):
             rows.append((f"XR{side}", f"p{side}s", "VGND", "VPWR", "VPB", PFET, *c[f"p{side}r"]))
     fingers("XN3", "X", "xb", "VGND", "VNB", NFET, (c.get("outn", OUT_N[0]), OUT_N[1]), c["out"][0])
     fingers("XP3", "X", "xb", "VPWR", "VPB", PFET, OUT_P, c["out"][1])
+    if c.get("echo"):
+        rows.append(("XN4", "xbb", "X", "VGND", "VNB", NFET, *c["echo"][0]))
+        rows.append(("XP4", "xbb", "X", "VPWR", "VPB", PFET, *c["echo"][1]))
     for row in rows:
         if not allowed(row[5], row[6], row[7]):
             raise ValueError(f"{row[0]} {row[6]}/{row[7]} is outside the size rules")
@@ -183,6 +187,8 @@ def label_of(c):
     if c.get("p2r"):
         parts.append(f"r2 {c['p2r'][0]:.2f}/{c['p2r'][1]:.2f}")
     parts.append(f"out {c['out'][0]}/{c['out'][1]}")
+    if c.get("echo"):
+        parts.append("p2 gate on inverted X")
     if c.get("outn", OUT_N[0]) != OUT_N[0]:
         parts.append(f"n3 {c['outn']:.2f}")
     return ", ".join(parts)
@@ -415,8 +421,11 @@ def worst_floor(found, driver):
 # ----------------------------------------------------------------------------
 # Delay bench
 # ----------------------------------------------------------------------------
-def delay(variants, tag):
-    """A-to-X rise and fall delay at tt 25 C per load (ps). variants: (label, candidate or None)."""
+def delay(variants, tag, wiring=None):
+    """A-to-X rise and fall delay at tt 25 C per load (ps). variants: (label, candidate or None).
+
+    wiring maps a label to extra capacitance (F) on its nets xb and xh.
+    """
     process, vdd, temp, vin = CONDITIONS["tt25"]
     cells, inst, meas, names = [kit_subckt(KIT_CELL)], [], [], []
     for k, (label, c) in enumerate(variants):
@@ -426,6 +435,8 @@ def delay(variants, tag):
                 inst.append(f"xd{key} a vpwrin vgnd vdd vdd x{key} {KIT_CELL}")
             else:
                 inst.extend(cell_lines(c, key, ["a", "vgnd", "vgnd", "vdd", "vdd", "vpwrin", f"x{key}"]))
+                for net, farad in (wiring or {}).get(label, {}).items():
+                    inst.append(f"cw{net}{key} n{key}_{net} 0 {farad:g}")
             inst.append(f"cl{key} x{key} 0 {load}")
             for edge in ("rise", "fall"):
                 meas.append(f"meas tran t{edge}{key} trig v(a) val={vin / 2:.3f} {edge}=1 "
@@ -479,8 +490,9 @@ def device_currents(rows, cond, tag):
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-def candidate(n1, n2, p1, p2, out=(2, 2), p2r=None, p2n=1, outn=OUT_N[0]):
-    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "out": out, "p2r": p2r, "p2n": p2n, "outn": outn}
+def candidate(n1, n2, p1, p2, out=(2, 2), p2r=None, p2n=1, outn=OUT_N[0], echo=None):
+    return {"n1": n1, "n2": n2, "p1": p1, "p2": p2, "out": out, "p2r": p2r, "p2n": p2n, "outn": outn,
+            "echo": echo}
 
 
 LSUP_1_CORE = candidate((0.65, 1), (0.65, 1), (0.42, 1.00), (0.42, 3.00))
@@ -515,7 +527,12 @@ SCAN5 = [
       for n, l in ((1, 0.22), (1, 0.23), (2, 0.22), (2, 0.25))],
 ]
 
-SCANS = {"scan": SCAN, "scan2": SCAN2, "scan3": SCAN3, "scan4": SCAN4, "scan5": SCAN5}
+SCAN6 = [
+    *[candidate((0.65, 3), (0.65, 1), (0.42, l), (0.42, 0.65), p2r=(0.42, 3.00),
+                echo=((0.42, 0.15), (0.42, 0.65))) for l in (0.25, 0.28, 0.30)],
+]
+
+SCANS = {"scan": SCAN, "scan2": SCAN2, "scan3": SCAN3, "scan4": SCAN4, "scan5": SCAN5, "scan6": SCAN6}
 
 
 # ----------------------------------------------------------------------------
@@ -676,6 +693,19 @@ def step_lsup_1(scan):
           + " ".join(f"{c} {found[c]['ideal']['floor']}/{found[c]['inv1']['floor']}" for c in found))
 
 
+def step_wiring(scan):
+    """Delay of the chosen schematic with wiring capacitance added on XB or XH."""
+    added    = {"xb 1 fF": {"xb": 1e-15}, "xb 2 fF": {"xb": 2e-15}, "xh 1 fF": {"xh": 1e-15},
+                "xh 2 fF": {"xh": 2e-15}}
+    variants = [(KIT_CELL, None), ("lsup_2", chosen()), *[(label, chosen()) for label in added]]
+    result   = delay(variants, "wiring", added)
+    save("wiring", result)
+    print("A to X delay with added wiring capacitance (ps, rise/fall)")
+    for label, item in result.items():
+        row = "  ".join(f"{load} {item[load][0]:6.1f}/{item[load][1]:6.1f}" for load in DELAY_LOADS)
+        print(f"  {label:48s} {row}")
+
+
 def step_hand(scan):
     """Single-device currents that the hand estimates of the document use."""
     # label, model, W, L, |Vgs| and |Vds| as fractions of VPWR
@@ -723,6 +753,7 @@ STEPS = {
     "final_delay": step_final_delay,
     "hand":   step_hand,
     "lsup_1": step_lsup_1,
+    "wiring": step_wiring,
     "screen": step_screen,
 }
 
