@@ -408,14 +408,14 @@ none             167.8  374.5
 kit (schematic)  243.0  395.5
 ===============  =====  =====
 
-About 0.7 fF on XB or 1.2 fF on XH takes up the margin of 21 ps against the kit. The layout must therefore keep
-XB and XH short, share the drains of the three N1 fingers (two regions instead of the three of the bench) and
-place XP1 next to the output stage. The three N1 fingers and the two output fingers need the n rows of both
-halves of the double-height cell. N2's source on A adds diffusion area on the input net, which the LEF must list
-for the antenna check.
+About 0.7 fF on XB or 1.2 fF on XH takes up the margin of 21 ps against the kit. The layout should therefore keep
+XB and XH short and share the drains of the three N1 fingers (two regions instead of the three of the bench). The
+six nfet fingers of 0.65 um (N1, N2 and the output) are expected to need the n rows of both halves of the double-
+height cell, which lengthens XB. N2's source on A adds diffusion area on the input net, which the LEF must list for
+the antenna check.
 
 10. What was not run
--------------------
+--------------------
 
 All figures are schematic figures. The kit cell's delays were taken on its schematic netlist, not on the C-only
 extraction that the issue asks for, and lsup_2 has no layout yet, so no extracted figure, rcheck or cut census
