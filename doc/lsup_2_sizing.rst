@@ -410,9 +410,9 @@ kit (schematic)  243.0  395.5
 
 About 0.7 fF on XB or 1.2 fF on XH takes up the margin of 21 ps against the kit. The layout should therefore keep
 XB and XH short and share the drains of the three N1 fingers (two regions instead of the three of the bench). The
-six nfet fingers of 0.65 um (N1, N2 and the output) are expected to need the n rows of both halves of the double-
-height cell, which lengthens XB. N2's source on A adds diffusion area on the input net, which the LEF must list for
-the antenna check.
+six nfet fingers of 0.65 um (N1, N2 and the output) are expected to need the n rows of both halves of the
+double-height cell, which lengthens XB. N2's source on A adds diffusion area on the input net, which the LEF must
+list for the antenna check.
 
 10. What was not run
 --------------------
