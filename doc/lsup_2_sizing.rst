@@ -34,7 +34,7 @@ XP3A, XP3B        output pfet                           1.00/0.17     2 x 1.00/0
 XD1               antenna diode, area (um2), perimeter  0.0725, 1.08  0.0725, 1.08
 ================  ====================================  ============  =============
 
-Every nfet is at most 0.65 um wide and fits an n row of one half of the double-height cell. XP1 of 0.42/0.22 and
+No nfet is wider than 0.65 um, so each fits an n row of one half of the double-height cell. XP1 of 0.42/0.22 and
 XP2 of 0.42/0.65 lie outside the forbidden window of the hvt pfet (W 0.42 um to 0.43 um with L 0.34 um to
 0.60 um). XP2 is 0.65 um long to cut the gate-induced drain leakage that it sends from VPWR into XH, and from
 there through N2 into A, when A is low (section 4).
@@ -44,7 +44,7 @@ there through N2 into A, when A is low (section 4).
 
 Every figure is printed by ``python3 study/lsup_2_sizing/lsup_2_sizing.py STEP [--scan NAME]``, run from the
 project root on 2026-12-20, where STEP and NAME are given beside each figure. The decks are ``static.sp``,
-``floor.sp`` and ``delay.sp`` beside the script, and every run writes its own folder under
+``floor.sp`` and ``delay.sp`` beside the script, and each run writes a folder under
 ``build/study/lsup_2_sizing/``. Each folder receives the PDK's ngspice start-up file through
 ``sleepshift.ngspice.prepare``, as sign-off does, and the decks load the combined models
 (``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``) with ``.option gmin=1e-15``. At most two ngspice
@@ -55,10 +55,10 @@ netlist (``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spic
 junction areas and no wiring. The kit figures of this study are therefore schematic figures. The issue asks for
 the kit's delay on a C-only extraction of the kit cell, and that comparison was not run here (section 9).
 
-The static bench is that of the lsup_1 sizing study. Each instance has its own VPWR source (which also feeds
-VPB), its own VPWRIN source and its own A source, with VGND and VNB at 0 V. The VPWR figure is the current of
+The static bench is that of the lsup_1 sizing study. Each instance has a separate VPWR source (which also feeds
+VPB), VPWRIN source and A source, with VGND and VNB at 0 V. The VPWR figure is the current of
 the VPWR source, and the input-domain figure is the magnitude of the VPWRIN current plus the magnitude of the A
-current. The pair nodes of every instance are set by ``.nodeset`` to the state named in the table below, and
+current. The pair nodes of each instance are set by ``.nodeset`` to the state named in the table below, and
 the script checks after the operating point that XB sits on the intended side of VPWR / 2. In the kit cell the
 node sets go to ``a_714_47#`` (pulled low by A), ``a_620_911#`` and ``a_1032_911#``.
 
@@ -84,12 +84,12 @@ ss100      ss       1.60      1.08        100 C
 ff100      ff       1.95      1.20        100 C
 =========  =======  ========  ==========  ===========
 
-Every device of a candidate carries its own drain and source regions of W by 0.29 um (AD = AS = 0.29 W,
+Each device of a candidate carries separate drain and source regions of W by 0.29 um (AD = AS = 0.29 W,
 PD = PS = 2 (W + 0.29)), with no region shared between fingers or devices. This overstates the junction area of
 the layout, most of all on XB, which carries three N1 drains where a layout shares them as two.
 
-The floor bench is that of the lsup_1 sizing study with the candidates side by side in one deck, each with its
-own driver and a 5 fF load. A is driven either from an ideal source or from the kit's sky130_fd_sc_hd__inv_1
+The floor bench is that of the lsup_1 sizing study with the candidates side by side in one deck, each with a
+separate driver and a 5 fF load. A is driven either from an ideal source or from the kit's sky130_fd_sc_hd__inv_1
 (schematic netlist, VPWR and VPB on VPWRIN) whose own input is an ideal source of opposite sense. The input
 edges are 0.1 ns long, A rises at 5 ns and falls at 30 ns, and the pair starts in its A-low state. A step passes
 when X is below 10% of VPWR before the first edge, reaches 90% of VPWR within 20 ns of the middle of the rising
@@ -98,13 +98,13 @@ edge. VPWRIN starts at 1.08 V and steps down by 10 mV until the first failing st
 passing step.
 
 The delay bench runs at tt, 25 C, VPWR 1.80 V and VPWRIN 1.20 V. One ideal source with 0.1 ns edges drives A of
-every instance, each instance drives its own capacitor of 5 fF or 20 fF, and the delay is taken from 50% of A
+all instances, each instance drives a separate capacitor of 5 fF or 20 fF, and the delay is taken from 50% of A
 to 50% of X. The kit cell is in the same deck.
 
 3. Kit shifter and lsup_1 on the same benches
 ---------------------------------------------
 
-The kit's schematic netlist was run through the static bench in every scan. Its worst state with VPWRIN on is
+The kit's schematic netlist was run through the static bench in each scan. Its worst state with VPWRIN on is
 shown below beside the kit figure from which each limit was derived (the limit divided by 0.9), in pA.
 
 =========  ==========  ===============  =====
@@ -121,8 +121,8 @@ comparison of static current with the kit below uses the limits. The kit's input
 in the schematic, all of it through its input inverter on LOWLVPWR.
 
 The delay of the kit cell on the delay bench is 186.0 ps rising and 364.2 ps falling at 5 fF, and 243.0 ps
-rising and 395.5 ps falling at 20 fF (step ``final_delay``). The same values were printed by every scan, since
-the kit cell sits in every delay deck.
+rising and 395.5 ps falling at 20 fF (step ``final_delay``). The same values were printed by each scan, since
+the kit cell sits in each delay deck.
 
 The committed lsup_1 (``cells/sleepshift__lsup_1.cdl``) was run through the static and floor benches of this
 study (step ``lsup_1``) as a check of the benches against the lsup_1 sizing study. The figures are shown below
@@ -144,9 +144,9 @@ netlist in the lsup_1 study.
 4. Circuit options and scan
 ---------------------------
 
-The tables of this section give for every candidate the A-to-X delays at 20 fF (ps), the worst VPWR current with
+The tables of this section give for each candidate the A-to-X delays at 20 fF (ps), the worst VPWR current with
 VPWRIN on at tt25, tt100 and ss100 (pA), the worst input-domain current over tt25, tt100, ss25 and ss100 (pA),
-and the highest floor over the conditions run with each driver (V). Every candidate has the antenna diode and
+and the highest floor over the conditions run with each driver (V). All candidates have the antenna diode and
 two output fingers of 0.65/0.15 and 1.00/0.17 unless marked. The limits are 4.5, 64.1 and 21.9 pA, 5 pA for the
 input domain, and floors of 0.90 V (ideal source) and 1.02 V (inv_1).
 
@@ -178,7 +178,7 @@ kit tap_2                                              243   395   5.13  65.24  
 The core of lsup_1 with a doubled output stage misses the kit by a factor of 4.5 on the falling edge. Moving the
 long channel of P2 from its gated device to XR2 removes the gate of 0.42/3.00 (about 10 fF) from XB, and with two
 N1 fingers the falling delay drops from 1765 ps to 1025 ps at the same P1. The falling delay then follows the
-length of P1, and with P1 of 0.42/0.15 it beats the kit. Every candidate with the short XP2 misses the input-domain
+length of P1, and with P1 of 0.42/0.15 it beats the kit. All candidates with the short XP2 miss the input-domain
 limit, with 6.88 pA at tt100. The excess is the gate-induced drain leakage of XP2, whose drain sits at 0 V on XH
 with its gate at VPWR when A is low. That current flows on through N2 into A. Four fingers of N1 miss the ss100
 limit with 22.64 pA.
@@ -210,7 +210,7 @@ the pull-down of X.
 
 The third, fourth and fifth scans (``--scan scan3``, ``scan4`` and ``scan5``) used XP2 of 0.42/0.65 with XR2
 and varied N1, P1, the length of XR2 and the fingers of N2. Their floors were run at ss, -40 C, at VPWR of
-1.60 V and 1.95 V, which bound every candidate of the first scan. Scan4 ran the ideal-source floor only.
+1.60 V and 1.95 V, which bound all candidates of the first scan. Scan4 ran the ideal-source floor only.
 
 =========  ========  =========  =====================  ====  ====  ====  =====  =====  =====  =====  =====
 N1         N2        P1         P2 chain               rise  fall  tt25  tt100  ss100  input  ideal  inv_1
@@ -241,15 +241,16 @@ The trade is between the falling delay and the ideal-source floor at ss, 1.95 V 
 near that floor, X rises late or not at all, because N1 at a gate voltage of VPWRIN cannot pull XB below the
 switching point against P1, which is fully on. A shorter P1 speeds the falling edge and raises that floor, and more
 N1 fingers lower the floor, slow the falling edge through their drain junctions on XB, and add off current when A
-is low. The length of XR2 changed neither the floor nor the delay. A second N2 finger speeds the falling edge by 15
-ps but adds 0.95 pA at tt100 and 1.37 pA at ss100 of junction leakage on A, which leaves 6% of margin on the input
-domain. The floor with inv_1 stays at 1.00 V to 1.02 V in every candidate, and X then rises 16 ns to 19 ns after A
-(section 6).
+is low. The length of XR2 changed neither the floor nor the delay. A second N2 finger speeds the falling edge by
+15 ps but adds 0.95 pA at tt100 and 1.37 pA at ss100 of junction leakage on A, which leaves 6% of margin on the
+input domain. The floor with inv_1 stays at 1.00 V to 1.02 V in all candidates, and X then rises 16 ns to 19 ns
+after A (section 6).
 
-Six points of scans 3 and 5 beat the kit on both edges and meet every row at the conditions run. With three N1
-fingers and one N2 finger, P1 of 0.42/0.15 and 0.42/0.20 hold the ideal-source floor at exactly 0.90 V, and P1 of
-0.42/0.25 falls 7 ps slower than the kit. The chosen point is N1 of three fingers, N2 of one and P1 of 0.42/0.22,
-the fastest point tried that keeps 10 mV on both floors and more than 10% on every static row.
+Six points of scans 3 and 5 beat the kit on both edges and meet all rows at the conditions run. With three N1
+fingers and one N2 finger, P1 of 0.42/0.15 and 0.42/0.20 hold the ideal-source floor at 0.90 V, on the limit, and
+P1 of 0.42/0.25 falls 7 ps slower than the kit. The chosen point is N1 of three fingers, N2 of one and P1 of
+0.42/0.22, the fastest point of scans 1 to 5 that keeps 10 mV on both floors and more than 10% on each static
+row.
 
 A sixth scan (``--scan scan6``) moved the gate of XP2 from XB to a small inverter on X (nfet 0.42/0.15, hvt pfet
 0.42/0.65), which removes the gate of XP2 from XB. Its floors were run at ss and -40 C as in scans 3 to 5.
@@ -270,7 +271,7 @@ its delay depend on the load that the user puts on X, and the floor bench ran wi
 5. Static current of the chosen schematic
 -----------------------------------------
 
-The chosen schematic was simulated in every state (step ``final``). The currents of each state are shown below
+The chosen schematic was simulated in all four states (step ``final``). The currents of each state are shown below
 (pA). VPWRIN and A give the current delivered by each source, so a negative A current flows out of the cell into
 the driver of A.
 
@@ -318,8 +319,8 @@ fingers would meet the stretch figure (28.60 pA) but raise the ideal-source floo
 figure of 3.70 pA meets its limit with 26% of margin and misses the stretch figure of 1 pA, since the diode
 alone leaks 1.94 pA at 100 C.
 
-The worst state at every condition is on_a0, where three N1 fingers, two XP3 fingers and XP2 are off. The sum
-of their single-device currents (step ``hand``, each device alone with its own regions, drain at VPWR or at
+The worst state at each condition is on_a0, where three N1 fingers, two XP3 fingers and XP2 are off. The sum
+of their single-device currents (step ``hand``, each device alone with its regions, drain at VPWR or at
 0 V) is shown below beside the cell (pA).
 
 =========  ======  =======  ====  =====  =====  ==========
@@ -356,7 +357,7 @@ At the conditions of the rows the highest floors are 0.89 V with an ideal source
 inv_1 (limit 1.02 V), both at ss, 1.95 V and -40 C. Both leave 10 mV of margin, and both miss their stretch
 figures of 0.75 V and 1.00 V. At -40 C the rising edge of X is the slow one at the floor, and at 100 C with
 inv_1 the falling edge is. At sf, 1.95 V and -40 C the floor with inv_1 reads 1.02 V, at the limit. That
-condition is not a row, and lsup_1 read 1.03 V there in its own study.
+condition is not a row, and lsup_1 read 1.03 V there in its sizing study.
 
 7. Delay
 --------
@@ -385,11 +386,11 @@ source and 0.90 V from drain to source (step ``hand``, tt25). The simulated grow
 ---------------
 
 Step ``screen`` runs ``python3 -m sleepshift.screen`` with two jobs on the chosen schematic, and again on a
-schematic written into the run folder that holds every distinct (model, W, L) of the five scans. Both runs
-passed, on the five sizes of the chosen schematic (nfet 0.65/0.15 and hvt pfet 0.42/0.22, 0.42/0.65, 0.42/3.00
-and 1.00/0.17) and on the sixteen sizes of the scans, at tt, ss, ff, sf and fs and at -40, 25 and 100 C. The
-new sizes of the chosen schematic keep their on current in the order ss < tt < ff at 25 C (34.8, 44.0 and
-54.2 uA for 0.42/0.22, and 11.9, 14.5 and 17.4 uA for 0.42/0.65).
+schematic written into the run folder that holds each distinct (model, W, L) of the six scans. Both runs passed, on
+the five sizes of the chosen schematic (nfet 0.65/0.15 and hvt pfet 0.42/0.22, 0.42/0.65, 0.42/3.00 and 1.00/0.17)
+and on the eighteen sizes of the scans, at tt, ss, ff, sf and fs and at -40, 25 and 100 C. The new sizes of the
+chosen schematic keep their on current in the order ss < tt < ff at 25 C (34.8, 44.0 and 54.2 uA for 0.42/0.22, and
+11.9, 14.5 and 17.4 uA for 0.42/0.65).
 
 9. Risks for the layout
 -----------------------
@@ -420,7 +421,7 @@ list for the antenna check.
 All figures are schematic figures. The kit cell's delays were taken on its schematic netlist, not on the C-only
 extraction that the issue asks for, and lsup_2 has no layout yet, so no extracted figure, rcheck or cut census
 exists and the project's benches (``sleepshift.benches.static`` and ``sleepshift.benches.vpwrin_min``) were not run
-on it. The junction estimate of section 2 leaves out the nwell junction and every wiring resistance and
+on it. The junction estimate of section 2 leaves out the nwell junction and all wiring resistance and
 capacitance. Extraction will slow both cells, and the margin of 21 ps (5.3%) on the falling edge is smaller than
 the 10% by which extracted cells of release 1 read over their schematics, so the comparison on extracted cells can
 reverse it. The floors of the rows are taken on the ngspice(hrhc) extraction, and the floors here sit 10 mV inside
