@@ -824,3 +824,13 @@ the schematic study of lsdn_1.
        which draws nothing from VPWRIN.
      - The scan and final steps of ``study/lsdn_1_sizing``
        (``doc/lsdn_1_sizing.rst``); the cell is not built yet.
+   * - W7
+     - The fall delay of lsup_2 in schematic simulation grows by 29 ps for
+       each fF on XB and 18 ps for each fF on XH, against a 21 ps lead over
+       the kit's lsbuf_lh_isowell_tap_2 at tt, 0.1 ns and 20 fF.
+     - Moderate
+     - None yet. The placement must keep XB and XH short and share the N1
+       drains.
+     - The wiring step of ``study/lsup_2_sizing`` (``doc/lsup_2_sizing.rst``);
+       pending row release2:lsup_2:delay_vs_kit until the extracted cell is
+       compared.
