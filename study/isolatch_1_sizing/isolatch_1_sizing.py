@@ -68,6 +68,7 @@ LOAD_PF  = 0.006
 CLOSE_NS = 3.0
 OPEN_NS  = 4.0
 STOP_NS  = 7.0
+GLITCH   = 0.1
 COARSE   = 0.02
 FINE     = 0.002
 SPAN     = {"setup": (-0.3, 0.5), "hold": (-0.5, 0.3), "width": (0.02, 0.8)}
@@ -209,7 +210,8 @@ def waves(kind, edge, offset, vdd):
     """D and SLEEP_B sources of one trial and the Q it must end at.
 
     setup: D moves offset ns before SLEEP_B falls, Q must take the new D.
-    hold:  D moves offset ns after SLEEP_B falls, Q must keep the old D.
+    hold:  D moves offset ns after SLEEP_B falls, Q must keep the old D and
+           stay within GLITCH of VDD of it from the fall of SLEEP_B on.
     width: SLEEP_B pulses high for offset ns on 0.01 ns edges, Q must take the new D.
     """
     new = 1 if edge == "rise" else 0
@@ -253,7 +255,11 @@ def trials(variant, kind, points, folder, load=LOAD_PF, edges=("rise", "fall")):
                      "VPB": "vdd", "VPWR": "vdd", "Q": f"q{key}"}
             inst += [f"x{key} {' '.join(outer[port] for port in variant.ports)} {variant.label}",
                      f"vd{key} d{key} 0 {d}", f"ve{key} e{key} 0 {e}", f"cl{key} q{key} 0 {load * 1e-12:.4e}"]
-            meas += [f"meas tran end{key} find v(q{key}) at={STOP_NS - 0.01}n", f"echo end{key} = $&end{key}"]
+            meas += [f"meas tran end{key} find v(q{key}) at={STOP_NS - 0.01}n", f"echo end{key} = $&end{key}",
+                     f"meas tran low{key} min v(q{key}) from={CLOSE_NS}n to={STOP_NS - 0.01}n",
+                     f"echo low{key} = $&low{key}",
+                     f"meas tran high{key} max v(q{key}) from={CLOSE_NS}n to={STOP_NS - 0.01}n",
+                     f"echo high{key} = $&high{key}"]
             keys.append((edge, offset, key, expected))
     if opening:
         for edge in edges:
@@ -271,7 +277,11 @@ def trials(variant, kind, points, folder, load=LOAD_PF, edges=("rise", "fall")):
         level = found[f"end{key}"] / vdd
         if 0.1 < level < 0.9:
             raise StudyError(f"{folder}: {key} ends undecided at {level:.2f} VDD")
-        result[edge].append((offset, (level > 0.5) == bool(expected)))
+        passed = (level > 0.5) == bool(expected)
+        if kind == "hold":
+            move = 1 - found[f"low{key}"] / vdd if expected else found[f"high{key}"] / vdd
+            passed = passed and move < GLITCH
+        result[edge].append((offset, passed))
     if opening:
         for edge in edges:
             if f"open{edge}" not in found:
@@ -445,6 +455,29 @@ def step_stack():
               f"{found.rise[2]:7.1f} {found.fall[2]:7.1f}")
 
 
+FEEDBACK_PAIRS = ((0.65, 0.65), (0.65, 0.18), (0.30, 0.18), (0.30, 0.65))
+
+
+def step_feedback():
+    variants = []
+    for inverter, hold in FEEDBACK_PAIRS:
+        sizes = {"XMP2": (0.42, 0.18), "XMP3": (0.42, 0.18), "XMP4": (0.42, inverter), "XMP5": (0.42, hold)}
+        variants.append(study_variant(f"latch_14e_f{inverter:.2f}_h{hold:.2f}", "latch_14e", sizes))
+    table = static(variants, list(GATED), RUN / "feedback_static")
+
+    def one(variant):
+        return measure(variant, "setup", RUN / "feedback_setup" / variant.label)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        setups = list(pool.map(one, variants))
+    save("feedback", {"static": table, "setup": {v.label: found for v, found in zip(variants, setups)}})
+    print("feedback inverter pfet XMP4 and hold pfet XMP5 lengths: worst state (pA) at tt25 tt100 ss100, "
+          "setup (rise, fall, ps)")
+    for variant, found in zip(variants, setups):
+        leak = " ".join(f"{max(table[c][variant.label]):8.2f}" for c in GATED)
+        print(f"  {variant.label:30s} {leak}   {found['rise']:7.1f} {found['fall']:7.1f}")
+
+
 def final_variants():
     return [kit_variant(), extracted_variant(), chosen_variant(), chosen_variant("isolatch_1_bare", bare=True)]
 
@@ -524,6 +557,7 @@ STEPS = {
     "device":   step_device,
     "search":   step_search,
     "stack":    step_stack,
+    "feedback": step_feedback,
     "final":    step_final,
     "floating": step_floating,
     "timing":   step_timing,
