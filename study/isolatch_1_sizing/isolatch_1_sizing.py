@@ -237,6 +237,9 @@ def offsets(low, high, step):
     return [round(low + k * step, 4) for k in range(count + 1)]
 
 
+UNDECIDED = []
+
+
 def trials(variant, kind, points, folder, load=LOAD_PF, edges=("rise", "fall")):
     """Final Q of one instance per (edge, offset): {edge: [(offset, passed)]}.
 
@@ -274,10 +277,11 @@ def trials(variant, kind, points, folder, load=LOAD_PF, edges=("rise", "fall")):
     for edge, offset, key, expected in keys:
         if f"end{key}" not in found:
             raise StudyError(f"{folder}: no final Q for {key}")
-        level = found[f"end{key}"] / vdd
+        # a trial still between 10% and 90% at the end has not resolved and counts as failed
+        level  = found[f"end{key}"] / vdd
+        passed = (level >= 0.9 if expected else level <= 0.1)
         if 0.1 < level < 0.9:
-            raise StudyError(f"{folder}: {key} ends undecided at {level:.2f} VDD")
-        passed = (level > 0.5) == bool(expected)
+            UNDECIDED.append(f"{Path(folder).relative_to(RUN)}/{key} at {level:.2f} VDD")
         if kind == "hold":
             move = 1 - found[f"low{key}"] / vdd if expected else found[f"high{key}"] / vdd
             passed = passed and move < GLITCH
@@ -302,9 +306,9 @@ def boundary(passes):
     return passes[k][0]
 
 
-def measure(variant, kind, folder, load=LOAD_PF):
+def measure(variant, kind, folder, load=LOAD_PF, span=None):
     """Pass/fail boundary of one kind in ps, per D edge, from a coarse and a fine grid."""
-    low, high = SPAN[kind]
+    low, high = span or SPAN[kind]
     coarse = trials(variant, kind, offsets(low, high, COARSE), Path(folder) / "coarse", load)
     result = {}
     for edge in ("rise", "fall"):
@@ -470,7 +474,9 @@ def step_feedback():
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         setups = list(pool.map(one, variants))
-    save("feedback", {"static": table, "setup": {v.label: found for v, found in zip(variants, setups)}})
+    save("feedback", {"static": table, "setup": {v.label: found for v, found in zip(variants, setups)},
+                      "undecided": UNDECIDED})
+    print(f"trials unresolved at the end, counted as failed: {len(UNDECIDED)} {UNDECIDED}")
     print("feedback inverter pfet XMP4 and hold pfet XMP5 lengths: worst state (pA) at tt25 tt100 ss100, "
           "setup (rise, fall, ps)")
     for variant, found in zip(variants, setups):
@@ -513,12 +519,16 @@ def step_timing():
     variants = [kit_variant(), chosen_variant()]
     with ThreadPoolExecutor(max_workers=2) as pool:
         result = dict(zip([variant.label for variant in variants], pool.map(timing_of, variants)))
-    save("timing", result)
+    save("timing", {**result, "undecided": UNDECIDED})
     print(f"tt 25 C, 1.80 V, {SLEW_NS} ns edges (20% to 80%), Q loaded by {LOAD_PF * 1e3:.0f} fF, ps")
+    print(f"  trials unresolved at the end, counted as failed: {len(UNDECIDED)} {UNDECIDED}")
     print("  setup and hold by D edge, pulse width of SLEEP_B by the D edge it passes")
     for label, kinds in result.items():
         for kind, edges in kinds.items():
             print(f"  {label:40s} {kind:6s} " + "  ".join(f"{edge} {value:7.1f}" for edge, value in edges.items()))
+
+
+LOAD_SPAN = (-0.3, 1.5)
 
 
 def step_load():
@@ -528,13 +538,14 @@ def step_load():
 
     def one(job):
         variant, load = job
-        return measure(variant, "setup", RUN / "load" / variant.label / f"{load * 1e3:g}", load)
+        return measure(variant, "setup", RUN / "load" / variant.label / f"{load * 1e3:g}", load, LOAD_SPAN)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(one, jobs))
     result = {f"{variant.label} {load * 1e3:g}": value for (variant, load), value in zip(jobs, found)}
-    save("load", result)
+    save("load", {"setup": result, "undecided": UNDECIDED})
     print("setup at the lightest and heaviest load of the grid, feedback from fb and from Q, ps")
+    print(f"  trials unresolved at the end, counted as failed: {len(UNDECIDED)} {UNDECIDED}")
     for name, edges in result.items():
         print(f"  {name:24s} fF  " + "  ".join(f"{edge} {value:7.1f}" for edge, value in edges.items()))
 
