@@ -303,6 +303,12 @@ SLEEP_B to Q, Q fall                    414.6       263.1
 The last two rows are taken on the widest pulse of the width trials (0.8 ns), from the 50% point of the rising
 SLEEP_B edge to the 50% point of Q.
 
+The two setup figures were checked by a second, hand-written deck (``setup_check.sp``, step ``check``). It
+includes the chosen schematic without junction areas and moves D 200 ps and 150 ps before SLEEP_B falls on the
+rising edge and 240 ps and 190 ps before on the falling edge, each 26 ps on either side of the figure. Q ended
+at 1.80 V, 0.00 V, 0.00 V and 1.80 V. The latch took D at the earlier offset and kept the old level at the later
+offset on both edges, as the figures predict.
+
 isolatch_1 samples D earlier than the kit cell with respect to the SLEEP_B pin. SLEEP_B turns XMN3 off and XMP6 on
 directly, while the kit closes its clocked inverters only after two inverters. Its setup is therefore 182 ps and
 48 ps longer on the two edges of D and its hold 142 ps and 32 ps shorter. The time in which D must be stable,
@@ -396,7 +402,8 @@ computed, and the static and floating benches ran on the schematic only. The pro
 benches were not run, because the cell record has no key yet for a stored value (design review, finding D2).
 Setup, hold and pulse width were taken at tt and 25 C only, at one input transition and one load (setup also at
 0.5 fF and 130 fF), by the final value of Q (and for hold its excursion), not with the criterion that the
-project's characteriser will use for the Liberty tables, and no figure of this document was checked by a second,
-hand-written deck. The ss corner, the enable's minimum low pulse and the arcs from SLEEP_B at other loads and
-transitions were not run. The stack order that the layout step will draw was not simulated. The wider output
-nfet of the kit cell (0.65/0.15), which would bring the falling slope near the kit's, was not tried.
+project's characteriser will use for the Liberty tables. Of the timing figures only the two setup figures were
+checked by a second deck, and the hold and pulse-width figures were not. The ss corner, the enable's minimum low
+pulse and the arcs from SLEEP_B at other loads and transitions were not run. The stack order that the layout
+step will draw was not simulated. The wider output nfet of the kit cell (0.65/0.15), which would bring the
+falling slope near the kit's, was not tried.

@@ -564,6 +564,24 @@ def step_delay():
             print(f"  {label:38s} {edge:6s} {row}   slope {delays.slope(edge):6.3f} ps/fF")
 
 
+def step_check():
+    """Hand-written deck, bare schematic: D 200 and 240 ps early must be taken, 150 and 190 ps must not."""
+    text  = fill("setup_check.sp", LIB=bench.model_lib(), CELL=CHOSEN)
+    out   = bench.run_one((RUN / "check", text))
+    found = values_of(out)
+    expect = {"q1": 1, "q2": 0, "q3": 0, "q4": 1}
+    missed = 0
+    print("setup_check.sp: Q 4 ns after SLEEP_B falls (V), D rise 200 and 150 ps, D fall 240 and 190 ps early")
+    for name, level in expect.items():
+        if name not in found:
+            raise StudyError(f"setup_check.sp printed no {name}")
+        verdict = "as expected" if (found[name] > 1.62 if level else found[name] < 0.18) else "NOT as expected"
+        print(f"  {name} {found[name]:.4f}  expected {'high' if level else 'low'}, {verdict}")
+        missed += verdict != "as expected"
+    if missed:
+        raise StudyError(f"setup_check.sp: {missed} of 4 latches ended on the wrong side")
+
+
 STEPS = {
     "device":   step_device,
     "search":   step_search,
@@ -574,6 +592,7 @@ STEPS = {
     "timing":   step_timing,
     "load":     step_load,
     "delay":    step_delay,
+    "check":    step_check,
 }
 
 
