@@ -246,10 +246,11 @@ of the off nfets, which at 25 C is 15 fA to 42 fA each by the model screen of se
 -----------------
 
 The floating bench of the issue was run on the study netlist and on the extracted kit cell in the same decks
-(step ``floating``). SLEEP_B is held at 0 V, and D is held for 0.2 s at one rail and then swept to the other rail
-and back in 1 s ramps, with no step of D larger than 10 mV. Each sweep starts from each stored value, set by
-``.ic`` on store and fb. The largest VPWR + VPB current after the hold and the largest move of Q from its stored
-level are shown below. The starts are written as the rail D starts from and the stored Q.
+(step ``floating``). SLEEP_B is held at 0 V, and D is held for 0.2 s at one rail and then swept to the other
+rail and back in 1 s ramps, with no step of D larger than 10 mV. Each sweep starts from each stored value, set
+by ``.ic`` on store and fb. The largest VPWR + VPB current after the hold and the largest move of Q from its
+stored level are shown below. The starts are written as the rail D starts from and the stored Q, the currents
+are in pA, and the last column is the largest current of the extracted kit cell over its four starts.
 
 =========  ============  ============  ============  ============  ===========
 condition  from 0, Q 0   from 0, Q 1   from 1, Q 0   from 1, Q 1   kit cell
