@@ -29,7 +29,6 @@ LIMIT        = {"tt25": 4.1, "tt100": 35.6, "ss100": 12.3}
 STRETCH      = {"tt100": 19.8}
 FLOAT_LIMIT  = 35.6
 HOLD_LIMIT   = 0.05
-SUPPLIES     = ("VGND", "VNB", "VPB", "VPWR")
 KIT_NODES    = ("a_476_47", "a_629_21")
 
 # Diffusion strips, each a run of net, device, net, ... along the row
@@ -396,6 +395,7 @@ def show(table, labels):
             row = " ".join(f"{value:8.2f}" for value in table[corner][label])
             limit = LIMIT.get(corner)
             mark = f"  limit {limit:6.1f}" if limit else ""
+            mark += f"  stretch {STRETCH[corner]:6.1f}" if corner in STRETCH else ""
             print(f"  {label:44s} {corner:6s} {row}   worst {max(table[corner][label]):8.2f}{mark}")
 
 
