@@ -85,8 +85,10 @@ BLOCK_VIEWS   := $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds $(BLOCK_WOR
 
 block: $(BLOCK_VIEWS)
 
+# The flow starts from an empty folder, because its own steps can keep the
+# placement of an older netlist beside a new one.
 $(BLOCK_VIEWS) &: $(GDS) $(BLOCK_SRC)
-	rm -f $(BLOCK_VIEWS)
+	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$$(nproc) finish

@@ -834,3 +834,16 @@ the schematic study of lsdn_1.
      - The wiring step of ``study/lsup_2_sizing`` (``doc/lsup_2_sizing.rst``);
        pending row release2:lsup_2:delay_vs_kit until the extracted cell is
        compared.
+   * - W8
+     - A latch of clocked inverters has about three off hvt pfets with their
+       drain low in each state, each 1.4 pA to 2.3 pA at tt and 25 C at
+       L = 0.15 um to 0.30 um, against the 4.1 pA row of isolatch_1.
+     - Serious
+     - Four pfets of the chosen latch (its feedback and enable pfets) are
+       0.42/0.65, which leak 0.643 pA each at tt and 25 C. The worst state
+       reads 1.98 pA in schematic simulation. The cost is a setup of 174 ps
+       and 216 ps against the kit's -8 ps and 168 ps.
+     - The final step of ``study/isolatch_1_sizing``
+       (``doc/isolatch_1_sizing.rst``); the extracted figure comes with
+       static_isolatch_1 (pending rows release2:isolatch_1:cell and
+       release2:isolatch_1:setup).
