@@ -847,3 +847,11 @@ the schematic study of lsdn_1.
        (``doc/isolatch_1_sizing.rst``); the extracted figure comes with
        static_isolatch_1 (pending rows release2:isolatch_1:cell and
        release2:isolatch_1:setup).
+   * - W9
+     - ``make block`` after the wrapper gained iso0p_2 and iso0n_1 reran the
+       flow in the old work folder, and the routed GDS held overlapping
+       cells (licon.10, li.3 and poly.2 errors, vdd shorted to vss); sign-off's
+       routed check failed. A fresh clone passed.
+     - Moderate
+     - The block rule empties its work folder before the flow starts.
+     - The routed check after ``make block`` on the same tree passes 9 of 9.
