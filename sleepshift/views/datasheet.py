@@ -685,11 +685,11 @@ def _function_section(number, cells):
         lines.append(sentence + ", with A taken from the input domain VPWRIN and X driven on VPWR.")
     else:
         lines.append(sentence + ", with every signal on VPWR.")
-    if "SLEEP" in function.inputs:
-        held = {function({**state, "SLEEP": 1}) for state in function.states()}
-        if len(held) != 1:
-            raise DatasheetError(f"{tt.name}: X follows A while SLEEP is high")
-        lines.append(f"While SLEEP is high, X is held at {held.pop()} whatever the level of A.")
+    found = cell_record(tt.name)
+    if found.enable is not None:
+        pin, asserted = found.enable
+        lines.append(f"While {pin} is {'high' if asserted else 'low'}, X is held at {found.clamp()} whatever "
+                     f"the level of A.")
     lines += ["", "The truth table is given below.", ""]
     rows = [[*(str(state[name]) for name in function.inputs), str(function(state))] for state in function.states()]
     return lines + table([*function.inputs, tt.output], rows)
