@@ -722,14 +722,16 @@ off wrongly or make a later cell bypass the record.
        ``asserted = 1`` still loads. The roles lack
        ``level_shifter_enable_pin`` for lsupiso0_1's SLEEP.
      - Moderate
-     - Partly fixed. The floating bench holds the record's enable at its
-       asserted level and the characteriser takes the isolation pins from the
-       record, so iso0n_1's SLEEP_B is held low and its Liberty names the
-       enable. The loader does not yet evaluate the function with the enable
-       asserted.
-     - ``test_active_low_enable_is_held_low`` in ``tests/test_floating.py``
-       and ``test_enable_sense_of_the_new_clamps`` in
-       ``tests/test_record.py``.
+     - Partly fixed. The loader evaluates the function with the enable
+       asserted and refuses a record whose output is not then held at one
+       level, so iso0n_1 with ``asserted = 1`` is refused. The floating bench,
+       the characteriser and the datasheet take the enable and its sense from
+       the record. Not done: ``level_shifter_enable_pin`` for lsupiso0_1's
+       SLEEP.
+     - ``test_active_low_enable_is_held_low`` in ``tests/test_floating.py``,
+       ``test_enable_sense_of_the_new_clamps`` and the case of an enable that
+       does not hold the output in ``tests/test_record.py`` (pending row
+       review:record_enable_roles).
    * - D6
      - A clamp's gated input cannot be told from an always-on one, because
        the port's supply stands for both its level and whether its domain
