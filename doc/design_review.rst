@@ -596,9 +596,10 @@ reading the plan.
        whose contacts carry its net), measured on the drawn layout. A of
        lsup_1 now lists 0.0975 um2 of gate and 0.195 um2 of diffusion.
      - ``tests/test_lef.py`` against hand figures. The routed block is
-       ORFS's gcd behind 32 iso0p_1, 2 iso1p_1, 8 lsup_1 and 4 lsupiso0_1 at
-       58% utilisation and gcd's 1.1 ns clock, and routes with 0 violations
-       and 0 antenna violations (``make block``, block/README.rst).
+       ORFS's gcd behind 28 iso0p_1, 2 iso0p_2, 2 iso0n_1, 2 iso1p_1, 8
+       lsup_1 and 4 lsupiso0_1 at 64% core utilisation and gcd's 1.1 ns
+       clock, and routes with 0 violations and 0 antenna violations
+       (``make block``, block/README.rst).
    * - V3a
      - X of all four cells listed no ANTENNADIFFAREA (0.416 um2 on the
        clamps, 0.636 um2 on the shifters), so every net the cells drive was
