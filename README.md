@@ -44,12 +44,12 @@ make check
 A step started without them stops with one line that names the variable and the path it tried.
 `make` rebuilds only the steps whose inputs changed, and a step that fails removes its own outputs and those that later steps made from them, so no stale view is left for sign-off to compare.
 
-The wall times below were measured on 2026-12-20 on a machine shared with other jobs, from a clean clone. The 2-core figures ran under `taskset -c 6,7`.
+The wall times below were measured on 2026-12-20 from clean clones with six cells, on a machine shared with other jobs. The 2-core figures ran under `taskset -c 6,7`.
 
 | command | cores it uses | 8 cores | 2 cores |
 |---|---|---|---|
-| `make` (generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | 1.6 min | 2.8 min |
-| `make check` from a clean clone, `make` included (block, tests, sign-off) | the block flow and `signoff run` use every core | 8.1 min | 13.2 min |
+| `make` (Python packages, generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | 2.5 min | 5.4 min |
+| `make check` from a clean clone, `make` included (block, tests, sign-off) | the block flow and `signoff run` use every core | 13.6 min | 21.2 min |
 
 `make views` copies a fresh build of the LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`, which sign-off compares with every new build.
 
