@@ -44,3 +44,13 @@ def generate_cell(folder, cell):
     assert result.returncode == 0, result.stderr
     return folder / "gds"
 
+
+
+def openroad(*args):
+    """Run an OpenROAD Python script; returns its exit code and its checks: and plant: lines."""
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not installed"
+    result = subprocess.run([binary, "-python", "-exit", *map(str, args)], capture_output=True, text=True,
+                            timeout=300)
+    lines = [line for line in result.stdout.splitlines() if line.startswith(("checks:", "plant:"))]
+    return result.returncode, lines

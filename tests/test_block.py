@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, openroad
 from sleepshift import record
 
 ODB = ROOT / "build" / "block" / "6_final.odb"
@@ -19,15 +19,6 @@ COLUMN = ROOT / "tests" / "cases" / "block" / "column.tcl"
 WIDEST_SHIFTER_UM = 7.82
 PIN_CLEARANCE_UM = 2.0
 SHIFTER_CELLS = " ".join(name for name, found in record.library().items() if found.input_supply == "VPWRIN")
-
-
-def openroad(*args):
-    binary = shutil.which("openroad")
-    assert binary, "openroad is not installed"
-    result = subprocess.run([binary, "-python", "-exit", *map(str, args)], capture_output=True, text=True,
-                            timeout=300)
-    lines = [line for line in result.stdout.splitlines() if line.startswith(("checks:", "plant:"))]
-    return result.returncode, lines
 
 
 def test_final_block_passes():

@@ -1,25 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_block_cases.py  limit cases of the block checks
 # ----------------------------------------------------------------------------
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, openroad
 
 ODB = ROOT / "build" / "block" / "6_final.odb"
 CHECKS = ROOT / "block" / "checks.py"
 PLANT = ROOT / "tests" / "cases" / "block" / "plant_cases.py"
-
-
-def openroad(*args):
-    binary = shutil.which("openroad")
-    assert binary, "openroad is not installed"
-    result = subprocess.run([binary, "-python", "-exit", *map(str, args)], capture_output=True, text=True,
-                            timeout=300)
-    lines = [line for line in result.stdout.splitlines() if line.startswith(("checks:", "plant:"))]
-    return result.returncode, lines
 
 
 @pytest.mark.parametrize("case, check, verdict, message", [
