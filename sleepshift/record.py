@@ -28,21 +28,24 @@ TOP = {
     "bench":     (dict, True),
     "enable":    (dict, False),
     "char":      (dict, False),
+    "latch":     (dict, False),
 }
 PORT      = {"name": (str, True), "role": (str, True), "supply": (str, False), "liberty": (list, False)}
 PLACEMENT = {"family": (str, True), "draw": (str, True)}
 ENABLE    = {"pin": (str, True), "asserted": (int, True)}
 CHAR      = {"settle_ns": (float, True)}
+LATCH     = {"data": (str, True), "enable": (str, True), "transparent": (int, True),
+             "follows": (list, True), "inverts": (list, True)}
 BENCH     = {"states": (list, True), "pair": (list, False), "internal": (list, False),
              "floating": (list, False)}
 STATE     = {"levels": (dict, True), "domain": (str, True), "pair": (str, False),
-             "undriven": (list, False)}
+             "undriven": (list, False), "stored": (int, False)}
 
 ROLES     = ("input", "output", "power", "ground", "body")
 SUPPLIES  = ("VPWR", "VPWRIN", "VGND")
 DOMAINS   = ("VPWR", "VPWRIN")
 HEIGHTS   = ("single", "double")
-FAMILIES  = ("clamps", "shifters")
+FAMILIES  = ("clamps", "shifters", "latches")
 LIBERTY   = ("isolation_cell_data_pin", "isolation_cell_enable_pin", "level_shifter_data_pin")
 PAIR      = {"set": True, "reset": False}
 PININFO   = {"input": "I", "output": "O", "power": "I", "ground": "I", "body": "I"}
@@ -71,6 +74,22 @@ class State:
     domain:   bool             # input domain powered
     pair:     object           # True: first pair node high, False: low, None: no pair
     undriven: tuple
+    stored:   object = None    # a latch's held output, 0 or 1, or None
+
+
+@dataclass(frozen=True)
+class Latch:
+    data:        str
+    enable:      str
+    transparent: int           # level of the enable at which the output follows the data
+    follows:     tuple         # internal nodes at the output's level
+    inverts:     tuple         # internal nodes at the opposite level
+
+    def nodes(self, stored):
+        """Level of each storage node while the latch holds stored."""
+        levels = {node: stored for node in self.follows}
+        levels.update({node: 1 - stored for node in self.inverts})
+        return levels
 
 
 @dataclass(frozen=True)
@@ -91,6 +110,7 @@ class Record:
     internal:  tuple
     floating:  tuple
     states:    tuple
+    latch:     object = None   # Latch, or None for a cell without state
 
     def port(self, name):
         for port in self.ports:
@@ -114,9 +134,17 @@ class Record:
     def domain_of(self, name):
         return self.port(name).supply
 
+    @property
+    def sequential(self):
+        return self.latch is not None
+
     def clamp(self):
-        """Level of the output with the enable asserted, or None for a cell without an enable."""
-        if self.enable is None:
+        """Level of the output with the enable asserted.
+
+        None for a cell without an enable, and for a latch, whose output
+        then holds its stored value.
+        """
+        if self.enable is None or self.latch is not None:
             return None
         pin, asserted = self.enable
         levels = set()
@@ -208,7 +236,7 @@ def _ports(path, raw):
     return tuple(ports)
 
 
-def _states(path, raw, inputs, pair, internal, powered_inputs):
+def _states(path, raw, inputs, pair, internal, powered_inputs, latch=None):
     states = []
     for k, entry in enumerate(raw):
         where = f"bench.states[{k}]"
@@ -230,18 +258,47 @@ def _states(path, raw, inputs, pair, internal, powered_inputs):
             raise RecordError(f"{path}: {where}.pair: the cell has no pair")
         state_pair = PAIR[_choice(path, f"{where}.pair", entry["pair"], tuple(PAIR))] if pair else None
         undriven = _strings(path, f"{where}.undriven", entry.get("undriven", []), internal)
-        states.append(State({name: levels[name] for name in inputs}, domain, state_pair, undriven))
+        stored = entry.get("stored")
+        holds = latch is not None and levels[latch.enable] != latch.transparent
+        if stored is None and holds:
+            raise RecordError(f"{path}: {where}.stored: missing key (the latch holds in this state)")
+        if stored is not None and not holds:
+            raise RecordError(f"{path}: {where}.stored: the cell does not hold a value in this state")
+        if stored is not None and stored not in (0, 1):
+            raise RecordError(f"{path}: {where}.stored: '{stored}' is not 0 or 1")
+        states.append(State({name: levels[name] for name in inputs}, domain, state_pair, undriven, stored))
 
-    # every input vector with the domain on, once
-    seen = [tuple(state.levels.values()) + (state.domain, state.pair) for state in states]
+    # every input vector with the domain on once, and a holding latch's twice
+    seen = [tuple(state.levels.values()) + (state.domain, state.pair, state.stored) for state in states]
     if len(set(seen)) != len(seen):
         raise RecordError(f"{path}: bench.states: lists a state twice")
-    on = sorted(tuple(state.levels.values()) for state in states if state.domain)
-    every = sorted(tuple((k >> (len(inputs) - 1 - j)) & 1 for j in range(len(inputs)))
-                   for k in range(2 ** len(inputs)))
-    if on != every:
-        raise RecordError(f"{path}: bench.states: the powered states are not every input vector once")
+    order = lambda item: item[:-1] + (-1 if item[-1] is None else item[-1],)
+    on = sorted((tuple(state.levels.values()) + (state.stored,) for state in states if state.domain), key=order)
+    every = []
+    for k in range(2 ** len(inputs)):
+        vector = tuple((k >> (len(inputs) - 1 - j)) & 1 for j in range(len(inputs)))
+        holding = latch is not None and vector[inputs.index(latch.enable)] != latch.transparent
+        every += [vector + (stored,) for stored in ((0, 1) if holding else (None,))]
+    if on != sorted(every, key=order):
+        raise RecordError(f"{path}: bench.states: the powered states are not every input vector once"
+                          + (", with both stored values where the latch holds" if latch else ""))
     return tuple(states)
+
+
+def _latch(path, raw, inputs):
+    if raw["data"] not in inputs:
+        raise RecordError(f"{path}: latch.data: {raw['data']} is not an input")
+    if raw["enable"] not in inputs or raw["enable"] == raw["data"]:
+        raise RecordError(f"{path}: latch.enable: {raw['enable']} is not an input apart from the data")
+    if raw["transparent"] not in (0, 1):
+        raise RecordError(f"{path}: latch.transparent: {raw['transparent']} is not 0 or 1")
+    follows = _strings(path, "latch.follows", raw["follows"], names=True)
+    inverts = _strings(path, "latch.inverts", raw["inverts"], names=True)
+    if not follows + inverts:
+        raise RecordError(f"{path}: latch: names no storage node")
+    if set(follows) & set(inverts):
+        raise RecordError(f"{path}: latch: a node both follows and inverts the output")
+    return Latch(raw["data"], raw["enable"], raw["transparent"], follows, inverts)
 
 
 # ----------------------------------------------------------------------------
@@ -297,6 +354,7 @@ def parse(text, path, name):
     bench = _table(path, "bench", raw["bench"], BENCH)
     enable = _table(path, "enable", raw["enable"], ENABLE) if "enable" in raw else None
     char = _table(path, "char", raw["char"], CHAR) if "char" in raw else None
+    latch = _table(path, "latch", raw["latch"], LATCH) if "latch" in raw else None
 
     # ports and function
     ports = _ports(path, raw["ports"])
@@ -312,8 +370,12 @@ def parse(text, path, name):
         function = logic.Function(raw["function"])
     except logic.LogicError as error:
         raise RecordError(f"{path}: function: {error}") from None
-    if sorted(function.inputs) != sorted(inputs):
-        raise RecordError(f"{path}: function: reads {function.inputs}, the input ports are {sorted(inputs)}")
+    if latch is not None:
+        latch = _latch(path, latch, inputs)
+    reads = sorted(inputs) if latch is None else sorted(set(inputs) - {latch.enable})
+    if sorted(function.inputs) != reads:
+        raise RecordError(f"{path}: function: reads {function.inputs}, the input ports are {sorted(inputs)}"
+                          + (f" less the latch enable {latch.enable}" if latch else ""))
     powered = [port.name for port in ports if port.role == "input" and port.supply == "VPWRIN"]
     if powered and "VPWRIN" not in names:
         raise RecordError(f"{path}: ports: an input is on VPWRIN and the cell has no VPWRIN pin")
@@ -328,6 +390,9 @@ def parse(text, path, name):
     if not kit or any(not cell.startswith(KIT) for cell in kit):
         raise RecordError(f"{path}: kit: names no cell of the kit ({KIT}*)")
     family = _choice(path, "placement.family", placement["family"], FAMILIES)
+    if (family == "latches") != (latch is not None):
+        raise RecordError(f"{path}: placement.family: {family} is for "
+                          + ("a cell without state" if latch is not None else "latches, and the record has no latch"))
     if not NAME.fullmatch(placement["draw"]):
         raise RecordError(f"{path}: placement.draw: '{placement['draw']}' is not a function name")
     if enable is not None:
@@ -336,6 +401,9 @@ def parse(text, path, name):
         if enable["asserted"] not in (0, 1):
             raise RecordError(f"{path}: enable.asserted: {enable['asserted']} is not 0 or 1")
         enable = (enable["pin"], enable["asserted"])
+        if latch is not None and enable != (latch.enable, 1 - latch.transparent):
+            raise RecordError(f"{path}: enable: a latch isolates on its own enable {latch.enable} at "
+                              f"{1 - latch.transparent}")
     settle = None
     if char is not None:
         settle = float(char["settle_ns"])
@@ -353,10 +421,14 @@ def parse(text, path, name):
     if pair and len(pair) != 2:
         raise RecordError(f"{path}: bench.pair: names {len(pair)} nodes, not two")
     floating = _strings(path, "bench.floating", bench.get("floating", []), internal)
-    states = _states(path, bench["states"], inputs, pair, internal, powered)
+    states = _states(path, bench["states"], inputs, pair, internal, powered, latch)
+    if latch is not None:
+        for node in latch.follows + latch.inverts:
+            if node not in internal:
+                raise RecordError(f"{path}: latch: {node} is not in bench.internal")
 
     record = Record(name, Path(path), function, raw["output"], raw["drive"], height, kit, ports, family,
-                    placement["draw"], enable, settle, pair, internal, floating, states)
+                    placement["draw"], enable, settle, pair, internal, floating, states, latch)
     record.clamp()
     return record
 
