@@ -18,18 +18,20 @@ The keys of the top level are listed below. A key marked optional may be left ou
 =============  ==============  ========  ======================================================================
 key            type            required  meaning
 =============  ==============  ========  ======================================================================
-function       string          yes       output function in the form of ``sleepshift.logic`` (``A & !SLEEP``)
+function       string          yes       output function in the form of ``sleepshift.logic`` (``A & !SLEEP``);
+                                         for a latch, the output while it is transparent (``D``)
 output         string          yes       the output port that the function drives
 drive          integer         yes       drive strength, 1 or more
 height         string          yes       ``single`` (2.72 um) or ``double`` (5.44 um)
 kit            list of string  yes       kit cells whose static figures set the limits
 ports          list of tables  yes       the ports in the order of the ``.SUBCKT`` line (section 3)
-placement      table           yes       ``family`` (``clamps`` or ``shifters``) and ``draw``, the function of
-                                         ``sleepshift/cells/<family>.py`` that places the cell
+placement      table           yes       ``family`` (``clamps``, ``shifters`` or ``latches``) and ``draw``, the
+                                         function of ``sleepshift/cells/<family>.py`` that places the cell
 enable         table           optional  ``pin`` and ``asserted`` (0 or 1), the level that isolates the output
                                          (left out for a cell without an enable)
 char           table           optional  ``settle_ns``, the characteriser's settling time after an edge
                                          (left out for its default)
+latch          table           optional  the storage of a latch (section 5), left out for a cell without state
 bench          table           yes       the nodes and states of the static and floating benches (section 4)
 =============  ==============  ========  ======================================================================
 
@@ -73,7 +75,32 @@ with the domain on must hold every input vector once. A state with the domain of
 an input supply, and holds the inputs of that domain low. An off state whose enable is asserted counts in the
 static figure, and the others are reported only.
 
-5. Checks of the loader
+A latch's states also carry ``stored``, the output level it holds (0 or 1). It is given exactly in the states
+whose latch enable is at its holding level, and each such input vector is listed twice, once with each stored
+value. The loader compares states over the input vector, the domain, the pair and the stored value together.
+
+5. Latches
+----------
+
+The ``latch`` table describes the storage of a sequential cell with the keys shown below. A record with it must
+have the family ``latches``, and a record of that family must have it.
+
+===========  ==============  ==========================================================================
+key          type            meaning
+===========  ==============  ==========================================================================
+data         string          the input that the output follows while the latch is transparent
+enable       string          the input that opens and closes the latch, not the data input
+transparent  integer         the level of the enable at which the output follows the data (0 or 1)
+follows      list of string  internal nodes at the output's level while the latch holds
+inverts      list of string  internal nodes at the opposite level while the latch holds
+===========  ==============  ==========================================================================
+
+The function of a latch reads every input except the enable. If the record has an ``enable`` table, it must
+name the latch's enable at its holding level, and ``clamp()`` returns nothing, because the output holds its
+stored value rather than a fixed level. The storage nodes must be listed in ``bench.internal``, and a bench
+starts a stored state by setting each of them from ``Latch.nodes``.
+
+6. Checks of the loader
 -----------------------
 
 ``sleepshift.record.load`` refuses a record that is not TOML, that lacks a required key, that holds a key the
@@ -84,7 +111,7 @@ names the file and the key, for example ``ports[6].role``. ``sleepshift.record.l
 ``cells/`` and refuses a schematic without a record. The tests are in ``tests/test_record.py``, with their cases
 in ``tests/cases/record/``.
 
-6. Use
+7. Use
 ------
 
 Every tool of the library takes its list of cells and its knowledge of each cell from the records, as shown in

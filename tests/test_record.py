@@ -20,6 +20,8 @@ TOY     = CASES / "sleepshift__toy.toml"
 TOY_CDL = CASES / "sleepshift__toy.cdl"
 RELEASE = ("sleepshift__iso0p_1", "sleepshift__iso1p_1", "sleepshift__lsup_1", "sleepshift__lsupiso0_1")
 NEW     = ("sleepshift__iso0p_2", "sleepshift__iso0n_1")
+LATCHES = ("sleepshift__isolatch_1",)
+LATCH   = ROOT / "cells" / "sleepshift__isolatch_1.toml"
 
 
 def toy_text():
@@ -40,7 +42,7 @@ def swap(text, old, new):
 # ----------------------------------------------------------------------------
 def test_every_schematic_has_a_record():
     records = record.load_all()
-    assert sorted(records) == sorted(RELEASE + NEW)
+    assert sorted(records) == sorted(RELEASE + NEW + LATCHES)
 
 
 def test_new_clamps():
@@ -274,7 +276,7 @@ def test_wrong_types_fail(old, new, message):
     ("asserted = 1", "asserted = 2", "enable.asserted: 2 is not 0 or 1"),
     ("settle_ns = 2.5", "settle_ns = 0.0", "char.settle_ns: 0.0 is not positive"),
     ('height   = "single"', 'height   = "triple"', "height: 'triple' is not one of"),
-    ('family = "clamps"', 'family = "latches"', "placement.family: 'latches' is not one of"),
+    ('family = "clamps"', 'family = "gates"', "placement.family: 'gates' is not one of"),
     ('kit      = ["sky130_fd_sc_hd__lpflow_inputiso1p_1"]', 'kit      = ["nokit__inputiso1p_1"]',
      "kit: names no cell of the kit"),
     ('function = "A | SLEEP"', 'function = "A | SLEEP | B"', "function: reads ['A', 'B', 'SLEEP']"),
@@ -329,3 +331,61 @@ def test_shifter_off_states():
     bad = swap(text, 'pair = "reset" }', 'pair = "flipped" }')
     with pytest.raises(RecordError, match=re.escape("bench.states[2].pair: 'flipped' is not one of set, reset")):
         record.parse(bad, "case.toml", "sleepshift__lsupiso0_1")
+
+
+# ----------------------------------------------------------------------------
+# Latches: a latch table and stored values
+# ----------------------------------------------------------------------------
+def latch(text):
+    return record.parse(text, "case.toml", "sleepshift__isolatch_1")
+
+
+def test_isolatch_1_loads():
+    found = record.load(LATCH)
+    assert found.sequential and found.clamp() is None
+    assert (found.latch.data, found.latch.enable, found.latch.transparent) == ("D", "SLEEP_B", 1)
+    assert found.latch.nodes(1) == {"fb": 1, "store": 0}
+    assert found.latch.nodes(0) == {"fb": 0, "store": 1}
+    held = [(state.levels["D"], state.stored) for state in found.states if state.levels["SLEEP_B"] == 0]
+    assert sorted(held) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert all(state.stored is None for state in found.states if state.levels["SLEEP_B"] == 1)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('D = 0, SLEEP_B = 0 }, domain = "on", stored = 1 }', 'D = 0, SLEEP_B = 0 }, domain = "on" }',
+     "bench.states[3].stored: missing key (the latch holds in this state)"),
+    ('D = 0, SLEEP_B = 1 }, domain = "on" }', 'D = 0, SLEEP_B = 1 }, domain = "on", stored = 0 }',
+     "bench.states[0].stored: the cell does not hold a value in this state"),
+    ('D = 1, SLEEP_B = 0 }, domain = "on", stored = 1 }', 'D = 1, SLEEP_B = 0 }, domain = "on", stored = 2 }',
+     "bench.states[5].stored: '2' is not 0 or 1"),
+    ('D = 1, SLEEP_B = 0 }, domain = "on", stored = 1 }', 'D = 1, SLEEP_B = 0 }, domain = "on", stored = 0 }',
+     "bench.states: lists a state twice"),
+    ('    { levels = { D = 1, SLEEP_B = 0 }, domain = "on", stored = 1 },\n', '',
+     "the powered states are not every input vector once, with both stored values where the latch holds"),
+    ('transparent = 1', 'transparent = 2', "latch.transparent: 2 is not 0 or 1"),
+    ('transparent = 1', 'transparent = 0', "enable: a latch isolates on its own enable SLEEP_B at 1"),
+    ('data        = "D"', 'data        = "Q"', "latch.data: Q is not an input"),
+    ('enable      = "SLEEP_B"', 'enable      = "D"', "latch.enable: D is not an input apart from the data"),
+    ('inverts     = ["store"]', 'inverts     = ["fb"]', "latch: a node both follows and inverts the output"),
+    ('follows     = ["fb"]\ninverts     = ["store"]', 'follows     = []\ninverts     = []',
+     "latch: names no storage node"),
+    ('inverts     = ["store"]', 'inverts     = ["nand"]', "latch: nand is not in bench.internal"),
+    ('function = "D"', 'function = "D & SLEEP_B"',
+     "function: reads ['D', 'SLEEP_B'], the input ports are ['D', 'SLEEP_B'] less the latch enable SLEEP_B"),
+    ('family = "latches"', 'family = "clamps"', "placement.family: clamps is for a cell without state"),
+    ('data        = "D"\n', '', "latch.data: missing key"),
+])
+def test_broken_latch_records_fail(old, new, message):
+    with pytest.raises(RecordError, match=re.escape(message)):
+        latch(swap(LATCH.read_text(), old, new))
+
+
+def test_a_clamp_cannot_hold_values():
+    text = swap(toy_text(), '{ A = 0, SLEEP = 0 }, domain = "on" }', '{ A = 0, SLEEP = 0 }, domain = "on", stored = 0 }')
+    with pytest.raises(RecordError, match=re.escape("bench.states[0].stored: the cell does not hold a value")):
+        parse(text)
+    text = swap(toy_text(), 'family = "clamps"', 'family = "latches"')
+    with pytest.raises(RecordError, match=re.escape("placement.family: latches is for latches, and the record "
+                                                    "has no latch")):
+        parse(text)
+
