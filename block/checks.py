@@ -19,14 +19,17 @@ CLAMPS        = tuple(name for name, found in RECORDS.items() if found.enable an
 SHIFTED_PORTS = "lin["
 SHIFTERS      = tuple(name for name, found in RECORDS.items() if found.input_supply)
 SHIFTER_COUNT = 12
+DATA_PINS     = {name: tuple(port.name for port in found.ports if "isolation_cell_data_pin" in port.liberty
+                             or "level_shifter_data_pin" in port.liberty) for name, found in RECORDS.items()}
 LIBRARY       = "sleepshift__"
 
 # fewest instances of each cell, as in block/rtl/sleepshift_block.v
 USES = {
     "sleepshift__iso0n_1":    2,
-    "sleepshift__iso0p_1":    28,
+    "sleepshift__iso0p_1":    26,
     "sleepshift__iso0p_2":    2,
     "sleepshift__iso1p_1":    2,
+    "sleepshift__isolatch_1": 2,
     "sleepshift__lsup_1":     8,
     "sleepshift__lsupiso0_1": 4,
 }
@@ -95,8 +98,9 @@ def port_errors(block, prefix=GATED_PORTS, clamps=CLAMPS):
         if not loads:
             errors.append(f"port {bterm.getName()} drives nothing")
         for inst, master, pin in loads:
-            if master not in clamps or pin != "A":
-                errors.append(f"port {bterm.getName()} reaches {inst}/{pin} ({master}), not the A of {'/'.join(clamps)}")
+            if master not in clamps or pin not in DATA_PINS.get(master, ()):
+                errors.append(f"port {bterm.getName()} reaches {inst}/{pin} ({master}), not the data pin of "
+                              f"{'/'.join(clamps)}")
         if not net.isDoNotTouch():
             errors.append(f"port {bterm.getName()} has a net without dont_touch")
         if len(net.getBTerms()) != 1:

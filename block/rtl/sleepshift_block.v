@@ -7,6 +7,7 @@ module sleepshift_block (
     input  wire        clk,
     input  wire        reset,
     input  wire        sleep,
+    input  wire        hold_b,
     input  wire [21:0] gin,
     input  wire [11:0] lin,
     output wire        req_rdy,
@@ -36,14 +37,16 @@ module sleepshift_block (
     endgenerate
 
     // every message bit clamped to 0, the low twelve after their shifters;
-    // the top four through the clamps of release 2, the last two with the
-    // active-low enable
+    // two bits held at their last value while hold_b is low; the top four
+    // through the clamps of release 2, the last two with the active-low enable
     generate
         for (k = 0; k < 32; k = k + 1) begin : clamp
             if (k < 12) begin : shifted
                 sleepshift__iso0p_1 low (.A(lifted[k]), .SLEEP(sleep), .X(req_msg[k]));
-            end else if (k < 28) begin : gated
+            end else if (k < 26) begin : gated
                 sleepshift__iso0p_1 low (.A(gin[k - 12]), .SLEEP(sleep), .X(req_msg[k]));
+            end else if (k < 28) begin : held
+                sleepshift__isolatch_1 keep (.D(gin[k - 12]), .SLEEP_B(hold_b), .Q(req_msg[k]));
             end else if (k < 30) begin : strong
                 sleepshift__iso0p_2 low (.A(gin[k - 12]), .SLEEP(sleep), .X(req_msg[k]));
             end else begin : low_enable
