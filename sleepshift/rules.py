@@ -22,7 +22,7 @@ LARGEST_LAYER = 255
 DRAWN = (
     "nwell.1", "difftap.1", "difftap.3", "poly.1a", "poly.2", "poly.4", "poly.8",
     "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14",
-    "psd.5a", "li.1", "li.3", "li.5", "li.6", "ct.1",
+    "licon.15", "npc.2", "npc.4", "psd.1", "psd.2", "psd.5a", "li.1", "li.3", "li.5", "li.6", "ct.1",
     "m1.1", "m1.2", "m1.4", "m1.5", "via.1a", "via.4a", "via.5a", "m2.1", "m2.4", "m2.5",
 )
 FLOORS = ("width_floor", "length_floor")

@@ -85,17 +85,18 @@ def build(cell, tech=None, budget=None):
             if getattr(column, row) is None:
                 continue
             device = cell.devices[getattr(column, row)]
-            contacts = cell.poly_cuts.get(index, [])
+            gate = column.gate_of(row)
+            contacts = cell.gate_cuts(index, row)
             if not contacts:
-                raise PlanError(f"{cell.subckt.name}: gate {column.gate} of {device.name} has no poly contact")
+                raise PlanError(f"{cell.subckt.name}: gate {gate} of {device.name} has no poly contact")
             y0, y1 = cell._row_span(row, device.w)
             terminals.append({
-                "device": device.name, "terminal": "g", "net": column.gate, "row": row,
+                "device": device.name, "terminal": "g", "net": gate, "row": row,
                 "cuts": {"type": "pc", "count": len(contacts),
                          "positions": [list(p) for p in contacts]},
                 "channel": [round(cell.gate_c[index], 4), round((y0 + y1) / 2, 4)],
                 "l": device.l, "w": device.w,
-                "reaches": _destination(cell, column.gate),
+                "reaches": _destination(cell, gate),
             })
     nets = {}
     for layer in ("li1", "mcon", "met1"):

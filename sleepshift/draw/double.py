@@ -124,6 +124,8 @@ class DoubleCell:
         for low, up in self.align.items():
             if not (self.lower.has("p", low) and self.upper.has("p", up)):
                 raise DrawError(f"{self.subckt.name}: aligned columns {low} and {up} need a pfet on each side")
+            if self.lower.columns[low].split or self.upper.columns[up].split:
+                raise DrawError(f"{self.subckt.name}: aligned columns {low} and {up} must not be split")
             if self.lower.columns[low].gate != self.upper.columns[up].gate:
                 raise DrawError(f"{self.subckt.name}: aligned columns {low} and {up} have different gates")
             length = min(self.lower.device("p", low).l, self.upper.device("p", up).l)

@@ -19,9 +19,17 @@ RAILS = {"n": "VGND", "p": "VPWR"}
 
 @dataclass
 class Column:
-    gate: str
-    n:    str
-    p:    str
+    gate:   str
+    n:      str
+    p:      str
+    p_gate: str = None
+
+    @property
+    def split(self):
+        return self.p_gate is not None
+
+    def gate_of(self, row):
+        return self.p_gate if row == "p" and self.split else self.gate
 
 
 @dataclass
@@ -54,6 +62,7 @@ class RowCell:
         self.min_gate_x0 = min_gate_x0 or {}
         self.site = template["site"]["name"]
         self.poly_cuts = {}
+        self.half_cuts = {}
         self.diode_cuts = []
         self._check_placement()
         self._derive()
@@ -85,8 +94,9 @@ class RowCell:
                 dev = self.devices[name]
                 if dev.kind != row:
                     raise DrawError(f"{self.subckt.name}: {name} is not a {row}fet")
-                if dev.gate != column.gate:
-                    raise DrawError(f"{self.subckt.name}: {name} has gate {dev.gate}, column says {column.gate}")
+                if dev.gate != column.gate_of(row):
+                    raise DrawError(f"{self.subckt.name}: {name} has gate {dev.gate}, "
+                                    f"column says {column.gate_of(row)}")
                 left = self._side(row, index, "right")
                 right = self._side(row, index + 1, "left")
                 if {left, right} != {dev.drain, dev.source}:
@@ -97,6 +107,10 @@ class RowCell:
         for index, column in enumerate(self.columns):
             if column.n is None and column.p is None:
                 raise DrawError(f"{self.subckt.name}: column {index} holds no device")
+            if column.split and (column.n is None or column.p is None):
+                raise DrawError(f"{self.subckt.name}: split column {index} needs an nfet and a pfet")
+            if column.split and column.p_gate == column.gate:
+                raise DrawError(f"{self.subckt.name}: split column {index} has {column.gate} on both halves")
         missing = set(self.devices) - set(used)
         if missing:
             raise DrawError(f"{self.subckt.name}: devices not placed: {sorted(missing)}")
@@ -142,6 +156,10 @@ class RowCell:
         self.ndiff_bottom = t["devices"]["ndiff_bottom"]
         self.pdiff_top = t["devices"]["pdiff_top"]
         self.pc_y = r.snap((t["npc"]["bottom"] + t["npc"]["top"]) / 2)
+        # the p half of a split column takes its poly contact one poly
+        # space above the n half's pad
+        self.pad_height = self.cut + 2 * r["licon.8a"]
+        self.split_pc_y = r.up(self.pc_y + self.pad_height + r["poly.2"])
         self.met1_floor = t["rails"]["met1_width"] / 2 + r["m1.2"]
         self.met1_ceiling = self.height - self.met1_floor
 
@@ -335,8 +353,15 @@ class RowCell:
         c.rect("areaid_sc", 0, 0, w, h)
         well = t["nwell"]
         c.rect("nwell", -well["overhang"], well["bottom"], w + well["overhang"], well["top"], "VPB")
+        notches, raises = self._split_implants()
         for layer in ("nsdm", "psdm", "hvtp", "npc"):
+            if layer == "psdm" and notches:
+                self._draw_notched(layer, notches)
+                continue
             c.rect(layer, 0, t[layer]["bottom"], w, t[layer]["top"])
+        for x0, x1, top in raises:
+            c.rect("npc", x0, t["npc"]["bottom"], x1, top)
+        self.notches, self.raises = notches, raises
         rails = t["rails"]
         for net, y in (("VGND", 0.0), ("VPWR", h)):
             half = rails["met1_width"] / 2
@@ -356,6 +381,68 @@ class RowCell:
         c.pins.append(("VNB", "pwell", None))
 
     # ------------------------------------------------------------------------
+    # Drawing: implants around the upper poly contacts of split columns
+    # ------------------------------------------------------------------------
+    def _split_implants(self):
+        """psdm notches and npc raises (x0, x1, y) over each split column.
+
+        The upper poly contact sits above the psdm edge of the row, so the
+        psdm steps up over it by licon.9 and the npc steps up to enclose it.
+        Spans closer than a width or spacing rule are merged.
+        """
+        r = self.rules
+        half = self.cut / 2
+        top = self.split_pc_y + half
+        notches, raises = [], []
+        for index, column in enumerate(self.columns):
+            if not column.split:
+                continue
+            x = self.gate_c[index]
+            reach = max(half + r["licon.9"], r["psd.2"] / 2)
+            notches.append((x - reach, x + reach, r.up(top + r["licon.9"])))
+            raises.append((x - half - r["licon.15"], x + half + r["licon.15"], r.up(top + r["licon.15"])))
+        notches = self._merge(notches, r["psd.1"])
+        raises = self._merge(raises, r["npc.2"])
+        for x0, x1, _ in notches:
+            if x0 < r["psd.1"] - 1e-9 or x1 > self.width - r["psd.1"] + 1e-9:
+                raise DrawError(f"{self.subckt.name}: psdm notch at x {x0:.3f} to {x1:.3f} um leaves "
+                                f"a sliver under psd.1 at the cell edge")
+        return notches, raises
+
+    @staticmethod
+    def _merge(spans, gap):
+        merged = []
+        for x0, x1, y in sorted(spans):
+            if merged and x0 - merged[-1][1] < gap - 1e-9:
+                last = merged.pop()
+                x0, x1, y = last[0], max(last[1], x1), max(last[2], y)
+            merged.append((x0, x1, y))
+        return merged
+
+    def _draw_notched(self, layer, notches):
+        c, t = self.canvas, self.template
+        bottom, top = t[layer]["bottom"], t[layer]["top"]
+        x = 0.0
+        for x0, x1, y in notches:
+            c.rect(layer, x, bottom, x0, top)
+            c.rect(layer, x0, y, x1, top)
+            x = x1
+        c.rect(layer, x, bottom, self.width, top)
+
+    def _check_split_implants(self):
+        """Diffusion keeps psd.5a inside a psdm notch and npc.4 from an npc raise."""
+        r = self.rules
+        upper = [s for s in self.canvas.on("diff") if s.y0 > self.template["nwell"]["bottom"]]
+        for spans, margin, what in ((self.notches, r["psd.5a"], "psdm notch"),
+                                    (self.raises, r["npc.4"], "npc raise")):
+            for x0, x1, y in spans:
+                for shape in upper:
+                    if shape.x1 > x0 - margin + 1e-9 and shape.x0 < x1 + margin - 1e-9 \
+                            and shape.y0 < y + margin - 1e-9:
+                        raise DrawError(f"{self.subckt.name}: pfet diffusion at x {shape.x0:.3f} um comes "
+                                        f"within {margin} um of the {what} over a split column")
+
+    # ------------------------------------------------------------------------
     # Drawing: diffusion, gates and source/drain contacts
     # ------------------------------------------------------------------------
     def _row_span(self, row, height):
@@ -369,6 +456,8 @@ class RowCell:
             for contact in self.contacts[row]:
                 self._draw_contact(contact)
         self._draw_poly()
+        if any(column.split for column in self.columns):
+            self._check_split_implants()
 
     def _draw_diffusion(self, row):
         r, c = self.rules, self.canvas
@@ -454,6 +543,9 @@ class RowCell:
         r, c = self.rules, self.canvas
         for index, column in enumerate(self.columns):
             cx = self.gate_c[index]
+            if column.split:
+                self._draw_split(index, column)
+                continue
             if self.has("n", index):
                 n_dev = self.device("n", index)
                 c.rect("poly", cx - n_dev.l / 2, self.ndiff_bottom - r["poly.8"], cx + n_dev.l / 2, self.pc_y,
@@ -467,18 +559,56 @@ class RowCell:
                 if self.pdiff_top - p_dev.w - r["licon.9"] - r["psd.5a"] < self.pc_y + self.cut / 2 - 1e-9:
                     raise DrawError(f"{self.subckt.name}: {p_dev.name} leaves no room for a poly contact")
 
+    def _draw_split(self, index, column):
+        """Two gates on one column, the poly cut between their contacts."""
+        r, c = self.rules, self.canvas
+        cx = self.gate_c[index]
+        n_dev, p_dev = self.device("n", index), self.device("p", index)
+        c.rect("poly", cx - n_dev.l / 2, self.ndiff_bottom - r["poly.8"], cx + n_dev.l / 2, self.pc_y, column.gate)
+        c.rect("poly", cx - p_dev.l / 2, self.split_pc_y, cx + p_dev.l / 2, self.pdiff_top + r["poly.8"],
+               column.p_gate)
+        if self.ndiff_bottom + n_dev.w + r["licon.14"] > self.pc_y - self.cut / 2 + 1e-9:
+            raise DrawError(f"{self.subckt.name}: {n_dev.name} leaves no room for a poly contact")
+        top = self.split_pc_y + self.cut / 2
+        floor = self.pdiff_top - p_dev.w
+        need = max(r["licon.14"], r["licon.9"] + r["psd.5a"], r["licon.15"] + r["npc.4"])
+        if top + need > floor + 1e-9:
+            raise DrawError(f"{self.subckt.name}: {p_dev.name} leaves no room for the upper poly contact "
+                            f"of a split column")
+
+    def gate_cuts(self, column, row):
+        """Poly cuts that reach the gate of a column's device in a row."""
+        if self.columns[column].split:
+            return self.half_cuts.get((column, row), [])
+        return self.poly_cuts.get(column, [])
+
     # ------------------------------------------------------------------------
     # Wiring primitives
     # ------------------------------------------------------------------------
-    def poly_contact(self, column, x=None, across=True):
-        """Poly contact on a column's gate; returns its li1 pad."""
+    def poly_contact(self, column, x=None, across=True, row=None):
+        """Poly contact on a column's gate; returns its li1 pad.
+
+        A split column takes the row of the half; the upper half's contact
+        stays on the gate's centre, where the implants step round it.
+        """
         r, c = self.rules, self.canvas
-        net = self.columns[column].gate
+        split = self.columns[column].split
+        if split and row not in ("n", "p"):
+            raise DrawError(f"{self.subckt.name}: split column {column} needs the row of its poly contact")
+        if not split and row is not None:
+            raise DrawError(f"{self.subckt.name}: column {column} is not split, its poly contact takes no row")
+        if split and row == "p" and x is not None and abs(x - self.gate_c[column]) > 1e-9:
+            raise DrawError(f"{self.subckt.name}: the upper poly contact of split column {column} "
+                            f"stays on the gate's centre")
+        net = self.columns[column].gate_of(row)
         x = self.gate_c[column] if x is None else x
-        y = self.pc_y
+        y = self.split_pc_y if row == "p" else self.pc_y
         half = self.cut / 2
         c.rect("licon1", x - half, y - half, x + half, y + half, net)
-        self.poly_cuts.setdefault(column, []).append((round(x, 4), round(y, 4)))
+        if split:
+            self.half_cuts.setdefault((column, row), []).append((round(x, 4), round(y, 4)))
+        else:
+            self.poly_cuts.setdefault(column, []).append((round(x, 4), round(y, 4)))
         c.rect("poly", x - half - r["licon.8"], y - half - r["licon.8a"],
                x + half + r["licon.8"], y + half + r["licon.8a"], net)
         gate_half = self.lengths[column] / 2
