@@ -49,10 +49,16 @@ def library_lines(records):
 
 
 def cell_lines(found):
-    """A [[cell]] entry for a cell with an input supply, else nothing."""
+    """A [[cell]] entry for a cell with an input supply or with ports out of
+    the LEF's sorted order, else nothing."""
     supply = found.input_supply
     if not supply:
-        return []
+        if list(found.port_names) == sorted(found.port_names):
+            return []
+        return ["# ports in the schematic's order, which the LEF's sorted pins do not follow",
+                "[[cell]]",
+                f'name   = "{found.name}"',
+                f'ports  = "{" ".join(found.port_names)}"', ""]
     level = supply.lower()
     inputs = [name for name in found.inputs if found.domain_of(name) == supply]
     levels = ", ".join(f'{name} = [0, "{level}"]' for name in inputs)

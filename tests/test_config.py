@@ -57,7 +57,9 @@ def test_benches_follow_the_record():
                                                "rcheck_lsupiso0_1"]
     data = tomllib.loads((ROOT / config.CONFIG).read_text())
     assert data["library"]["cells"] == list(records)
-    assert [entry["name"] for entry in data["cell"]] == ["sleepshift__lsup_1", "sleepshift__lsupiso0_1"]
+    assert [entry["name"] for entry in data["cell"]] == ["sleepshift__isolatch_1", "sleepshift__lsup_1",
+                                                         "sleepshift__lsupiso0_1"]
+    assert data["cell"][0]["ports"] == "D SLEEP_B VGND VNB VPB VPWR Q"
 
 
 # ----------------------------------------------------------------------------
