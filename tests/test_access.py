@@ -26,6 +26,8 @@ def table():
     ("sleepshift__iso0p_2", "SLEEP"),
     ("sleepshift__iso1p_1", "A"),
     ("sleepshift__iso1p_1", "SLEEP"),
+    ("sleepshift__isolatch_1", "D"),
+    ("sleepshift__isolatch_1", "SLEEP_B"),
     pytest.param("sleepshift__lsup_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
     pytest.param("sleepshift__lsupiso0_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
     ("sleepshift__lsupiso0_1", "SLEEP"),

@@ -12,27 +12,27 @@ from sleepshift.draw.row import Column, RowCell
 # isolatch_1: feedback inverter, hold stack, input stack, enable inverter and
 # output inverter; the two enable devices share store between split columns
 # ----------------------------------------------------------------------------
+COLUMNS = [Column("store", n="XMN4", p="XMP4"),
+           Column("fb", n="XMN5", p="XMP5"),
+           Column("sleep", n="XMN6", p="XMP6", p_gate="SLEEP_B"),
+           Column("SLEEP_B", n="XMN3", p="XMP3", p_gate="sleep"),
+           Column("D", n="XMN2", p="XMP2"),
+           Column("SLEEP_B", n="XMN0", p="XMP0"),
+           Column("store", n="XMN7", p="XMP7")]
+SLOTS = {"n": ["fb", "VGND", "hd", "store", "pd", ("VGND", "sleep"), "VGND", "Q"],
+         "p": ["fb", "VPWR", "hu", "store", "pu", ("VPWR", "sleep"), "VPWR", "Q"]}
+
+
 def isolatch_1(subckt, rules, template, budget=None):
-    cell = RowCell(
-        subckt, rules, template,
-        columns=[Column("store", n="XMN4", p="XMP4"),
-                 Column("fb", n="XMN5", p="XMP5"),
-                 Column("sleep", n="XMN6", p="XMP6", p_gate="SLEEP_B"),
-                 Column("SLEEP_B", n="XMN3", p="XMP3", p_gate="sleep"),
-                 Column("D", n="XMN2", p="XMP2"),
-                 Column("SLEEP_B", n="XMN0", p="XMP0"),
-                 Column("store", n="XMN7", p="XMP7")],
-        slots={"n": ["fb", "VGND", "hd", "store", "pd", ("VGND", "sleep"), "VGND", "Q"],
-               "p": ["fb", "VPWR", "hu", "store", "pu", ("VPWR", "sleep"), "VPWR", "Q"]},
-        budget=budget)
+    cell = RowCell(subckt, rules, template, columns=COLUMNS, slots=SLOTS, budget=budget)
     cell.draw_frame()
     cell.draw_devices()
     input_pin(cell, 4)
     input_pin(cell, 5)
     spine = output_pin(cell, 7, "Q")
-    low_y, high_y = store_wiring(cell, spine)
+    store_row = store_wiring(cell, spine)
     fb_wiring(cell)
-    enable_wiring(cell, low_y)
+    enable_wiring(cell, store_row)
     return cell
 
 
@@ -44,6 +44,7 @@ def store_wiring(cell, spine):
 
     The drains between the split columns join on met1 round the left end,
     so that the band between them stays open for SLEEP_B and sleep.
+    Returns the met1 pad of the nfet drain, on the low row.
     """
     r = cell.rules
     half = cell.cut / 2
@@ -58,7 +59,7 @@ def store_wiring(cell, spine):
     cell.met1(left.x0, drain_n.y0, left.x1, drain_p.y1, "store")
     cell.met1(left.x0, drain_p.y0, drain_p.x1, drain_p.y1, "store")
     cell.met1(right.x0, drain_n.y0, right.x1, right.y1, "store")
-    return drain_n, drain_p
+    return drain_n
 
 
 def fb_wiring(cell):

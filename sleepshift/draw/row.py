@@ -74,6 +74,11 @@ class RowCell:
     # ------------------------------------------------------------------------
     def _check_placement(self):
         used = []
+        for index, column in enumerate(self.columns):
+            if column.split and (column.n is None or column.p is None):
+                raise DrawError(f"{self.subckt.name}: split column {index} needs an nfet and a pfet")
+            if column.split and column.p_gate == column.gate:
+                raise DrawError(f"{self.subckt.name}: split column {index} has {column.gate} on both halves")
         for row in ("n", "p"):
             if len(self.slots[row]) != len(self.columns) + 1:
                 raise DrawError(f"{self.subckt.name}: {row} row needs {len(self.columns) + 1} slots")
@@ -107,10 +112,6 @@ class RowCell:
         for index, column in enumerate(self.columns):
             if column.n is None and column.p is None:
                 raise DrawError(f"{self.subckt.name}: column {index} holds no device")
-            if column.split and (column.n is None or column.p is None):
-                raise DrawError(f"{self.subckt.name}: split column {index} needs an nfet and a pfet")
-            if column.split and column.p_gate == column.gate:
-                raise DrawError(f"{self.subckt.name}: split column {index} has {column.gate} on both halves")
         missing = set(self.devices) - set(used)
         if missing:
             raise DrawError(f"{self.subckt.name}: devices not placed: {sorted(missing)}")
