@@ -10,6 +10,7 @@ import pytest
 from conftest import ROOT
 from sleepshift import cdl, generate, rules
 from sleepshift.cells import latches
+from sleepshift.contacts import plan
 from sleepshift.draw.canvas import DrawError
 from sleepshift.draw.row import Column, RowCell
 
@@ -148,7 +149,6 @@ def test_poly_contact_needs_the_half_of_a_split_column(table, template):
 
 
 def test_unwired_split_half_fails_the_plan(table, template):
-    from sleepshift.contacts import plan
     cell = devices_only(schematic(), table, template)
     for index in range(len(cell.columns)):
         if cell.columns[index].split:
