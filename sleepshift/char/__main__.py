@@ -7,12 +7,13 @@ import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 from sleepshift import cdl, kit, logic, record
 from sleepshift.char import corners as corner_data
-from sleepshift.char import sim
-from sleepshift.char.arcs import arcs_of, slowest
+from sleepshift.char import latch, sim
+from sleepshift.char.arcs import Arc, arcs_of, slowest
 from sleepshift.rules import ROOT
 from sleepshift.stage import Stage, StageError
 from sleepshift.views import liberty, verilog
@@ -93,6 +94,11 @@ def plan(cells, corners, netlists, work, options):
         for cell in cells:
             netlist = Path(netlists) / f"{cell}.spice"
             ports = sim.read_ports(netlist, cell)
+            if record.get(cell).latch is not None:
+                shapes[cell], found = latch_plan(record.get(cell), corner, ports, netlist,
+                                                 Path(work) / corner.name / cell, options)
+                jobs += found
+                continue
             output, function = logic.function_of(cell)
             arcs = arcs_of(output, function)
             shapes[cell] = (output, function, arcs)
@@ -110,6 +116,38 @@ def plan(cells, corners, netlists, work, options):
                                         settle_base=SETTLE.get(cell, sim.SETTLE_NS))
                     jobs.append(Job("arc", cell, corner, deck, folder / f"{arc.pin}_{tag}", arc.pin, side))
     return jobs, shapes
+
+
+@dataclass(frozen=True)
+class LatchShape:
+    output:   str
+    function: logic.Function
+    data:     Arc               # data to output while the latch is open
+    enable:   Arc               # the opening enable edge to output
+
+
+def latch_plan(found, corner, ports, netlist, folder, options):
+    """Shape and jobs of a latch: leakage, the data and enable arcs, and each constraint by related slew."""
+    gate = latch.check(found)
+    cell, output = found.name, found.output
+    data = Arc(gate.data, output, "positive_unate", [{gate.enable: gate.transparent}])
+    enable = Arc(gate.enable, output, "positive_unate", [{}])
+    states = [state for state in found.states if state.domain]
+    side = data.sides[0]
+    settle = SETTLE.get(cell, sim.SETTLE_NS)
+    jobs = [Job("leakage", cell, corner, latch.leakage_deck(cell, ports, netlist, corner, options, gate, states, output),
+                folder / "leakage"),
+            Job("arc", cell, corner, sim.arc_deck(cell, ports, netlist, corner, options, gate.data, side,
+                                                  settle_base=settle, output=output),
+                folder / f"{gate.data}_{gate.enable}{gate.transparent}", gate.data, side),
+            Job("enable", cell, corner, latch.enable_deck(cell, ports, netlist, corner, options, gate, output,
+                                                          settle_base=settle),
+                folder / f"{gate.enable}_opening", gate.enable, {})]
+    for kind in latch.KINDS:
+        for i in range(len(latch.CONSTRAINT_SLEWS)):
+            deck = latch.constraint_deck(kind, cell, ports, netlist, corner, options, gate, output, i)
+            jobs.append(Job(kind, cell, corner, deck, folder / f"{kind}_{i}", kind, {"related": i}))
+    return LatchShape(output, logic.Function(gate.data), data, enable), jobs
 
 
 # ----------------------------------------------------------------------------
@@ -137,8 +175,12 @@ def _edges(arc):
     return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
-def edge_figures(arc, side, point, edge, corner, currents, settle_base=sim.SETTLE_NS):
-    """Output edge, and delay (ns), slew (ns) and energy (pJ) of one input edge at one point."""
+def edge_figures(arc, side, point, edge, corner, currents, settle_base=sim.SETTLE_NS, after=None):
+    """Output edge, and delay (ns), slew (ns) and energy (pJ) of one input edge at one point.
+
+    after is the state that the edge leaves, by default the side state with
+    the arc's pin at its new level.
+    """
     output_edge = _edges(arc)[edge]
     delay = (point.t_out[edge] - point.t_in[edge]) * 1e9
     settled = point.settled[edge]
@@ -147,7 +189,8 @@ def edge_figures(arc, side, point, edge, corner, currents, settle_base=sim.SETTL
        not want_high and settled > SETTLE_SHARE * corner.vdd:
         raise sim.CharError(f"{arc.pin} -> {arc.output} {output_edge} at slew {point.slew} ns, "
                             f"load {point.load} pF: X ended at {settled:.3f} V")
-    after = {**side, arc.pin: 1 if edge == 0 else 0}
+    if after is None:
+        after = {**side, arc.pin: 1 if edge == 0 else 0}
     leak = currents[tuple(sorted(after.items()))]
     leak_power = corner.vdd * (leak["VPWR"] + leak["VPB"])
     for name, amps in leak.items():
@@ -160,13 +203,17 @@ def edge_figures(arc, side, point, edge, corner, currents, settle_base=sim.SETTL
     return output_edge, (delay, point.slew_out[edge] * 1e9, energy * 1e12)
 
 
-def arc_tables(arc, readings, corner, currents, slews, loads, settle_base=sim.SETTLE_NS):
-    """Delay, transition and energy tables of one arc from its side states."""
+def arc_tables(arc, readings, corner, currents, slews, loads, settle_base=sim.SETTLE_NS, after=None):
+    """Delay, transition and energy tables of one arc from its side states.
+
+    after gives the state that each input edge leaves, where the side state does not.
+    """
     per_edge = {"rise": {}, "fall": {}}
     for key, (side, points) in readings.items():
         for (i, j), point in points.items():
             for edge in (0, 1):
-                output_edge, values = edge_figures(arc, side, point, edge, corner, currents, settle_base)
+                output_edge, values = edge_figures(arc, side, point, edge, corner, currents, settle_base,
+                                                   after[edge] if after else None)
                 per_edge[output_edge].setdefault(key, {})[(i, j)] = values
     tables = {}
     for output_edge, results in per_edge.items():
@@ -184,6 +231,8 @@ def capacitance(point, swing):
 
 
 def cell_data(cell, corner, shapes, results, area):
+    if isinstance(shapes[cell], LatchShape):
+        return latch_data(cell, corner, shapes, results, area)
     output, function, arcs = shapes[cell]
     supply = INPUT_SUPPLY.get(cell)
     leak_job = results[(cell, corner.name, "leakage", None)]
@@ -212,10 +261,90 @@ def cell_data(cell, corner, shapes, results, area):
 
 
 # ----------------------------------------------------------------------------
+# A latch: its arcs, constraints and held leakage
+# ----------------------------------------------------------------------------
+def latch_leakage(readings, corner, gate, states, output):
+    """Leakage entries with the output in each condition, and the currents of the open states by their levels."""
+    entries, currents = [], {}
+    for k, state in enumerate(states):
+        condition = logic.when({**state.levels, output: latch.output_level(gate, state)})
+        current = {name: -readings[k][name] for name in sim.SUPPLIES}
+        if state.stored is None:
+            currents[tuple(sorted(state.levels.items()))] = current
+        for pg in ("VPWR", "VPB"):
+            entries.append({"when": condition, "pg": pg, "power": corner.vdd * current[pg] * 1e9})
+    return entries, currents
+
+
+def constraint_tables(kind, cell, corner, results, slews=latch.CONSTRAINT_SLEWS):
+    """{data edge: rows by related slew} of setup or hold, or [widths by related slew] of the pulse width."""
+    found = {}
+    for i in range(len(slews)):
+        job = results[(cell, corner.name, kind, (("related", i),))]
+        count = 1 if kind == "width" else len(slews)
+        for (edge, j), value in latch.read_constraints(job.log, kind, i, count).items():
+            found.setdefault(edge, {})[(i, j)] = value
+    if kind == "width":
+        return [latch.widest({edge: found[edge][(i, 0)] for edge in found}) for i in range(len(slews))]
+    return {edge: [[found[edge][(i, j)] for j in range(len(slews))] for i in range(len(slews))] for edge in latch.EDGES}
+
+
+def latch_data(cell, corner, shapes, results, area):
+    found = record.get(cell)
+    gate = latch.check(found)
+    output, data, enable = shapes[cell].output, shapes[cell].data, shapes[cell].enable
+    states = [state for state in found.states if state.domain]
+    settle = SETTLE.get(cell, sim.SETTLE_NS)
+    readings = latch.read_leakage(results[(cell, corner.name, "leakage", None)].log, corner, gate, states)
+    entries, currents = latch_leakage(readings, corner, gate, states, output)
+
+    side = data.sides[0]
+    key = tuple(sorted(side.items()))
+    data_points = sim.read_arc(results[(cell, corner.name, gate.data, key)].log, corner)
+    through = arc_tables(data, {key: (side, data_points)}, corner, currents, sim.SLEWS, sim.LOADS, settle)
+    enable_points = latch.read_enable(results[(cell, corner.name, gate.enable, ())].log, corner)
+    opened = ({gate.data: 1, gate.enable: gate.transparent}, {gate.data: 0, gate.enable: gate.transparent})
+    opening = arc_tables(enable, {(): ({}, enable_points)}, corner, currents, sim.SLEWS, sim.LOADS, settle,
+                         after=opened)
+    timings = [liberty.Timing(gate.data, "positive_unate", *_ordered(through)),
+               liberty.Timing(gate.enable, "non_unate", *_ordered(opening), kind="rising_edge")]
+
+    setup, hold = (constraint_tables(kind, cell, corner, results) for kind in ("setup", "hold"))
+    width = constraint_tables("width", cell, corner, results)
+    pins = {
+        gate.data: liberty.InputPin(gate.data, *capacitance(data_points[(0, 0)], corner.vdd),
+                                    roles(cell, [gate.data])[gate.data], constraints=[
+                                        liberty.Constraint(gate.enable, "setup_falling", setup["rise"], setup["fall"]),
+                                        liberty.Constraint(gate.enable, "hold_falling", hold["rise"], hold["fall"])]),
+        gate.enable: liberty.InputPin(gate.enable, *capacitance(enable_points[(0, 0)], corner.vdd),
+                                      roles(cell, [gate.enable])[gate.enable], clock=True, constraints=[
+                                          liberty.Constraint(gate.enable, "min_pulse_width", [width])]),
+    }
+    state = verilog.STATE
+    return liberty.CellData(cell, area, output, state, [pins[name] for name in found.inputs], timings, entries,
+                            isolation=isolation(cell),
+                            latch={"state": state, "inverted": f"{state}_N", "data_in": gate.data,
+                                   "enable": gate.enable})
+
+
+def _ordered(tables):
+    """Timing's table arguments from arc_tables: delays, transitions, energies."""
+    return (tables["rise"][0], tables["fall"][0], tables["rise"][1], tables["fall"][1], tables["rise"][2],
+            tables["fall"][2])
+
+
+# ----------------------------------------------------------------------------
 # Input load at every input transition, lightest load
 # ----------------------------------------------------------------------------
 def input_loads(cell, corner, shapes, results):
     """(pin, slew ns, rising pF, falling pF) from the first side state of each arc."""
+    if isinstance(shapes[cell], LatchShape):
+        data, enable = shapes[cell].data, shapes[cell].enable
+        logs = {data.pin: sim.read_arc(results[(cell, corner.name, data.pin,
+                                                tuple(sorted(data.sides[0].items())))].log, corner),
+                enable.pin: latch.read_enable(results[(cell, corner.name, enable.pin, ())].log, corner)}
+        return [(pin, slew, *capacitance(points[(i, 0)], corner.vdd))
+                for pin, points in logs.items() for i, slew in enumerate(sim.SLEWS)]
     _, _, arcs = shapes[cell]
     supply = INPUT_SUPPLY.get(cell)
     rows = []
@@ -273,6 +402,26 @@ def specify_delays(data, slews=sim.SLEWS, loads=sim.LOADS, point=SPECIFY_POINT):
                          interpolate(timing.cell_fall, slews, loads, *point)) for timing in data.timings}
 
 
+def specify_checks(data, slews=latch.CONSTRAINT_SLEWS, slew=SPECIFY_POINT[0]):
+    """Setup and hold by data edge and the pulse width at one slew on every pin, or None without constraints."""
+    found = {}
+    for pin in data.inputs:
+        for constraint in pin.constraints:
+            if constraint.kind == "min_pulse_width":
+                k, u = _bracket(slews, slew)
+                row = constraint.rise[0]
+                found["width"] = (1 - u) * row[k] + u * row[k + 1]
+                continue
+            kind = constraint.kind.split("_")[0]
+            found[kind] = {edge: interpolate(table, slews, slews, slew, slew)
+                           for edge, table in (("rise", constraint.rise), ("fall", constraint.fall))}
+    if not found:
+        return None
+    if sorted(found) != ["hold", "setup", "width"]:
+        raise sim.CharError(f"{data.name}: constraints {sorted(found)}, not setup, hold and width")
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -328,14 +477,14 @@ def main(argv=None):
                 data = [cell_data(cell, corner, shapes, results, areas[cell]) for cell in cells]
                 for cell in cells:
                     loads[(cell, corner.name)] = input_loads(cell, corner, shapes, results)
-                text = liberty.library(corner, sim.SLEWS, sim.LOADS, data)
+                text = liberty.library(corner, sim.SLEWS, sim.LOADS, data, latch.CONSTRAINT_SLEWS)
                 stage.write(out / Path(corner.lib).name, text)
                 print(f"{out / Path(corner.lib).name}: {len(text.splitlines())} lines")
                 if corner.name == SPECIFY_CORNER:
                     for item in data:
                         subckt = cdl.read(ROOT / "cells" / f"{item.name}.cdl", item.name)
                         stage.write(Path(args.verilog) / f"{item.name}.v",
-                                    verilog.cell_model(subckt, specify_delays(item)))
+                                    verilog.cell_model(subckt, specify_delays(item), specify_checks(item)))
             if args.input_load:
                 stage.write(args.input_load, input_load_text(loads))
                 print(f"{args.input_load}: {sum(len(rows) for rows in loads.values())} rows")

@@ -5,7 +5,7 @@
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from sleepshift import ngspice as ngspice_setup
@@ -105,6 +105,7 @@ class Point:
     charge_in: tuple
     energy:    tuple
     settled:   tuple
+    extra:     dict = field(default_factory=dict)
 
 
 def grid_points(slews=SLEWS, loads=LOADS, points=None):
@@ -123,11 +124,12 @@ def grid_points(slews=SLEWS, loads=LOADS, points=None):
 
 
 def arc_deck(cell, ports, netlist, corner, options, pin, side, slews=SLEWS, loads=LOADS,
-             levels=None, input_supply=None, settle_base=SETTLE_NS, points=None):
+             levels=None, input_supply=None, settle_base=SETTLE_NS, points=None, output="X"):
     """levels maps an input to the parameter of its high level (default vdd)."""
     check_grid(slews, loads)
     points = grid_points(slews, loads, points)
     levels = levels or {}
+    out = output.lower()
     high = levels.get(pin, "vdd")
     lines = [f"* sleepshift characterisation of {cell}, {pin} with {side or 'no side input'}, corner {corner.name}",
              header(corner, options), f'.include "{Path(netlist).resolve()}"', _instance(cell, ports),
@@ -136,7 +138,7 @@ def arc_deck(cell, ports, netlist, corner, options, pin, side, slews=SLEWS, load
              f"{{t2+ramp}} 0)"]
     for name, value in sorted(side.items()):
         lines.append(f"v{name.lower()} {name.lower()} 0 {'{' + levels.get(name, 'vdd') + '}' if value else '0'}")
-    lines += ["cload x 0 {cl}", OPTIONS, ".control", "set num_threads=1"]
+    lines += [f"cload {out} 0 {{cl}}", OPTIONS, ".control", "set num_threads=1"]
     half = corner.vdd / 2
     half_in = level(corner, high) / 2
     for i, j in points:
@@ -155,13 +157,13 @@ def arc_deck(cell, ports, netlist, corner, options, pin, side, slews=SLEWS, load
             td = f"{start:.6e}"
             lines += [
                 f"meas tran tin{edge} when v({pin.lower()})={half_in:.6g} cross=1 td={td}",
-                f"meas tran tout{edge} when v(x)={half:.6g} cross=1 td={td}",
-                f"meas tran xa{edge} when v(x)={0.2 * corner.vdd:.6g} cross=1 td={td}",
-                f"meas tran xb{edge} when v(x)={0.8 * corner.vdd:.6g} cross=1 td={td}",
+                f"meas tran tout{edge} when v({out})={half:.6g} cross=1 td={td}",
+                f"meas tran xa{edge} when v({out})={0.2 * corner.vdd:.6g} cross=1 td={td}",
+                f"meas tran xb{edge} when v({out})={0.8 * corner.vdd:.6g} cross=1 td={td}",
                 f"meas tran qin{edge} integ i(v{pin.lower()}) from={td} to={end:.6e}",
                 f"meas tran qpwr{edge} integ i(vvpwr) from={td} to={end:.6e}",
                 f"meas tran qpb{edge} integ i(vvpb) from={td} to={end:.6e}",
-                f"meas tran xend{edge} find v(x) at={end - 1e-12:.6e}",
+                f"meas tran xend{edge} find v({out}) at={end - 1e-12:.6e}",
             ]
             measures += [f"tin{edge}", f"tout{edge}", f"xa{edge}", f"xb{edge}", f"qin{edge}",
                          f"qpwr{edge}", f"qpb{edge}", f"xend{edge}"]
@@ -182,9 +184,12 @@ KEYS = [f"{name}{edge}" for edge in (1, 2) for name in
         ("tin", "tout", "xa", "xb", "qin", "qpwr", "qpb", "xend")]
 
 
-def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None, chosen=None):
-    """Points of an arc run's log (the chosen points, else the grid); any missing measure fails."""
-    keys = KEYS + ([f"qin_supply{edge}" for edge in (1, 2)] if input_supply else [])
+def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None, chosen=None, extra=()):
+    """Points of an arc run's log (the chosen points, else the grid); any missing measure fails.
+
+    extra names further measures that each point must hold, kept in Point.extra.
+    """
+    keys = KEYS + ([f"qin_supply{edge}" for edge in (1, 2)] if input_supply else []) + list(extra)
     points = {}
     for line in log.splitlines():
         match = _POINT.match(line.strip())
@@ -205,6 +210,7 @@ def read_arc(log, corner, slews=SLEWS, loads=LOADS, input_supply=None, chosen=No
         if missing:
             raise CharError(f"point {i} {j}: no value of {', '.join(missing)}")
         points[(i, j)] = _point(values, slews[i], loads[j], corner, input_supply)
+        points[(i, j)].extra = {key: values[key] for key in extra}
     expected = set(grid_points(slews, loads, chosen))
     extra = sorted(set(points) - expected)
     if extra:

@@ -18,15 +18,26 @@ class Timing:
     fall_tran:  list
     rise_power: list
     fall_power: list
+    kind:       str = "combinational"
+
+
+@dataclass
+class Constraint:
+    related:    str
+    kind:       str            # setup_falling, hold_falling or min_pulse_width
+    rise:       list           # rows by related slew, or one row for a pulse width; None for no table
+    fall:       list = None
 
 
 @dataclass
 class InputPin:
-    name:      str
-    rise_cap:  float
-    fall_cap:  float
-    role:      str = ""
-    power:     str = "VPWR"
+    name:        str
+    rise_cap:    float
+    fall_cap:    float
+    role:        str = ""
+    power:       str = "VPWR"
+    clock:       bool = False
+    constraints: list = field(default_factory=list)
 
     @property
     def capacitance(self):
@@ -45,6 +56,7 @@ class CellData:
     isolation: bool = False
     max_cap:   float = 0.13
     shifter:   dict = None
+    latch:     dict = None     # states, data_in and enable of a latch group
 
 
 def _values(table):
@@ -56,7 +68,12 @@ def _table(kind, template, table):
     return [f"            {kind} (\"{template}\") {{", _values(table), "            }"]
 
 
-def library(corner, slews, loads, cells):
+def constraint_templates(slews):
+    """Names of the setup and hold, and of the pulse width template, on these slews."""
+    return f"constraint_{len(slews)}x{len(slews)}", f"width_{len(slews)}"
+
+
+def library(corner, slews, loads, cells, constraint_slews=None):
     supplies = sorted({cell.shifter["supply"]: cell.shifter["volts"] for cell in cells if cell.shifter}.items())
     name = corner.lib_name
     opcond = name.replace("sleepshift__", "")
@@ -117,8 +134,23 @@ def library(corner, slews, loads, cells):
         f'        index_2 ("{index_2}");',
         '    }',
     ]
+    if any(pin.constraints for cell in cells for pin in cell.inputs):
+        if not constraint_slews:
+            raise ValueError("a cell has constraints and the library has no constraint slews")
+        pair, width = constraint_templates(constraint_slews)
+        index = ", ".join(f"{s:g}" for s in constraint_slews)
+        lines += [f'    lu_table_template ("{pair}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  '        variable_2 : "constrained_pin_transition";',
+                  f'        index_1 ("{index}");',
+                  f'        index_2 ("{index}");',
+                  '    }',
+                  f'    lu_table_template ("{width}") {{',
+                  '        variable_1 : "related_pin_transition";',
+                  f'        index_1 ("{index}");',
+                  '    }']
     for cell in cells:
-        lines += _cell(cell)
+        lines += _cell(cell, constraint_slews)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -127,7 +159,20 @@ def cell_vdd(cell):
     return cell.shifter.get("vdd", 0.0) if cell.shifter else 0.0
 
 
-def _cell(cell):
+def _constraint(constraint, slews):
+    pair, width = constraint_templates(slews)
+    template = width if constraint.kind == "min_pulse_width" else pair
+    lines = ["            timing () {",
+             f'                related_pin : "{constraint.related}";',
+             f'                timing_type : "{constraint.kind}";']
+    for kind, table in (("rise_constraint", constraint.rise), ("fall_constraint", constraint.fall)):
+        if table is not None:
+            lines += ["    " + line for line in _table(kind, template, table)]
+    lines.append("            }")
+    return lines
+
+
+def _cell(cell, constraint_slews=None):
     lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.4f};"]
 
     # kind of cell
@@ -162,6 +207,13 @@ def _cell(cell):
         name = cell.shifter["supply"]
         lines.append(f'        pg_pin ("{name}") {{ pg_type : "primary_power"; voltage_name : "{name}"; }}')
 
+    # state
+    if cell.latch:
+        lines += [f'        latch ("{cell.latch["state"]}", "{cell.latch["inverted"]}") {{',
+                  f'            data_in : "{cell.latch["data_in"]}";',
+                  f'            enable : "{cell.latch["enable"]}";',
+                  '        }']
+
     # inputs
     for pin in cell.inputs:
         lines += [f'        pin ("{pin.name}") {{',
@@ -173,8 +225,12 @@ def _cell(cell):
                   '            related_ground_pin : "VGND";']
         if pin.power != "VPWR":
             lines.append(f'            input_signal_level : "{pin.power}";')
+        if pin.clock:
+            lines.append('            clock : "true";')
         for role in pin.role.split():
             lines.append(f'            {role} : "true";')
+        for constraint in pin.constraints:
+            lines += _constraint(constraint, constraint_slews)
         lines.append("        }")
 
     # output, its energy and its arcs
@@ -193,7 +249,7 @@ def _cell(cell):
         lines += ["            timing () {",
                   f'                related_pin : "{timing.pin}";',
                   f'                timing_sense : "{timing.sense}";',
-                  '                timing_type : "combinational";']
+                  f'                timing_type : "{timing.kind}";']
         for kind, table in (("cell_rise", timing.cell_rise), ("rise_transition", timing.rise_tran),
                             ("cell_fall", timing.cell_fall), ("fall_transition", timing.fall_tran)):
             lines += ["    " + line for line in _table(kind, "delay_7x7", table)]
