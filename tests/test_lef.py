@@ -97,3 +97,37 @@ def test_input_without_gate_fails():
 def test_output_without_diffusion_fails():
     with pytest.raises(ValueError, match="output X touches no drawn diffusion"):
         lef.antenna_lines("toy", "X", "OUTPUT", {"X": 0.1}, {})
+
+
+# ----------------------------------------------------------------------------
+# A signal net's own metal is part of its port, never an obstruction
+# ----------------------------------------------------------------------------
+def layer_rects(text, section_start, section_end, layer):
+    block = re.search(rf"^{section_start}\n(.*?)^{section_end}\n", text, re.M | re.S)
+    assert block, section_start
+    found, current = [], None
+    for line in block.group(1).splitlines():
+        word = line.split()
+        if word[:1] == ["LAYER"]:
+            current = word[1]
+        elif word[:1] == ["RECT"] and current == layer:
+            found.append(tuple(float(value) for value in word[1:5]))
+    return found
+
+
+def test_latch_enable_met1_is_in_its_port(table):
+    text = built_lef(table, "sleepshift__isolatch_1")
+    port = layer_rects(text, "  PIN SLEEP_B", "  END SLEEP_B", "met1")
+    obstruction = layer_rects(text, "  OBS", "  END", "met1")
+    assert port, "SLEEP_B has no met1 in its port"
+    assert not set(port) & set(obstruction)
+
+
+def test_signal_met1_without_a_pin_shape_joins_the_port(table):
+    canvas = Canvas("sleepshift__toy", table)
+    pad = canvas.rect("li1", 0.0, 0.0, 0.5, 0.17, "A")
+    canvas.pin("A", "li1", pad)
+    canvas.rect("met1", 0.0, 0.0, 0.5, 0.3, "A")
+    canvas.rect("met1", 1.0, 0.0, 1.5, 0.3, "VPWR")
+    assert lef._port_layers(canvas, "A", "SIGNAL") == ["li1", "met1"]
+    assert lef._port_layers(canvas, "VPWR", "POWER") == []

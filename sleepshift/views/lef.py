@@ -117,7 +117,7 @@ def cell_lef(cell, subckt):
             lines.append("      LAYER pwell ;")
             lines.append(_rect((0.0, 0.0, width, template["nwell"]["bottom"])))
         else:
-            layers = sorted({layer for net, layer, _ in canvas.pins if net == port})
+            layers = _port_layers(canvas, port, use)
             for layer in layers:
                 lines.append(f"      LAYER {layer} ;")
                 for shape in canvas.on(layer, port):
@@ -127,8 +127,10 @@ def cell_lef(cell, subckt):
 
     # every other shape of the routing layers
     lines.append("  OBS")
+    signals = [port for port in subckt.ports if port not in SUPPLIES]
     for layer in ("li1", "met1", "met2"):
         pinned = {net for net, pin_layer, _ in canvas.pins if pin_layer == layer}
+        pinned |= {port for port in signals if layer in _port_layers(canvas, port, "SIGNAL")}
         shapes = [s for s in canvas.on(layer) if s.net not in pinned]
         if shapes:
             lines.append(f"      LAYER {layer} ;")
@@ -138,6 +140,18 @@ def cell_lef(cell, subckt):
     lines.append(f"END {subckt.name}")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+def _port_layers(canvas, port, use):
+    """Layers of a port: its pin layers, and for a signal every routing layer its net is drawn on.
+
+    A router reads a signal net's own metal outside the port as an obstruction, so a
+    via on the pin under the net's own met1 would find no access point.
+    """
+    layers = {layer for net, layer, _ in canvas.pins if net == port}
+    if use == "SIGNAL":
+        layers |= {layer for layer in ("li1", "met1", "met2") if canvas.on(layer, port)}
+    return sorted(layers)
 
 
 def site_lef(template):
