@@ -24,8 +24,8 @@ export SHIFTER_CELLS
 
 # Floorplan: the core starts on an even row edge (y = 2.72 k, k even) and is
 # tall enough for the shifter column
-export DIE_AREA      = 0 0 85.56 87.04
-export CORE_AREA     = 5.52 5.44 80.04 81.6
+export DIE_AREA      = 0 0 92.00 87.04
+export CORE_AREA     = 5.52 5.44 86.48 81.6
 export PLACE_DENSITY = 0.70
 
 # Ports of the gated domain reach the clamps with no buffer on the way

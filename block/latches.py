@@ -13,22 +13,23 @@ from checks import RECORDS, open_design  # noqa: E402
 
 LATCHES = tuple(name for name, found in RECORDS.items() if found.sequential)
 SETUP   = re.compile(r"library setup time")
-CLOCKED = re.compile(r"clock (\S+) \((fall|rise) edge\)")
+LATCHED = re.compile(r"\((positive|negative) level-sensitive latch clocked by (\S+)\)")
 
 
 def report(design, command):
-    return design.evalTclString(command)
+    """What a timer command prints, as a string."""
+    return design.evalTclString(f"sta::redirect_string_begin; {command}; sta::redirect_string_end")
 
 
 def latch_errors(design, block, libs, sdc, latches=LATCHES):
-    """Each latch's data pin has a setup check on its enable's clock, and Q starts timed paths."""
+    """Each latch's data pin has a setup check against a clock on its enable, and its enable starts timed paths."""
     for lib in libs:
         if not Path(lib).is_file():
             return [f"{lib}: no Liberty"]
-        report(design, f"read_liberty {lib}")
+        design.evalTclString(f"read_liberty {lib}")
     if not Path(sdc).is_file():
         return [f"{sdc}: no constraints"]
-    report(design, f"read_sdc {sdc}")
+    design.evalTclString(f"read_sdc {sdc}")
 
     errors, found = [], 0
     for inst in block.getInsts():
@@ -40,14 +41,13 @@ def latch_errors(design, block, libs, sdc, latches=LATCHES):
         name = inst.getName()
         data = report(design, f"report_checks -path_delay max -to [get_pins {{{name}/{record.latch.data}}}] "
                               f"-format full")
-        if not SETUP.search(data):
-            errors.append(f"{name}/{record.latch.data}: no setup check")
-        else:
-            edges = CLOCKED.findall(data)
-            closing = "fall" if record.latch.transparent == 1 else "rise"
-            if not edges or edges[-1][1] != closing:
-                errors.append(f"{name}/{record.latch.data}: setup is not taken at the {closing}ing edge of "
-                              f"{record.latch.enable} ({edges[-1] if edges else 'no clock'})")
+        latched = LATCHED.search(data)
+        sense = "positive" if record.latch.transparent == 1 else "negative"
+        if not SETUP.search(data) or not latched:
+            errors.append(f"{name}/{record.latch.data}: no setup check against a latch clock")
+        elif latched.group(1) != sense:
+            errors.append(f"{name}/{record.latch.data}: the timer reads a {latched.group(1)} latch, the record "
+                          f"a {sense} one")
         out = report(design, f"report_checks -path_delay max -from [get_pins {{{name}/{record.latch.enable}}}] "
                              f"-format end")
         if "No paths found" in out or not out.strip():
