@@ -454,3 +454,30 @@ def test_deck_past_the_related_slews_fails(schematic):
     netlist, ports, corner, options = schematic
     with pytest.raises(sim.CharError, match="related slew index 3"):
         latch.constraint_deck("hold", CELL, ports, netlist, corner, options, found().latch, "Q", 3)
+
+
+# ----------------------------------------------------------------------------
+# Shared parts that the latch widened
+# ----------------------------------------------------------------------------
+def test_arc_deck_names_its_output_and_keeps_x_by_default(schematic):
+    netlist, ports, corner, options = schematic
+    plain = sim.arc_deck(CELL, ports, netlist, corner, options, "D", {"SLEEP_B": 1}, points=[(0, 0)])
+    named = sim.arc_deck(CELL, ports, netlist, corner, options, "D", {"SLEEP_B": 1}, points=[(0, 0)], output="X")
+    latched = sim.arc_deck(CELL, ports, netlist, corner, options, "D", {"SLEEP_B": 1}, points=[(0, 0)], output="Q")
+    assert plain == named
+    assert "cload x 0 {cl}" in plain and "v(q)" not in plain
+    assert "cload q 0 {cl}" in latched and "v(x)" not in latched and latched.count("v(q)") == 8
+
+
+def test_edge_figures_take_the_leakage_of_the_given_state():
+    arc = char_main.Arc("SLEEP_B", "Q", "positive_unate", [{}])
+    point = sim.Point(0.01, 0.0005, (1e-9, 5e-9), (1.1e-9, 5.3e-9), (2e-11, 3e-11), (1e-15, 1e-15),
+                      (1e-14, 1e-14), (1.8, 0.0))
+    opened = {"D": 1, "SLEEP_B": 1}
+    currents = {tuple(sorted(opened.items())): {"VPWR": 1e-12, "VPB": 1e-12, "VGND": 0, "VNB": 0}}
+    edge, (delay, _, energy) = char_main.edge_figures(arc, {}, point, 0, TT, currents, after=opened)
+    assert edge == "rise" and delay == pytest.approx(0.1)
+    window = (sim.settle_ns(0.0005) + 0.01 * sim.RAMP) * 1e-9
+    assert energy == pytest.approx((1e-14 - 1.8 * 2e-12 * window - 0.0005e-12 * 1.8 ** 2) * 1e12)
+    with pytest.raises(KeyError):
+        char_main.edge_figures(arc, {}, point, 0, TT, currents)

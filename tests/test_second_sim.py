@@ -561,3 +561,148 @@ def test_kit_floor_passes_at_its_figure_and_fails_a_step_below(tmp_path, kit_net
     print(f"{KIT_CELL} floor {at:.3f} V: {values}")
     assert passes("at")
     assert not passes("below")
+
+
+# ----------------------------------------------------------------------------
+# isolatch_1 setup of both D edges against the characterised Liberty
+# ----------------------------------------------------------------------------
+LATCH_DECK    = ROOT / "tests" / "cases" / "second_sim" / "isolatch_1_setup.sp"
+LATCH_CELL    = "sleepshift__isolatch_1"
+LATCH_NETLIST = ROOT / "build" / "extracted" / f"{LATCH_CELL}.spice"
+
+# conditions written into the deck
+LATCH_PORTS   = ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+ENABLE_SLEW   = 0.2       # ns, 20% to 80%, the related pin
+DATA_SLEW     = 0.01      # ns, the constrained pin
+SETUP_SHARE   = 0.10      # offsets lie this share of the figure before and after it
+SETUP_VALUE   = re.compile(r"(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+
+
+@pytest.fixture(scope="module")
+def latch_library(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert LATCH_NETLIST.is_file(), f"{LATCH_NETLIST}: no extracted netlist (make lib writes it)"
+    work = tmp_path_factory.mktemp("latch_char")
+    command = [sys.executable, "-m", "sleepshift.char", "--corner", "tt", "--jobs", "2",
+               "--netlists", str(LATCH_NETLIST.parent), "--lef", str(ROOT / "build" / "lef"),
+               "--work", str(work / "runs"), "--out", str(work / "lib"), "--verilog", str(work / "verilog"),
+               LATCH_CELL]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (work / "lib" / LIBRARY).read_text()
+
+
+def read_setup(text, cell, edge, related, constrained):
+    """setup_falling of D against SLEEP_B at one entry of its table, in ns."""
+    start = text.index(f'cell ("{cell}")')
+    pin = re.search(r'pin \("D"\) \{(.*?)\n        \}', text[start:], re.DOTALL)
+    assert pin, f"{cell}: no pin D"
+    group = re.search(r'related_pin : "SLEEP_B";\s*timing_type : "setup_falling";(.*?)\n            \}',
+                      pin.group(1), re.DOTALL)
+    assert group, f"{cell}: D has no setup_falling against SLEEP_B"
+    table = re.search(edge + r'_constraint \("(\w+)"\) \{\s*values \(([^;]*)\);', group.group(1))
+    assert table, f"{cell}: the setup has no {edge}_constraint"
+    template = re.search(r'lu_table_template \("' + table.group(1) + r'"\) \{\s*variable_1 : "related_pin_transition";'
+                         r'\s*variable_2 : "constrained_pin_transition";\s*index_1 \("([^"]+)"\);\s*'
+                         r'index_2 \("([^"]+)"\);', text)
+    assert template, f"no template {table.group(1)} over the related and the constrained transition"
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', table.group(2))]
+    index_1, index_2 = ([float(value) for value in index.split(",")] for index in template.groups())
+    assert related in index_1 and constrained in index_2, (index_1, index_2)
+    return rows[index_1.index(related)][index_2.index(constrained)]
+
+
+def read_setup_output(log):
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith("setup ")]
+    assert len(lines) == 1, f"{len(lines)} lines 'setup' in the deck's output"
+    values = {}
+    for word in lines[0].split()[1:]:
+        pair = SETUP_VALUE.fullmatch(word)
+        assert pair, f"unread measure '{word}' in: {lines[0]}"
+        values[pair.group(1)] = float(pair.group(2))
+    assert sorted(values) == ["fall_early", "fall_late", "rise_early", "rise_late"], lines[0]
+    return values
+
+
+SMALL_LATCH = '''
+    lu_table_template ("constraint_2x2") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("0.01, 0.2");
+        index_2 ("0.01, 0.2");
+    }
+    cell ("sleepshift__isolatch_1") {
+        pin ("D") {
+            timing () {
+                related_pin : "SLEEP_B";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_2x2") {
+                    values ( \\
+                    "0.100000, 0.110000", \\
+                    "0.120000, 0.130000");
+                }
+                fall_constraint ("constraint_2x2") {
+                    values ( \\
+                    "0.200000, 0.210000", \\
+                    "0.220000, 0.230000");
+                }
+            }
+        }
+    }
+'''
+
+
+def test_setup_reader_takes_the_related_slew_as_row():
+    assert read_setup(SMALL_LATCH, LATCH_CELL, "rise", 0.2, 0.01) == 0.12
+    assert read_setup(SMALL_LATCH, LATCH_CELL, "fall", 0.01, 0.2) == 0.21
+
+
+@pytest.mark.parametrize("text", [SMALL_LATCH.replace("fall_constraint", "fall_limit"),
+                                  SMALL_LATCH.replace('"setup_falling"', '"hold_falling"'),
+                                  SMALL_LATCH.replace('index_1 ("0.01, 0.2")', 'index_1 ("0.01, 0.3")')],
+                         ids=["no-fall-table", "no-setup", "no-such-slew"])
+def test_setup_reader_without_the_entry_fails(text):
+    with pytest.raises(AssertionError):
+        read_setup(text, LATCH_CELL, "fall", 0.2, 0.01)
+
+
+@pytest.mark.parametrize("log", ["", "setup rise_early=1.8 rise_late=0 fall_early=0\n",
+                                 "setup rise_early=1.8 rise_late=0 fall_early=0 fall_late=1.8x\n"],
+                         ids=["empty", "missing", "garbled"])
+def test_setup_output_missing_or_garbled_fails(log):
+    with pytest.raises(AssertionError):
+        read_setup_output(log)
+
+
+@pytest.fixture(scope="module")
+def setup_run(tmp_path_factory, latch_library):
+    match = re.search(r"^\.subckt\s+" + LATCH_CELL + r"\s+(.*)$", LATCH_NETLIST.read_text(),
+                      re.MULTILINE | re.IGNORECASE)
+    assert match and match.group(1).split() == LATCH_PORTS, "the deck's instance lines assume another port order"
+    figures = {edge: read_setup(latch_library, LATCH_CELL, edge, ENABLE_SLEW, DATA_SLEW) for edge in ("rise", "fall")}
+    folder = tmp_path_factory.mktemp("latch_setup")
+    offsets = {f"${edge.upper()}_{side.upper()}": f"{figure + sign * SETUP_SHARE * abs(figure):.6f}"
+               for edge, figure in figures.items() for side, sign in (("early", 1), ("late", -1))}
+    deck = filled_deck(folder, LATCH_DECK, offsets)
+    log = run_deck(folder, kit_folder(), deck, LATCH_NETLIST)
+    return figures, read_setup_output(log)
+
+
+def test_setup_takes_the_new_level_just_before_its_figure(setup_run):
+    figures, values = setup_run
+    print(f"setup at SLEEP_B {ENABLE_SLEW} ns, D {DATA_SLEW} ns: Liberty {figures}, Q {values}")
+    assert values["rise_early"] > (1 - SHARE) * VDD
+    assert values["fall_early"] < SHARE * VDD
+
+
+def test_setup_keeps_the_old_level_just_after_its_figure(setup_run):
+    # a figure twice or half the true one puts one of the two offsets on the wrong side
+    _, values = setup_run
+    assert values["rise_late"] < SHARE * VDD
+    assert values["fall_late"] > (1 - SHARE) * VDD
+
+
+def test_setup_edges_lie_apart_enough_to_catch_a_swap(setup_run):
+    # with the edges swapped, one edge's offsets would both lie on one side of its true figure
+    figures, _ = setup_run
+    assert abs(figures["rise"] - figures["fall"]) > SETUP_SHARE * max(figures.values())

@@ -14,16 +14,16 @@ from sleepshift.char.corners import header
 # Conditions
 # ----------------------------------------------------------------------------
 CONSTRAINT_SLEWS = (0.01, 0.2, 1.5)   # ns, 20% to 80%, points of the delay grid
-BISECTIONS = 14
-QUICK_NS   = 0.05                     # slew of edges that only set up a trial
-HOLD_NS    = 1.0                      # wait after such an edge
-HEAD_NS    = 2.0                      # data ahead of the enable at the passing end of a bracket
-TAIL_NS    = 0.5                      # data behind the closed enable at the failing end
-WIDTH_NS   = 2.0                      # widest pulse of the width bracket beyond its edges
-AFTER_NS   = 2.0                      # wait after the last edge of a constraint trial
-SHARE      = 0.1                      # distance from a rail, as a share of the supply, that counts as that level
-KINDS      = ("setup", "hold", "width")
-EDGES      = ("rise", "fall")         # edge of the data pin
+BISECTIONS       = 14
+QUICK_NS         = 0.05               # slew of edges that only set up a trial
+HOLD_NS          = 1.0                # wait after such an edge
+HEAD_NS          = 2.0                # data ahead of the enable at the passing end of a bracket
+TAIL_NS          = 0.5                # data behind the closed enable at the failing end
+WIDTH_NS         = 2.0                # widest pulse of the width bracket beyond its edges
+AFTER_NS         = 2.0                # wait after the last edge of a constraint trial
+SHARE            = 0.1                # share of the supply from a rail that still counts as that level
+KINDS            = ("setup", "hold", "width")
+EDGES            = ("rise", "fall")   # edge of the data pin
 
 
 def check(found):
@@ -194,10 +194,10 @@ def read_leakage(log, corner, latch, states):
 @dataclass(frozen=True)
 class Trial:
     """One bracket: offsets low (fails) and high (passes), and the times around them (s)."""
-    low:   float
-    high:  float
+    low:    float
+    high:   float
     enable: float      # 50% point of the enable edge that the offset is taken from
-    stop:  float
+    stop:   float
 
 
 def bracket(kind, related, constrained):
