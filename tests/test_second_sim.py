@@ -572,8 +572,8 @@ LATCH_NETLIST = ROOT / "build" / "extracted" / f"{LATCH_CELL}.spice"
 
 # conditions written into the deck
 LATCH_PORTS   = ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
-ENABLE_SLEW   = 0.2       # ns, 20% to 80%, the related pin
-DATA_SLEW     = 0.01      # ns, the constrained pin
+ENABLE_SLEW   = 0.01      # ns, 20% to 80%, the related pin
+DATA_SLEW     = 0.2       # ns, the constrained pin
 SETUP_SHARE   = 0.10      # offsets lie this share of the figure before and after it
 SETUP_VALUE   = re.compile(r"(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
 
@@ -674,18 +674,27 @@ def test_setup_output_missing_or_garbled_fails(log):
         read_setup_output(log)
 
 
+def latch_setup_deck(folder, figures):
+    """Q of the four latches with the offsets set about the given figures (ns)."""
+    offsets = {f"${edge.upper()}_{side.upper()}": f"{figure + sign * SETUP_SHARE * abs(figure):.6f}"
+               for edge, figure in figures.items() for side, sign in (("early", 1), ("late", -1))}
+    deck = filled_deck(folder, LATCH_DECK, offsets)
+    return read_setup_output(run_deck(folder, kit_folder(), deck, LATCH_NETLIST))
+
+
+def setup_holds(values):
+    """Whether each latch took or kept what its offset calls for."""
+    return (values["rise_early"] > (1 - SHARE) * VDD and values["fall_early"] < SHARE * VDD
+            and values["rise_late"] < SHARE * VDD and values["fall_late"] > (1 - SHARE) * VDD)
+
+
 @pytest.fixture(scope="module")
 def setup_run(tmp_path_factory, latch_library):
     match = re.search(r"^\.subckt\s+" + LATCH_CELL + r"\s+(.*)$", LATCH_NETLIST.read_text(),
                       re.MULTILINE | re.IGNORECASE)
     assert match and match.group(1).split() == LATCH_PORTS, "the deck's instance lines assume another port order"
     figures = {edge: read_setup(latch_library, LATCH_CELL, edge, ENABLE_SLEW, DATA_SLEW) for edge in ("rise", "fall")}
-    folder = tmp_path_factory.mktemp("latch_setup")
-    offsets = {f"${edge.upper()}_{side.upper()}": f"{figure + sign * SETUP_SHARE * abs(figure):.6f}"
-               for edge, figure in figures.items() for side, sign in (("early", 1), ("late", -1))}
-    deck = filled_deck(folder, LATCH_DECK, offsets)
-    log = run_deck(folder, kit_folder(), deck, LATCH_NETLIST)
-    return figures, read_setup_output(log)
+    return figures, latch_setup_deck(tmp_path_factory.mktemp("latch_setup"), figures)
 
 
 def test_setup_takes_the_new_level_just_before_its_figure(setup_run):
@@ -696,7 +705,6 @@ def test_setup_takes_the_new_level_just_before_its_figure(setup_run):
 
 
 def test_setup_keeps_the_old_level_just_after_its_figure(setup_run):
-    # a figure twice or half the true one puts one of the two offsets on the wrong side
     _, values = setup_run
     assert values["rise_late"] < SHARE * VDD
     assert values["fall_late"] > (1 - SHARE) * VDD
@@ -706,3 +714,15 @@ def test_setup_edges_lie_apart_enough_to_catch_a_swap(setup_run):
     # with the edges swapped, one edge's offsets would both lie on one side of its true figure
     figures, _ = setup_run
     assert abs(figures["rise"] - figures["fall"]) > SETUP_SHARE * max(figures.values())
+
+
+@pytest.mark.parametrize("change", [lambda f: {edge: 2 * value for edge, value in f.items()},
+                                    lambda f: {edge: value / 2 for edge, value in f.items()},
+                                    lambda f: {"rise": f["fall"], "fall": f["rise"]}],
+                         ids=["doubled", "halved", "swapped"])
+def test_wrong_figures_would_be_caught(tmp_path, setup_run, change):
+    figures, _ = setup_run
+    wrong = change(figures)
+    values = latch_setup_deck(tmp_path, wrong)
+    print(f"setup figures {wrong}: Q {values}")
+    assert not setup_holds(values)

@@ -15,9 +15,9 @@
 .temp    25
 .options gmin=1e-15 reltol=1e-5 method=gear
 
-* edges: SLEEP_B 0.2 ns and D 0.01 ns from 20% to 80%, as straight ramps
-.param enable_ramp = {0.2e-9 / 0.6}
-.param data_ramp   = {0.01e-9 / 0.6}
+* edges: SLEEP_B 0.01 ns and D 0.2 ns from 20% to 80%, as straight ramps
+.param enable_ramp = {0.01e-9 / 0.6}
+.param data_ramp   = {0.2e-9 / 0.6}
 .param closing     = 6n
 .param rise_early  = {$RISE_EARLY * 1e-9}
 .param rise_late   = {$RISE_LATE * 1e-9}
