@@ -4,11 +4,12 @@
 import dataclasses
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from sleepshift import cdl, logic, record
+from sleepshift import cdl, record
 from sleepshift.char import __main__ as char_main
 from sleepshift.char import latch, sim
 from sleepshift.char.corners import Corner, load, spice_options
@@ -347,6 +348,15 @@ def test_liberty_of_a_latch():
     assert '"0.200000, 0.330000, 2.500000"' in enable
 
 
+def test_liberty_without_constraints_has_no_constraint_template():
+    corner = Corner("tt", "tt", 1.80, 25.0, lib="lib/sleepshift__tt_025C_1v80.lib")
+    cell = latch_cell()
+    for pin in cell.inputs:
+        pin.constraints = []
+    text = liberty.library(corner, sim.SLEWS, sim.LOADS, [cell], SLEWS)
+    assert "constraint_3x3" not in text and "width_3" not in text and "timing_type : \"setup" not in text
+
+
 def test_liberty_with_constraints_and_no_slews_fails():
     corner = Corner("tt", "tt", 1.80, 25.0, lib="lib/sleepshift__tt_025C_1v80.lib")
     with pytest.raises(ValueError, match="no constraint slews"):
@@ -392,7 +402,6 @@ def test_verilog_model_of_a_latch_compiles(tmp_path):
     subckt = cdl.read(ROOT / "cells" / f"{CELL}.cdl", CELL)
     (tmp_path / "cell.v").write_text(verilog.cell_model(subckt, {"D": (0.139, 0.380), "SLEEP_B": (0.161, 0.415)},
                                                         CHECKS))
-    import subprocess
     done = subprocess.run([command, "-g2012", "-o", str(tmp_path / "cell.vvp"), str(tmp_path / "cell.v")],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0 and not done.stderr, done.stderr

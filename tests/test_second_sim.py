@@ -584,7 +584,7 @@ def latch_library(tmp_path_factory):
     assert LATCH_NETLIST.is_file(), f"{LATCH_NETLIST}: no extracted netlist (make lib writes it)"
     work = tmp_path_factory.mktemp("latch_char")
     command = [sys.executable, "-m", "sleepshift.char", "--corner", "tt", "--jobs", "2",
-               "--netlists", str(LATCH_NETLIST.parent), "--lef", str(ROOT / "build" / "lef"),
+               "--netlists", str(LATCH_NETLIST.parent), "--lef", str(ROOT / "lef"),
                "--work", str(work / "runs"), "--out", str(work / "lib"), "--verilog", str(work / "verilog"),
                LATCH_CELL]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
