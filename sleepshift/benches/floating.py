@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# floating.py  supply current of a clamp while its input floats
+# floating.py  supply current of a clamp or latch while its input floats
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -16,13 +16,12 @@ from sleepshift.rules import ROOT
 # Conditions
 # ----------------------------------------------------------------------------
 SWEPT    = "A"
-OUTPUT   = "X"
 STEP_V   = 0.01      # V, largest move of A between two solutions
 RAMP_S   = 1.0       # s, one ramp of A between 0 V and VPWR
 HOLD_S   = 0.2       # s, A at its start level after the stored state is let go
 STEP_TOL = 1e-6      # V, rounding of the printed sweep
 
-# enable pin and its asserted level, and the level of X in sleep as a share of VPWR
+# enable pin and its asserted level, and the level of the output in sleep as a share of VPWR (None: a latch)
 ENABLES = {name: found.enable for name, found in record.library().items() if found.enable}
 CLAMPS  = {name: found.clamp() for name, found in record.library().items() if found.enable}
 
@@ -35,27 +34,36 @@ FLOAT_NODES = {name: found.floating for name, found in record.library().items() 
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Start:
-    """One sweep: the end A starts from and the state the pair is forced into."""
+    """One sweep: the end the swept input starts from and the state the cell is forced into."""
 
     name:      str
-    a_high:    bool             # A starts at VPWR and falls first
+    a_high:    bool             # the swept input starts at VPWR and falls first
     pair_high: object = None    # True: first node of the pair high; None: no pair
+    stored:    object = None    # a latch's held output, 0 or 1; None: no latch
+    swept:     str = SWEPT
 
     def label(self):
         sweep = "down_up" if self.a_high else "up_down"
         pair = "" if self.pair_high is None else f" pair_{'set' if self.pair_high else 'reset'}"
-        return f"A_{sweep}{pair}"
+        stored = "" if self.stored is None else f" stored_{'high' if self.stored else 'low'}"
+        return f"{self.swept}_{sweep}{pair}{stored}"
 
 
-def starts(cell, pair_states=(True, False)):
-    """Both ends of A, each from every stored state of the pair."""
+def starts(cell, pair_states=(True, False), swept=SWEPT):
+    """Both ends of the swept input, each from every stored state of the pair or stored value of the latch."""
     pairs = tuple(pair_states) if cell.pair else (None,)
     if not pairs:
         raise BenchError("no stored state to start from")
+    values = (None,)
+    if cell.latch is not None:
+        values = tuple(sorted({value for given in cell.stored.values() for value in given}))
+        if values != (0, 1):
+            raise BenchError(f"the latch's stored values are {list(values)}, not 0 and 1")
     found = []
     for a_high in (False, True):
         for pair_high in pairs:
-            found.append(Start(f"s{len(found)}", a_high, pair_high))
+            for stored in values:
+                found.append(Start(f"s{len(found)}", a_high, pair_high, stored, swept))
     return found
 
 
@@ -74,6 +82,7 @@ def copy_lines(cell_name, cell, start, ports, vdd, enable):
     pin, asserted = enable
     first, last = (vdd, 0.0) if start.a_high else (0.0, vdd)
     rise = HOLD_S + RAMP_S
+    swept = start.swept
     lines = [f"* sweep {start.label()}",
              static.instance([net[port] for port in ports], cell_name, f"x{suffix}"),
              f"vvgnd_{suffix} {net['VGND']} 0 0",
@@ -81,7 +90,7 @@ def copy_lines(cell_name, cell, start, ports, vdd, enable):
              f"vvpwr_{suffix} {net['VPWR']} 0 {vdd}",
              f"vvpb_{suffix} {net['VPB']} 0 {vdd}",
              f"vi{pin.lower()}_{suffix} {net[pin]} 0 {vdd if asserted else 0.0}",
-             f"vi{SWEPT.lower()}_{suffix} {net[SWEPT]} 0 pwl(0 {first} {HOLD_S} {first} {rise} {last} "
+             f"vi{swept.lower()}_{suffix} {net[swept]} 0 pwl(0 {first} {HOLD_S} {first} {rise} {last} "
              f"{rise + RAMP_S} {first})"]
     if cell.input_supply:
         lines.append(f"vv{cell.input_supply.lower()}_{suffix} {net[cell.input_supply]} 0 0")
@@ -90,12 +99,16 @@ def copy_lines(cell_name, cell, start, ports, vdd, enable):
     if start.pair_high is not None:
         high, low = cell.pair if start.pair_high else cell.pair[::-1]
         lines.append(f".ic v(x{suffix}.{high})={vdd} v(x{suffix}.{low})=0")
+    # one node a line, so that ngspice names each node it ignores
+    if start.stored is not None:
+        for node, level in cell.latch.nodes(start.stored).items():
+            lines.append(f".ic v(x{suffix}.{node})={vdd if level else 0}")
     return lines
 
 
 def vectors(cell, start):
     """Saved vector of each role in one copy."""
-    found = {"a": f"v({SWEPT.lower()}_{start.name})", "x": f"v({OUTPUT.lower()}_{start.name})",
+    found = {"a": f"v({start.swept.lower()}_{start.name})", "x": f"v({cell.output.lower()}_{start.name})",
              "vpwr": f"i(vvpwr_{start.name})", "vpb": f"i(vvpb_{start.name})"}
     found |= {node: f"v(x{start.name}.{node})" for node in cell.internal}
     return found
@@ -160,6 +173,13 @@ def check_sweep(times, a_values, a_high, vdd, step=STEP_V):
         raise BenchError(f"A moved {largest * 1e3:.2f} mV in one step, more than {step * 1e3:.0f} mV")
 
 
+def held_value(cell, start, voltages, output, vdd):
+    """The stored value a latch holds at the end of the hold; raise if it lost the one it was forced to."""
+    static.check_stored(output, start.stored, vdd, name=cell.output)
+    static.check_storage(voltages, cell.latch, start.stored, vdd)
+    return start.stored
+
+
 def held_state(cell, start, voltages, vdd, loose=()):
     """The state the pair holds at the end of the hold; raise if it holds none.
 
@@ -189,57 +209,77 @@ def held_state(cell, start, voltages, vdd, loose=()):
 @dataclass
 class Sweep:
     start:   Start
-    held:    object            # pair state after the hold; None: no pair
+    held:    object            # pair state or a latch's stored value after the hold; None: neither
     current: float             # largest VPWR + VPB over the ramps, A
-    a_at_i:  float             # A at that current, V
-    error:   float             # largest |X - clamp| over the ramps, V
-    a_at_x:  float             # A at that error, V
+    a_at_i:  float             # swept input at that current, V
+    error:   float             # largest distance of the output from its clamp or stored level over the ramps, V
+    a_at_x:  float             # swept input at that error, V
 
 
 def judge(cell, start, table, vdd, clamp, loose=()):
-    """Figures of one copy from its columns."""
+    """Figures of one copy from its columns; a latch's output is judged against its stored value."""
     names = vectors(cell, start)
     times = table["time"]
     check_sweep(times, table[names["a"]], start.a_high, vdd)
     end = max(k for k, time in enumerate(times) if time <= HOLD_S)
-    held = held_state(cell, start, {node: table[names[node]][end] for node in cell.internal}, vdd, loose)
+    voltages = {node: table[names[node]][end] for node in cell.internal}
+    if start.stored is not None:
+        held = held_value(cell, start, voltages, table[names["x"]][end], vdd)
+        level = start.stored
+    else:
+        held = held_state(cell, start, voltages, vdd, loose)
+        level = clamp
 
     # the stored state settles during the hold and is not judged there
     ramp = range(end, len(times))
     drawn = [-(table[names["vpwr"]][k] + table[names["vpb"]][k]) for k in ramp]
-    errors = [abs(table[names["x"]][k] - clamp * vdd) for k in ramp]
+    errors = [abs(table[names["x"]][k] - level * vdd) for k in ramp]
     worst_i = max(range(len(drawn)), key=drawn.__getitem__)
     worst_x = max(range(len(errors)), key=errors.__getitem__)
     a_values = table[names["a"]]
     return Sweep(start, held, drawn[worst_i], a_values[end + worst_i], errors[worst_x], a_values[end + worst_x])
 
 
+def swept_input(cell_name, cell, enable):
+    """The input the bench sweeps: a latch's data, else the one input beside the enable."""
+    others = [name for name in cell.inputs if name != enable[0]]
+    if enable[0] not in cell.inputs or len(others) != 1:
+        raise BenchError(f"{cell_name}: inputs {cell.inputs}, the bench drives the enable {enable[0]} and one "
+                         f"other input only")
+    if cell.latch is not None and (cell.latch.data, cell.latch.enable) != (others[0], enable[0]):
+        raise BenchError(f"{cell_name}: the latch's data and enable are {cell.latch.data} and {cell.latch.enable}, "
+                         f"the bench drives {others[0]} and {enable[0]}")
+    return others[0]
+
+
 def run(cell_name, out, header_path, netlist, vdd, temp=None, pair_states=(True, False), cell=None, clamp=None,
         loose=None, enable=None):
-    """Sweeps of a clamp of CLAMPS, or of a cell, clamp level, loose nodes and enable given by the caller."""
-    if cell is None or clamp is None:
-        if cell_name not in CLAMPS or cell_name not in static.CELLS:
-            raise BenchError(f"{cell_name}: no clamp level is defined for this cell")
-        cell, clamp = static.CELLS[cell_name], CLAMPS[cell_name]
+    """Sweeps of a clamp or latch of the library, or of a cell given by the caller (a latch needs no clamp)."""
+    given = cell is not None and (clamp is not None or cell.latch is not None)
+    if not given:
+        cell, clamp = static.CELLS.get(cell_name), CLAMPS.get(cell_name)
+    if cell is None or (clamp is None and cell.latch is None):
+        raise BenchError(f"{cell_name}: no clamp level is defined for this cell")
     if loose is None:
         loose = FLOAT_NODES.get(cell_name, ())
     if enable is None:
         if cell_name not in ENABLES:
             raise BenchError(f"{cell_name}: no enable is defined for this cell")
         enable = ENABLES[cell_name]
-    if set(cell.inputs) != {SWEPT, enable[0]}:
-        raise BenchError(f"{cell_name}: inputs {cell.inputs}, the bench drives {SWEPT} and {enable[0]} only")
+    swept = swept_input(cell_name, cell, enable)
     header = static.read_header(header_path, temp)
     if abs(header.gmin - static.GMIN) > static.GMIN * 1e-6:
         raise BenchError(f"{header.path}: gmin is {header.gmin:g}, the floating current needs {static.GMIN:g}")
     ports = static.subckt_ports(netlist, cell_name)
-    needed = set(static.SUPPLIES) | set(cell.inputs) | {OUTPUT} | ({cell.input_supply} if cell.input_supply else set())
+    needed = set(static.SUPPLIES) | set(cell.inputs) | {cell.output}
+    needed |= {cell.input_supply} if cell.input_supply else set()
     if not needed <= set(ports):
         raise BenchError(f"{netlist}: {cell_name} lacks ports {sorted(needed - set(ports))}")
 
-    chosen = starts(cell, pair_states)
+    chosen = starts(cell, pair_states, swept)
     text, shown = sweep_deck(cell_name, cell, chosen, header, netlist, ports, vdd, enable)
-    static.run_ngspice(text, out, "floating")
+    log = static.run_ngspice(text, out, "floating")
+    static.check_forced(log, f"{out}/floating.log")
     table = read_table(Path(out) / "floating.txt", shown)
     return header, [judge(cell, start, table, vdd, clamp, loose) for start in chosen]
 
@@ -252,6 +292,12 @@ def greatest(sweeps, part):
 
 def state_name(high):
     return "none" if high is None else "set" if high else "reset"
+
+
+def held_name(sweep):
+    if sweep.start.stored is not None:
+        return "high" if sweep.held else "low"
+    return state_name(sweep.held)
 
 
 def main(argv=None):
@@ -275,17 +321,18 @@ def main(argv=None):
     # sweeps, then figures
     pin, asserted = ENABLES[args.cell]
     level = "high" if asserted else "low"
+    swept, output = sweeps[0].start.swept, static.CELLS[args.cell].output
     print(f"floating bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, {pin} {level}, input domain at "
-          f"0 V, A in steps of at most {STEP_V * 1e3:.0f} mV, options {header.options}")
+          f"0 V, {swept} in steps of at most {STEP_V * 1e3:.0f} mV, options {header.options}")
     for sweep in sweeps:
-        print(f"sweep {sweep.start.label():24s} held {state_name(sweep.held):5s}  VPWR+VPB {sweep.current * 1e12:12.3f} pA "
-              f"at A {sweep.a_at_i:.3f} V  X error {sweep.error:.4f} V at A {sweep.a_at_x:.3f} V")
+        print(f"sweep {sweep.start.label():24s} held {held_name(sweep):5s}  VPWR+VPB {sweep.current * 1e12:12.3f} pA "
+              f"at {swept} {sweep.a_at_i:.3f} V  {output} error {sweep.error:.4f} V at {swept} {sweep.a_at_x:.3f} V")
     worst_i = greatest(sweeps, "current")
     worst_x = greatest(sweeps, "error")
     print(f"i_max_pa = {worst_i.current * 1e12:.4f}")
-    print(f"  i_max_pa is taken in sweep {worst_i.start.label()} at A {worst_i.a_at_i:.3f} V")
+    print(f"  i_max_pa is taken in sweep {worst_i.start.label()} at {swept} {worst_i.a_at_i:.3f} V")
     print(f"x_error_v = {worst_x.error:.4f}")
-    print(f"  x_error_v is taken in sweep {worst_x.start.label()} at A {worst_x.a_at_x:.3f} V")
+    print(f"  x_error_v is taken in sweep {worst_x.start.label()} at {swept} {worst_x.a_at_x:.3f} V")
     return 0
 
 

@@ -27,6 +27,7 @@ ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simul
                         r"Timestep too small|no such command|Unable to open|is not a valid .* line|"
                         r"^Undefined parameter|Too (few|many) parameters for subcircuit", re.I | re.M)
 PRINTED    = re.compile(r"^\s*([\w().#:+-]+)\s*=\s*([-+0-9.eE]+)\s*$")
+IGNORED    = re.compile(r"non-existent node|(nodeset|\bic\b).*\bignored\b", re.I)
 
 
 class BenchError(RuntimeError):
@@ -54,11 +55,25 @@ class Cell:
     off_levels:   dict = field(default_factory=dict)
     # False where the enable does not reach the pair, which then keeps either state
     enable_sets:  bool = True
+    output:       str = "X"
+    # a latch's storage nodes (record.Latch), and the stored values of each holding input vector
+    latch:        object = None
+    stored:       dict = field(default_factory=dict)
 
     def __post_init__(self):
         unknown = {node for nodes in self.undriven.values() for node in nodes} - set(self.internal)
         if unknown:
             raise BenchError(f"undriven nodes {sorted(unknown)} are not internal nodes of the cell")
+        if self.latch is not None:
+            storage = set(self.latch.follows) | set(self.latch.inverts)
+            if not storage or not storage <= set(self.internal):
+                raise BenchError(f"storage nodes {sorted(storage - set(self.internal))} are not internal nodes "
+                                 f"of the cell")
+            for name in (self.latch.data, self.latch.enable):
+                if name not in self.inputs:
+                    raise BenchError(f"the latch's {name} is not an input of the cell")
+        elif self.stored:
+            raise BenchError("stored values are given for a cell without a latch")
 
     def from_input_supply(self, name):
         return bool(self.input_supply) and (self.input_domain is None or name in self.input_domain)
@@ -73,13 +88,18 @@ def from_record(found):
     off_levels = {}
     for state in held:
         off_levels |= {name: level for name, level in state.levels.items() if name not in domain}
+    stored = {}
+    for state in on:
+        if state.stored is not None:
+            vector = tuple(state.levels[name] for name in found.inputs)
+            stored[vector] = stored.get(vector, ()) + (state.stored,)
     return Cell(inputs=found.inputs, input_supply=found.input_supply, pair=found.pair, internal=found.internal,
                 pair_high={tuple(state.levels[name] for name in found.inputs): state.pair
                            for state in on if state.pair is not None},
                 undriven={tuple(state.levels[name] for name in found.inputs): state.undriven
                           for state in on if state.undriven},
                 input_domain=domain if found.input_supply and domain != found.inputs else None,
-                off_levels=off_levels)
+                off_levels=off_levels, output=found.output, latch=found.latch, stored=stored)
 
 
 CELLS = {name: from_record(found) for name, found in record.library().items()}
@@ -93,23 +113,43 @@ class State:
     levels:    dict             # input name: 0 or 1
     domain_on: bool
     pair_high: object = None    # True: first node of the pair high; None: no pair
+    stored:    object = None    # a holding latch's output, 0 or 1; None: not held
 
     def label(self):
         inputs = " ".join(f"{name}_{'high' if level else 'low'}" for name, level in self.levels.items())
         domain = "domain_on" if self.domain_on else "domain_off"
         pair = "" if self.pair_high is None else f" pair_{'set' if self.pair_high else 'reset'}"
-        return f"{inputs} {domain}{pair}"
+        stored = "" if self.stored is None else f" stored_{'high' if self.stored else 'low'}"
+        return f"{inputs} {domain}{pair}{stored}"
+
+
+def holds(cell, named):
+    """True where a latch holds its output at these input levels."""
+    return cell.latch is not None and named[cell.latch.enable] != cell.latch.transparent
 
 
 def states(cell):
-    """Every input state; a cell with an input supply adds its off states from both pair states."""
+    """Every input state, and a holding latch's once per stored value; an input supply adds the off states."""
     found = []
+    unknown = set(cell.stored) - set(itertools.product((0, 1), repeat=len(cell.inputs)))
+    if unknown:
+        raise BenchError(f"stored values are given for input levels {sorted(unknown)} of {len(cell.inputs)} inputs")
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         named = dict(zip(cell.inputs, levels))
         pair_high = cell.pair_high.get(levels) if cell.pair else None
         if cell.pair and pair_high is None:
             raise BenchError(f"no pair state is given for inputs {named}")
-        found.append(State(f"s{len(found)}", named, True, pair_high))
+        if not holds(cell, named):
+            if levels in cell.stored:
+                raise BenchError(f"a stored value is given for inputs {named}, where the latch does not hold")
+            found.append(State(f"s{len(found)}", named, True, pair_high))
+            continue
+        values = cell.stored.get(levels, ())
+        if sorted(values) != [0, 1]:
+            raise BenchError(f"the latch holds at inputs {named}, and the stored values given are {list(values)}, "
+                             f"not 0 and 1 once each")
+        for value in values:
+            found.append(State(f"s{len(found)}", named, True, pair_high, value))
     if cell.input_supply:
         # with the input domain off its inputs sit at 0 V and the pair keeps
         # either state, unless an enable sets it
@@ -251,6 +291,32 @@ def check_set_side(voltages, pair, pair_high, vdd, share=RAIL_SHARE):
                              f"was set to")
 
 
+def check_stored(volts, stored, vdd, share=RAIL_SHARE, name="Q"):
+    """Raise unless the output sits within share x vdd of the level of its stored value."""
+    want = vdd if stored else 0.0
+    if abs(volts - want) > share * vdd:
+        raise BenchError(f"{name} at {volts:.4f} V is more than {share:.0%} of {vdd:g} V from the stored value "
+                         f"{stored} ({want:g} V); the forced start did not hold")
+
+
+def check_storage(voltages, latch, stored, vdd, share=RAIL_SHARE):
+    """Raise unless each storage node sits within share x vdd of its level for the stored value."""
+    for node, level in latch.nodes(stored).items():
+        want = vdd if level else 0.0
+        if node not in voltages:
+            raise BenchError(f"storage node {node} was not read")
+        if abs(voltages[node] - want) > share * vdd:
+            raise BenchError(f"storage node {node} at {voltages[node]:.4f} V is not at {want:g} V, its level for "
+                             f"the stored value {stored}")
+
+
+def check_forced(log, where):
+    """Raise if ngspice reports that it ignored a node set or an initial condition."""
+    for line in log.splitlines():
+        if IGNORED.search(line):
+            raise BenchError(f"{where}: ngspice ignored a forced node: '{line.strip()[:160]}'")
+
+
 def check_pair(voltages, pair, pair_high, vdd, share=SPLIT_SHARE):
     """Raise unless the pair holds the state it was set to, its nodes share x vdd apart."""
     first, second = (voltages[node] for node in pair)
@@ -284,7 +350,15 @@ def state_lines(cell_name, cell, state, ports, vdd, vin, nodeset=True):
         first, second = cell.pair
         lines.append(f".nodeset v(x{suffix}.{first})={vdd if state.pair_high else 0.0} "
                      f"v(x{suffix}.{second})={0.0 if state.pair_high else vdd}")
+    # one node a line, so that ngspice names each node it ignores
+    if nodeset and state.stored is not None:
+        for node, level in cell.latch.nodes(state.stored).items():
+            lines.append(f".nodeset v(x{suffix}.{node})={vdd if level else 0.0}")
     return lines
+
+
+def output_vector(cell, state):
+    return f"v({cell.output}_{state.name})"
 
 
 def sources(cell, state):
@@ -305,6 +379,8 @@ def states_deck(cell_name, cell, chosen, header, netlist, ports, vdd, vin, nodes
         lines += state_lines(cell_name, cell, state, ports, vdd, vin, nodeset)
         shown += [f"v(x{state.name}.{node})" for node in cell.internal]
         shown += [f"i({source})" for source in sources(cell, state).values()]
+        if cell.latch is not None:
+            shown.append(output_vector(cell, state))
     lines += [".control", "op", *[f"print {item}" for item in shown], ".endc", ".end", ""]
     return "\n".join(lines), shown
 
@@ -313,13 +389,15 @@ def run_states(cell_name, cell, chosen, header, netlist, ports, vdd, vin, folder
     """Per state: node voltages and the current drawn from each source (A, out of its positive node)."""
     text, shown = states_deck(cell_name, cell, chosen, header, netlist, ports, vdd, vin, nodeset)
     log = run_ngspice(text, folder, "static")
+    check_forced(log, f"{folder}/static.log")
     values = printed_values(log, shown, f"{folder}/static.log")
     found = []
     for state in chosen:
         voltages = {node: values[f"v(x{state.name}.{node})"] for node in cell.internal}
         # ngspice gives a source's current into its positive node
         drawn = {role: -values[f"i({source})"] for role, source in sources(cell, state).items()}
-        found.append((voltages, drawn))
+        output = values[output_vector(cell, state)] if cell.latch is not None else None
+        found.append((voltages, drawn, output))
     return found
 
 
@@ -332,6 +410,7 @@ class Result:
     voltages: dict
     supply:   float            # VPWR + VPB, A
     domain:   float = 0.0      # |input supply| + |inputs|, A
+    output:   object = None    # a latch's output, V
 
 
 def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=True, cell=None):
@@ -345,6 +424,8 @@ def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=
         raise BenchError(f"{header.path}: gmin is {header.gmin:g}, the static current needs {GMIN:g}")
     ports = subckt_ports(netlist, cell_name)
     needed = set(SUPPLIES) | set(cell.inputs) | ({cell.input_supply} if cell.input_supply else set())
+    if cell.latch is not None:
+        needed.add(cell.output)
     if not needed <= set(ports):
         raise BenchError(f"{netlist}: {cell_name} lacks ports {sorted(needed - set(ports))}")
     if cell.input_supply and vin is None:
@@ -352,8 +433,8 @@ def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=
 
     results = []
     chosen = states(cell)
-    for state, (voltages, drawn) in zip(chosen, run_states(cell_name, cell, chosen, header, netlist, ports,
-                                                           vdd, vin, out, nodeset)):
+    for state, (voltages, drawn, output) in zip(chosen, run_states(cell_name, cell, chosen, header, netlist,
+                                                                   ports, vdd, vin, out, nodeset)):
         supply = drawn["vpwr"] + drawn["vpb"]
         domain = sum(abs(drawn[name]) for name in cell.inputs if cell.from_input_supply(name))
         if cell.input_supply:
@@ -368,7 +449,10 @@ def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=
                 check_pair(voltages, cell.pair, state.pair_high, vdd)
             else:
                 check_set_side(kept, cell.pair, state.pair_high, vdd)
-        results.append(Result(state, voltages, supply, domain))
+        if state.stored is not None:
+            check_stored(output, state.stored, vdd, name=cell.output)
+            check_storage(voltages, cell.latch, state.stored, vdd)
+        results.append(Result(state, voltages, supply, domain, output))
     return cell, header, results
 
 
@@ -418,6 +502,8 @@ def main(argv=None):
     print(f"static bench of {args.cell} at {header.temp:g} C, VPWR {vdd:g} V, options {header.options}")
     for result in results:
         nodes = " ".join(f"{node} {volts:.4f} V" for node, volts in result.voltages.items())
+        if result.output is not None:
+            nodes += f" {cell.output} {result.output:.4f} V"
         print(f"state {result.state.label():40s} VPWR+VPB {result.supply * 1e12:10.3f} pA  "
               f"input domain {result.domain * 1e12:10.3f} pA  {nodes}")
     for name, value, label in figures(cell, results):
