@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_benches.py  static and input-floor command benches of the cells
 # ----------------------------------------------------------------------------
+import dataclasses
 import os
 import re
 import shutil
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from sleepshift import ngspice
+from sleepshift import ngspice, record
 from sleepshift.benches import static, vpwrin_min
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -429,3 +430,172 @@ def test_off_states_of_a_plain_shifter_stay_unjudged():
     figures = {name: value for name, value, _ in static.figures(cell, results)}
     assert figures["i_max_pa"] == pytest.approx(1.8)
     assert figures["i_off_domain_pa"] == pytest.approx(5000.0)
+
+
+# ----------------------------------------------------------------------------
+# isolatch_1: states with a stored value, forced starts
+# ----------------------------------------------------------------------------
+LATCH     = "sleepshift__isolatch_1"
+LATCH_CDL = ROOT / "cells" / f"{LATCH}.cdl"
+LATCH_REC = ROOT / "cells" / f"{LATCH}.toml"
+STORED    = re.compile(r"(?m)^state (D_\w+ SLEEP_B_\w+ domain_on(?: stored_\w+)?)\s+VPWR\+VPB\s+([-0-9.]+) pA .* "
+                       r"Q ([-0-9.]+) V$")
+
+
+def patched(text, old, new):
+    """A copy of text with one planted change."""
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def latch_cell(text=None):
+    """The bench's view of isolatch_1 from its record, or from a patched copy of it."""
+    text = LATCH_REC.read_text() if text is None else text
+    return static.from_record(record.parse(text, LATCH_REC, LATCH))
+
+
+def latch_run(folder, netlist=LATCH_CDL, cell=None):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    header = write_header(folder, TT)
+    return static.run(LATCH, folder, header, netlist, TT["vdd"], temp=TT["temp"], cell=cell)
+
+
+def test_states_of_the_latch():
+    found = static.states(static.CELLS[LATCH])
+    assert [state.label() for state in found] == [
+        "D_low SLEEP_B_low domain_on stored_low", "D_low SLEEP_B_low domain_on stored_high",
+        "D_low SLEEP_B_high domain_on",
+        "D_high SLEEP_B_low domain_on stored_low", "D_high SLEEP_B_low domain_on stored_high",
+        "D_high SLEEP_B_high domain_on"]
+
+
+@pytest.mark.parametrize("stored, nodes", [(0, {"fb": 0.0, "store": 1.8}), (1, {"fb": 1.8, "store": 0.0})])
+def test_stored_state_forces_each_storage_node(stored, nodes):
+    cell = static.CELLS[LATCH]
+    state = static.State("s1", {"D": 0, "SLEEP_B": 0}, True, None, stored)
+    ports = ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    lines = static.state_lines(LATCH, cell, state, ports, 1.8, None)
+    assert [line for line in lines if line.startswith(".nodeset")] == [
+        f".nodeset v(xs1.{node})={level}" for node, level in nodes.items()]
+    assert "visleep_b_s1 SLEEP_B_s1 0 0.0" in lines
+    transparent = static.State("s2", {"D": 0, "SLEEP_B": 1}, True)
+    assert not [line for line in static.state_lines(LATCH, cell, transparent, ports, 1.8, None)
+                if line.startswith(".nodeset")]
+
+
+def test_stored_output_just_inside_and_outside():
+    static.check_stored(0.179, 0, 1.8)
+    static.check_stored(1.621, 1, 1.8)
+    for volts, stored in ((0.181, 0), (1.619, 1), (1.8, 0), (0.0, 1)):
+        with pytest.raises(static.BenchError, match="did not hold"):
+            static.check_stored(volts, stored, 1.8)
+
+
+def test_storage_nodes_must_sit_at_their_levels():
+    latch = static.CELLS[LATCH].latch
+    static.check_storage({"fb": 1.79, "store": 0.01, "sleep": 1.8}, latch, 1, 1.8)
+    with pytest.raises(static.BenchError, match="storage node fb"):
+        static.check_storage({"fb": 0.01, "store": 0.01}, latch, 1, 1.8)
+    with pytest.raises(static.BenchError, match="storage node store"):
+        static.check_storage({"fb": 0.0, "store": 1.61}, latch, 0, 1.8)
+    with pytest.raises(static.BenchError, match="not read"):
+        static.check_storage({"fb": 0.0}, latch, 0, 1.8)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\", stored = 0 },",
+     "{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\", stored = \"low\" },", "stored"),
+    ("{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\", stored = 0 },",
+     "{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\", stored = 2 },", "stored"),
+    ("{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\", stored = 0 },",
+     "{ levels = { D = 0, SLEEP_B = 0 }, domain = \"on\" },", "stored"),
+    ("{ levels = { D = 0, SLEEP_B = 1 }, domain = \"on\" },",
+     "{ levels = { D = 0, SLEEP_B = 1 }, domain = \"on\", stored = 1 },", "stored"),
+    ("{ levels = { D = 1, SLEEP_B = 0 }, domain = \"on\", stored = 1 },",
+     "{ levels = { D = 1, SLEEP_B = 0 }, domain = \"on\", stored = 0 },", "twice"),
+])
+def test_garbled_record_state_is_refused(old, new, message):
+    with pytest.raises(record.RecordError, match=message):
+        latch_cell(patched(LATCH_REC.read_text(), old, new))
+
+
+@pytest.mark.parametrize("stored, message", [
+    ({(0, 0): (0, 1), (1, 0): (0,)}, "not 0 and 1 once each"),
+    ({(0, 0): (0, 1), (1, 0): (1, 1)}, "not 0 and 1 once each"),
+    ({(0, 0): (0, 1), (1, 0): (0, 1), (0, 1): (0,)}, "does not hold"),
+    ({(0, 0): (0, 1), (1, 0): (0, 1), (0, 0, 1): (0, 1)}, "of 2 inputs"),
+])
+def test_garbled_stored_values_stop_the_bench(stored, message):
+    cell = dataclasses.replace(static.CELLS[LATCH], stored=stored)
+    with pytest.raises(static.BenchError, match=message):
+        static.states(cell)
+
+
+def test_storage_nodes_must_be_probed():
+    with pytest.raises(static.BenchError, match="storage nodes"):
+        dataclasses.replace(static.CELLS[LATCH], internal=("fb", "sleep"))
+    with pytest.raises(static.BenchError, match="without a latch"):
+        static.Cell(inputs=("A",), stored={(0,): (0, 1)})
+
+
+@pytest.mark.parametrize("worst", [0, 1, 3, 4])
+def test_latch_worst_state_in_both_orders(worst):
+    cell = static.CELLS[LATCH]
+    found = static.states(cell)
+    results = [static.Result(state, {}, (5.0 if k == worst else 1.0 + 0.1 * k) * 1e-12)
+               for k, state in enumerate(found)]
+    for order in (results, results[::-1]):
+        figures = {name: (value, label) for name, value, label in static.figures(cell, order)}
+        assert figures["i_max_pa"] == pytest.approx((5.0, found[worst].label()))
+
+
+def test_ngspice_names_an_ignored_node_set(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = "* ignored node set\nr1 a 0 1k\nv1 a 0 1\n.nodeset v(b)=1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    log = static.run_ngspice(deck, tmp_path, "ignored")
+    with pytest.raises(static.BenchError, match="ignored a forced node"):
+        static.check_forced(log, "ignored.log")
+    static.check_forced(log.replace("ignored", "used").replace("non-existent", "existing"), "clean.log")
+
+
+@pytest.fixture(scope="module")
+def latch_bench(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("latch_static")
+    header = write_header(folder, TT)
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD=str(TT["vdd"]),
+                       SIGNOFF_TEMP=str(TT["temp"]), SIGNOFF_SEED="", SIGNOFF_DIR=str(folder),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(LATCH_CDL), OMP_NUM_THREADS="1")
+    return subprocess.run([PYTHON, "-m", "sleepshift.benches.static", LATCH], cwd=ROOT, capture_output=True,
+                          text=True, timeout=600, env=environment)
+
+
+def test_latch_holds_each_stored_value_on_the_schematic(latch_bench):
+    assert latch_bench.returncode == 0, latch_bench.stdout + latch_bench.stderr
+    rows = {label: (float(current), float(q)) for label, current, q in STORED.findall(latch_bench.stdout)}
+    assert sorted(rows) == sorted(state.label() for state in static.states(static.CELLS[LATCH]))
+    for label, (_, q) in rows.items():
+        high = "stored_high" in label or ("SLEEP_B_high" in label and "D_high" in label)
+        assert q == pytest.approx(1.8 if high else 0.0, abs=0.01), label
+    found = figures(latch_bench.stdout)
+    assert sorted(found) == ["i_max_pa"]
+    assert found["i_max_pa"] == pytest.approx(max(current for current, _ in rows.values()), abs=1e-3)
+
+
+def test_wrong_start_stops_the_latch_bench(tmp_path):
+    # the record names fb and store the wrong way round
+    text = patched(LATCH_REC.read_text(), 'follows     = ["fb"]\ninverts     = ["store"]',
+                   'follows     = ["store"]\ninverts     = ["fb"]')
+    with pytest.raises(static.BenchError, match="did not hold"):
+        latch_run(tmp_path, cell=latch_cell(text))
+
+
+def test_latch_that_does_not_hold_stops_the_bench(tmp_path):
+    # the feedback clocked inverter is kept off, so nothing holds store while SLEEP_B is low
+    text = patched(LATCH_CDL.read_text(), "XMN6 store sleep hd VNB", "XMN6 store VGND hd VNB")
+    text = patched(text, "XMP6 store SLEEP_B hu VPB", "XMP6 store VPWR hu VPB")
+    netlist = tmp_path / "open_loop.cdl"
+    netlist.write_text(text)
+    with pytest.raises(static.BenchError, match="did not hold"):
+        latch_run(tmp_path / "run", netlist)

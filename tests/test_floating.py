@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from sleepshift import record
 from sleepshift.benches import floating, static
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -276,3 +277,125 @@ def test_clamp_bench_at_tt(tmp_path):
     assert sorted(found) == ["i_max_pa", "x_error_v"]
     assert 0 < found["i_max_pa"] < 19.8 and 0 <= found["x_error_v"] < 0.05
     assert len(re.findall(r"(?m)^sweep A_(up_down|down_up) ", result.stdout)) == 2
+
+
+# ----------------------------------------------------------------------------
+# isolatch_1: D swept with SLEEP_B low from both stored values
+# ----------------------------------------------------------------------------
+LATCH     = "sleepshift__isolatch_1"
+LATCH_CDL = ROOT / "cells" / f"{LATCH}.cdl"
+LATCH_REC = ROOT / "cells" / f"{LATCH}.toml"
+LATCH_PORTS = ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def patched(text, old, new):
+    """A copy of text with one planted change."""
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def latch_run(folder, netlist=LATCH_CDL, cell=None):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = write_header(folder, TT)
+    return floating.run(LATCH, folder, header, netlist, TT["vdd"], TT["temp"], cell=cell)
+
+
+def test_starts_of_the_latch():
+    found = floating.starts(static.CELLS[LATCH], swept="D")
+    assert [start.label() for start in found] == ["D_up_down stored_low", "D_up_down stored_high",
+                                                  "D_down_up stored_low", "D_down_up stored_high"]
+    assert floating.CLAMPS[LATCH] is None and floating.ENABLES[LATCH] == ("SLEEP_B", 0)
+
+
+def test_latch_sweeps_d_with_sleep_b_low_from_its_stored_value():
+    cell = static.CELLS[LATCH]
+    start = floating.Start("s1", True, None, 1, "D")
+    lines = floating.copy_lines(LATCH, cell, start, LATCH_PORTS, 1.8, floating.ENABLES[LATCH])
+    assert "visleep_b_s1 SLEEP_B_s1 0 0.0" in lines
+    assert "vid_s1 D_s1 0 pwl(0 1.8 0.2 1.8 1.2 0.0 2.2 1.8)" in lines
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(xs1.fb)=1.8", ".ic v(xs1.store)=0"]
+    assert floating.vectors(cell, start)["x"] == "v(q_s1)" and floating.vectors(cell, start)["a"] == "v(d_s1)"
+
+
+def test_latch_inputs_must_be_its_data_and_enable():
+    cell = static.CELLS[LATCH]
+    assert floating.swept_input(LATCH, cell, ("SLEEP_B", 0)) == "D"
+    with pytest.raises(static.BenchError, match="data and enable"):
+        floating.swept_input(LATCH, cell, ("D", 0))
+    with pytest.raises(static.BenchError, match="one other input"):
+        floating.swept_input(LATCH, cell, ("SLEEP", 1))
+
+
+def latch_table(cell, start, q_values):
+    names = floating.vectors(cell, start)
+    times, d_values = sweep_path(1.8, start.a_high)
+    count = len(times)
+    levels = {node: level * 1.8 for node, level in cell.latch.nodes(start.stored).items()}
+    table = {"time": times, names["a"]: d_values, names["vpwr"]: [-1e-12] * count, names["vpb"]: [0.0] * count,
+             names["x"]: q_values(count)}
+    table |= {names[node]: [levels.get(node, 1.8)] * count for node in cell.internal}
+    return table
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_latch_error_is_taken_from_the_stored_level(stored):
+    cell = static.CELLS[LATCH]
+    start = floating.Start("s0", False, None, stored, "D")
+
+    def moved(count):
+        values = [stored * 1.8] * count
+        values[300] += -0.03 if stored else 0.03
+        return values
+
+    sweep = floating.judge(cell, start, latch_table(cell, start, moved), 1.8, None)
+    assert sweep.held == stored
+    assert sweep.error == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_latch_that_lost_its_value_in_the_hold_fails(stored):
+    cell = static.CELLS[LATCH]
+    start = floating.Start("s0", False, None, stored, "D")
+    with pytest.raises(static.BenchError, match="did not hold"):
+        floating.judge(cell, start, latch_table(cell, start, lambda count: [(1 - stored) * 1.8] * count), 1.8, None)
+
+
+def test_latch_greatest_in_both_orders():
+    low = floating.Sweep(floating.Start("s0", False, None, 0, "D"), 0, 1.4e-12, 0.3, 0.02, 1.8)
+    high = floating.Sweep(floating.Start("s1", False, None, 1, "D"), 1, 1.9e-12, 0.1, 0.01, 0.0)
+    for order in ([low, high], [high, low]):
+        assert floating.greatest(order, "current") is high
+        assert floating.greatest(order, "error") is low
+
+
+def test_latch_bench_on_the_schematic(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = bench(LATCH, tmp_path, LATCH_CDL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = re.findall(r"(?m)^sweep (D_\w+ stored_\w+)\s+held (\w+)\s", result.stdout)
+    assert [(label.split()[1], held) for label, held in rows] == [
+        ("stored_low", "low"), ("stored_high", "high"), ("stored_low", "low"), ("stored_high", "high")]
+    found = figures(result.stdout)
+    assert sorted(found) == ["i_max_pa", "x_error_v"]
+    assert 0 < found["i_max_pa"] < 35.6 and 0 <= found["x_error_v"] < 0.05
+
+
+def test_wrong_start_stops_the_latch_sweep(tmp_path):
+    # the record names fb and store the wrong way round
+    text = patched(LATCH_REC.read_text(), 'follows     = ["fb"]\ninverts     = ["store"]',
+                   'follows     = ["store"]\ninverts     = ["fb"]')
+    cell = static.from_record(record.parse(text, LATCH_REC, LATCH))
+    with pytest.raises(static.BenchError, match="did not hold"):
+        latch_run(tmp_path, cell=cell)
+
+
+def test_latch_that_does_not_hold_stops_the_sweep(tmp_path):
+    # the feedback clocked inverter is kept off, so nothing holds store while SLEEP_B is low
+    text = patched(LATCH_CDL.read_text(), "XMN6 store sleep hd VNB", "XMN6 store VGND hd VNB")
+    text = patched(text, "XMP6 store SLEEP_B hu VPB", "XMP6 store VPWR hu VPB")
+    netlist = tmp_path / "open_loop.cdl"
+    netlist.write_text(text)
+    with pytest.raises(static.BenchError, match="did not hold"):
+        latch_run(tmp_path / "run", netlist)

@@ -307,7 +307,7 @@ def check_storage(voltages, latch, stored, vdd, share=RAIL_SHARE):
             raise BenchError(f"storage node {node} was not read")
         if abs(voltages[node] - want) > share * vdd:
             raise BenchError(f"storage node {node} at {voltages[node]:.4f} V is not at {want:g} V, its level for "
-                             f"the stored value {stored}")
+                             f"the stored value {stored}; the forced start did not hold")
 
 
 def check_forced(log, where):
@@ -439,6 +439,10 @@ def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=
         domain = sum(abs(drawn[name]) for name in cell.inputs if cell.from_input_supply(name))
         if cell.input_supply:
             domain += abs(drawn[cell.input_supply])
+        # the held value first, so that a latch which lost it is named as such
+        if state.stored is not None:
+            check_stored(output, state.stored, vdd, name=cell.output)
+            check_storage(voltages, cell.latch, state.stored, vdd)
         # an off state drifts from the rails but must keep its pair apart
         if state.domain_on:
             check_rails(driven(cell, state, voltages), vdd)
@@ -449,9 +453,6 @@ def run(cell_name, out, header_path, netlist, vdd, vin=None, temp=None, nodeset=
                 check_pair(voltages, cell.pair, state.pair_high, vdd)
             else:
                 check_set_side(kept, cell.pair, state.pair_high, vdd)
-        if state.stored is not None:
-            check_stored(output, state.stored, vdd, name=cell.output)
-            check_storage(voltages, cell.latch, state.stored, vdd)
         results.append(Result(state, voltages, supply, domain, output))
     return cell, header, results
 
