@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_compare.py  comparison with the kit: picks, rows, wrappers, failures
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 import shutil
 from pathlib import Path
 
 import pytest
 
+from sleepshift import record
 from sleepshift.benches import static, vpwrin_min
 from sleepshift.char import corners as corner_data
 from sleepshift.char import sim
@@ -369,3 +371,161 @@ def test_first_failure_stops_the_run():
     with pytest.raises(compare.CompareError):
         compare.run_jobs(jobs, workers=1)
     assert not ran
+
+
+# ----------------------------------------------------------------------------
+# isolatch_1 beside the kit latch
+# ----------------------------------------------------------------------------
+LATCH = "sleepshift__isolatch_1"
+
+
+def test_kit_latch_is_set_on_its_own_storage_nodes():
+    pair = PAIRS[LATCH]
+    assert pair.latch and pair.floats and pair.clamp is None and not pair.shifter
+    assert (pair.kit.latch.follows, pair.kit.latch.inverts) == (("x1.a_629_21",), ("x1.a_476_47",))
+    assert [state.label() for state in static.states(pair.kit)] == \
+        [state.label() for state in static.states(static.CELLS[LATCH])]
+    assert not PAIRS["sleepshift__lsup_1"].floats and PAIRS["sleepshift__iso0p_1"].floats
+
+
+def test_unknown_kit_latch_fails():
+    found = dataclasses.replace(record.get(LATCH), kit=("sky130_fd_sc_hd__nokit_1",))
+    with pytest.raises(kit.KitError, match="storage nodes"):
+        kit.clamp_pair(found)
+
+
+def test_latch_wrapper_needs_the_storage_nodes():
+    text = kit.wrapper_text(PAIRS[LATCH], {"sky130_fd_sc_hd__lpflow_inputisolatch_1": CASES / "kit_latch.spice"})
+    assert "x1 D SLEEP_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__lpflow_inputisolatch_1" in text.splitlines()
+    with pytest.raises(kit.KitError, match="no node"):
+        kit.wrapper_text(PAIRS[LATCH], {"sky130_fd_sc_hd__lpflow_inputisolatch_1": CASES / "kit_latch_renamed.spice"})
+
+
+@pytest.mark.parametrize("ours,theirs,worst_ours,worst_kit", [
+    ([1.4, 1.9, 2.0, 1.4, 1.9, 1.4], [4.5, 4.0, 4.5, 4.6, 4.0, 4.0], 2.0, 4.6),
+    ([1.4, 2.6, 2.0, 1.4, 1.9, 1.4], [4.5, 4.0, 4.5, 4.0, 4.0, 4.7], 2.6, 4.7),
+])
+def test_latch_static_rows_take_the_greatest_state(ours, theirs, worst_ours, worst_kit):
+    pair = PAIRS[LATCH]
+    for ours_order, kit_order in ((ours, theirs), (ours[::-1], theirs[::-1])):
+        rows = compare.static_rows(pair, "tt_25C", static_side(static.CELLS[LATCH], ours_order),
+                                   static_side(pair.kit, kit_order), RUN)
+        for figure in ("static_max_pa", "static_on_max_pa"):
+            assert (row(rows, figure).ours, row(rows, figure).kit) == pytest.approx((worst_ours, worst_kit))
+
+
+def test_latch_states_are_named_by_the_stored_value():
+    pair = PAIRS[LATCH]
+    ours = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    rows = compare.static_rows(pair, "tt_25C", static_side(static.CELLS[LATCH], ours),
+                               static_side(pair.kit, [10 * value for value in ours]), RUN)
+    held = row(rows, "static_pa", "tt_25C D_high SLEEP_B_low domain_on stored_high")
+    assert (held.ours, held.kit) == pytest.approx((5.0, 50.0))
+    assert row(rows, "static_pa", "tt_25C D_low SLEEP_B_low domain_on stored_low").ours == pytest.approx(1.0)
+    assert row(rows, "static_pa", "tt_25C D_low SLEEP_B_high domain_on").ours == pytest.approx(3.0)
+    assert len([item for item in rows if item.figure == "static_pa"]) == 6
+
+
+def test_latch_arc_runs_with_the_latch_transparent():
+    arcs = compare.pair_arcs(PAIRS[LATCH])
+    assert [(arc.pin, arc.output, arc.sense, arc.sides) for arc in arcs] == [
+        ("D", "Q", "positive_unate", [{"SLEEP_B": 1}])]
+    assert compare.arc_states(arcs) == [{"SLEEP_B": 1, "D": 0}, {"SLEEP_B": 1, "D": 1}]
+    assert compare.data_pin(PAIRS[LATCH]) == "D" and compare.data_pin(PAIRS["sleepshift__iso0p_1"]) == "A"
+    clamp = compare.pair_arcs(PAIRS["sleepshift__iso0p_1"])
+    assert [arc.pin for arc in clamp] == ["A", "SLEEP"]
+
+
+def test_deck_ports_put_the_output_on_x():
+    assert compare.deck_ports(["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"], "Q") == \
+        ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert compare.deck_ports(list(kit.CLAMP_PORTS), "X") == list(kit.CLAMP_PORTS)
+    with pytest.raises(compare.CompareError, match="no output port"):
+        compare.deck_ports(["D", "SLEEP_B", "VGND"], "Q")
+    with pytest.raises(compare.CompareError, match="both"):
+        compare.deck_ports(["D", "X", "Q"], "Q")
+
+
+def test_latch_pair_plans_floating_sweeps_and_d_arcs(tmp_path):
+    pair = PAIRS[LATCH]
+    netlists = {(side, use): {pair.ours: tmp_path / "ours.spice", pair.wrapper: tmp_path / "kit.spice"}
+                for side in ("ours", "kit") for use in ("dc", "tran")}
+    chosen = compare.conditions()
+    jobs = compare.plan([pair], netlists, tmp_path, "gmin=1e-15", chosen)
+    kinds = {}
+    for item in jobs:
+        kinds.setdefault(item.kind, []).append(item)
+    assert len(kinds["floating"]) == 2 * len(chosen["floating"])
+    assert len(kinds["static"]) == 2 * len(chosen["static"])
+    assert {item.pin for item in kinds["arc"]} == {"D"} and len(kinds["arc"]) == 2 * len(chosen["arcs"])
+    assert "floor" not in kinds
+
+
+@pytest.fixture
+def latch_wrapped(tmp_path):
+    netlists = {"sky130_fd_sc_hd__lpflow_inputisolatch_1": CASES / "kit_latch.spice"}
+    paths = kit.write_wrappers(tmp_path / "wrappers", netlists, [PAIRS[LATCH]])
+    header = compare.header_file(tmp_path / "headers", SS, "gmin=1e-15")
+    return tmp_path, paths, header
+
+
+@pytest.mark.parametrize("table", [None, "time v(d_s0)\n0 0\n", "garbled\n"])
+def test_latch_floating_job_without_its_sweep_fails(latch_wrapped, monkeypatch, table):
+    folder, paths, header = latch_wrapped
+    pair = PAIRS[LATCH]
+
+    def fake(text, out, name, *args, **kwargs):
+        if table is not None:
+            (Path(out) / "floating.txt").write_text(table)
+        return ""
+
+    (folder / "floating").mkdir()
+    monkeypatch.setattr(static, "run_ngspice", fake)
+    action = compare.floating_action(pair.wrapper, pair.kit, None, (), ("SLEEP_B", 0), folder / "floating", header,
+                                     paths[pair.wrapper], SS)
+    with pytest.raises(compare.CompareError, match="no sweep|no rows|no column"):
+        job("floating", LATCH, action)()
+
+
+@pytest.mark.parametrize("name", ["leakage_latch_one_state.txt", "leakage_garbled.txt"])
+def test_latch_leakage_job_with_a_bad_log_fails(latch_wrapped, monkeypatch, name):
+    folder, paths, header = latch_wrapped
+    pair = PAIRS[LATCH]
+    cases = CASES if name.startswith("leakage_latch") else ROOT / "tests" / "cases" / "char"
+    log = (cases / name).read_text()
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: log)
+    states = compare.arc_states(compare.pair_arcs(pair))
+    action = compare.leakage_action(pair.wrapper, pair.ours, folder / "leakage", paths[pair.wrapper], SS,
+                                    "gmin=1e-15", states)
+    with pytest.raises(compare.CompareError, match="leakage"):
+        job("leakage", LATCH, action)()
+
+
+def latch_rows(rows):
+    """Rows of isolatch_1 made from those of iso0p_1 in the committed CSV: its pins and states renamed."""
+    pair, states = PAIRS[LATCH], [state.label() for state in static.states(static.CELLS[LATCH])]
+    made = []
+    for item in rows:
+        if item.cell != "sleepshift__iso0p_1" or "pin_SLEEP" in item.condition:
+            continue
+        if item.figure == "static_pa":
+            condition = item.condition.split()[0]
+            if any(other.condition.startswith(condition + " ") for other in made):
+                continue
+            made += [dataclasses.replace(item, cell=LATCH, kit_cell=pair.kit_cell, condition=f"{condition} {state}")
+                     for state in states]
+            continue
+        made.append(dataclasses.replace(item, cell=LATCH, kit_cell=pair.kit_cell,
+                                        condition=item.condition.replace("pin_A", "pin_D")))
+    return made
+
+
+def test_document_describes_the_latch():
+    rows = report.read_csv(ROOT / "doc" / "comparison.csv")
+    rows = [item for item in rows if item.cell != LATCH] + latch_rows(rows)
+    text = " ".join(document.rst(rows, facts(), compare.conditions()).split())
+    assert "on its storage nodes a_629_21, at the level of Q, and a_476_47, at the opposite level" in text
+    assert "For isolatch_1 the delay is taken from D to Q with SLEEP_B high" in text
+    assert "isolatch_1 is swept on D with SLEEP_B low, from each stored value" in text
+    assert "capacitance of SLEEP_B were not compared" in text
+    assert "D_high SLEEP_B_low domain_on stored_high" in text

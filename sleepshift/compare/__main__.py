@@ -21,7 +21,7 @@ from sleepshift.benches import floating, static, vpwrin_min
 from sleepshift.char import __main__ as characteriser
 from sleepshift.char import corners as corner_data
 from sleepshift.char import sim
-from sleepshift.char.arcs import arcs_of, slowest
+from sleepshift.char.arcs import Arc, arcs_of, slowest
 from sleepshift.compare import document, kit
 from sleepshift.compare.report import ReportError, Row, csv_text, largest, paired
 from sleepshift.contacts import magic
@@ -30,7 +30,7 @@ from sleepshift.rules import ROOT
 # ----------------------------------------------------------------------------
 # Conditions
 # ----------------------------------------------------------------------------
-JOBS           = 3                      # ngspice processes at once
+JOBS           = 2                      # ngspice processes at once
 POINTS         = ((0, 0), (2, 2), (6, 6))
 FLOAT_TEMPS    = (-40, 25, 100)
 FLOOR_TEMPS    = (-40, 100)
@@ -110,6 +110,50 @@ def vin_of(cell, corner):
     return float(corner.params["vpwrin"]) if cell.input_supply else None
 
 
+# ----------------------------------------------------------------------------
+# Arcs of a pair
+# ----------------------------------------------------------------------------
+# the characteriser's decks name the output X
+DECK_OUTPUT = "X"
+
+
+def data_pin(pair):
+    """The input whose arc is taken over the grid: a latch's data, else A."""
+    return pair.kit.latch.data if pair.latch else "A"
+
+
+def pair_arcs(pair):
+    """Arcs of our cell's function; a latch's arcs are taken with its enable at the transparent level."""
+    output, function = logic.function_of(pair.ours)
+    arcs = arcs_of(output, function)
+    if not pair.latch:
+        return arcs
+    latch = pair.kit.latch
+    return [Arc(arc.pin, arc.output, arc.sense, [{**side, latch.enable: latch.transparent} for side in arc.sides])
+            for arc in arcs]
+
+
+def deck_ports(ports, output):
+    """Ports as the characteriser's decks wire them, the output on their net x."""
+    if output not in ports:
+        raise CompareError(f"no output port {output} among {' '.join(ports)}")
+    if output != DECK_OUTPUT and DECK_OUTPUT in ports:
+        raise CompareError(f"ports {' '.join(ports)} hold both {output} and {DECK_OUTPUT}")
+    return [DECK_OUTPUT if port == output else port for port in ports]
+
+
+def arc_states(arcs):
+    """Input states at both ends of every arc and side, once each, in order."""
+    found = []
+    for arc in arcs:
+        for side in arc.sides:
+            for level in (0, 1):
+                state = {**side, arc.pin: level}
+                if state not in found:
+                    found.append(state)
+    return found
+
+
 def static_action(name, cell, folder, header, netlist, corner):
     def action():
         cell_, _, results = static.run(name, folder, header, netlist, corner.vdd, vin_of(cell, corner),
@@ -140,7 +184,7 @@ def floor_action(name, folder, header, netlist, corner, slow):
 
 def arc_action(name, ours, pin, sides, folder, netlist, corner, options, points):
     def action():
-        ports = static.subckt_ports(netlist, name)
+        ports = deck_ports(static.subckt_ports(netlist, name), static.CELLS[ours].output)
         supply = characteriser.INPUT_SUPPLY.get(ours)
         levels = characteriser.LEVELS.get(ours, {})
         readings = {}
@@ -156,16 +200,23 @@ def arc_action(name, ours, pin, sides, folder, netlist, corner, options, points)
     return action
 
 
-def leakage_action(name, ours, folder, netlist, corner, options):
+def leakage_action(name, ours, folder, netlist, corner, options, states=None):
+    """Supply currents of the function's states, or of the states given (a latch's, with its enable set)."""
     def action():
-        ports = static.subckt_ports(netlist, name)
+        ports = deck_ports(static.subckt_ports(netlist, name), static.CELLS[ours].output)
         _, function = logic.function_of(ours)
         supply = characteriser.INPUT_SUPPLY.get(ours)
-        deck = sim.leakage_deck(name, ports, netlist, corner, options, list(function.states()),
-                                characteriser.LEVELS.get(ours, {}), supply)
+        chosen = list(function.states()) if states is None else states
+        deck = sim.leakage_deck(name, ports, netlist, corner, options, chosen, characteriser.LEVELS.get(ours, {}),
+                                supply)
         log = sim.run(deck, folder)
-        _, currents = characteriser.leakage_entries(log, corner, function, supply)
-        return currents
+        if states is None:
+            _, currents = characteriser.leakage_entries(log, corner, function, supply)
+            return currents
+        readings = sim.read_leakage(log, len(chosen), supply)
+        supplies = sim.SUPPLIES + ((supply,) if supply else ())
+        return {tuple(sorted(state.items())): {pin: -readings[k][pin] for pin in supplies}
+                for k, state in enumerate(chosen)}
     return action
 
 
@@ -188,7 +239,7 @@ def plan(pairs, netlists, work, options, chosen):
             for corner in chosen["static"].values():
                 jobs.append(Job("static", pair, side, corner.name,
                                 static_action(name, cell, base / "static" / corner.name, header(corner), dc, corner)))
-            if pair.clamp is not None:
+            if pair.floats:
                 clamp = floating.CLAMPS[pair.ours] if side == "ours" else pair.clamp
                 loose = floating.FLOAT_NODES.get(pair.ours, ()) if side == "ours" else ()
                 for corner in chosen["floating"].values():
@@ -202,13 +253,14 @@ def plan(pairs, netlists, work, options, chosen):
                     jobs.append(Job("floor", pair, side, corner.name,
                                     floor_action(name, base / "floor" / corner.name, header(corner), tran, corner,
                                                  slow=side == "ours"), runs=searches))
-            output, function = logic.function_of(pair.ours)
+            arcs = pair_arcs(pair)
+            states = arc_states(arcs) if pair.latch else None
             for corner in chosen["arcs"].values():
                 jobs.append(Job("leakage", pair, side, corner.name,
                                 leakage_action(name, pair.ours, base / "leakage" / corner.name, tran, corner,
-                                               options)))
-                for arc in arcs_of(output, function):
-                    points = POINTS if arc.pin == "A" else POINTS[:1]
+                                               options, states)))
+                for arc in arcs:
+                    points = POINTS if arc.pin == data_pin(pair) else POINTS[:1]
                     jobs.append(Job("arc", pair, side, corner.name,
                                     arc_action(name, pair.ours, arc.pin, arc.sides, base / "arcs" / corner.name,
                                                tran, corner, options, points),
@@ -247,12 +299,14 @@ def run_jobs(jobs, workers=JOBS, progress=None):
 # Rows from the readings
 # ----------------------------------------------------------------------------
 def state_label(state, first_high):
-    """A state named by its inputs, its input domain and, when the domain is off, the stored output."""
+    """A state named by its inputs, its input domain and the stored output where the cell holds one."""
     inputs = " ".join(f"{name}_{'high' if level else 'low'}" for name, level in state.levels.items())
     label = f"{inputs} {'domain_on' if state.domain_on else 'domain_off'}"
     if not state.domain_on and state.pair_high is not None:
         stored = state.pair_high == first_high
         label += f" stored_{'high' if stored else 'low'}"
+    if state.stored is not None:
+        label += f" stored_{'high' if state.stored else 'low'}"
     return label
 
 
@@ -335,14 +389,14 @@ def capacitance_figures(ours_name, pin, readings, corner):
 
 def arc_rows(pair, corner, results, run):
     rows = []
-    output, function = logic.function_of(pair.ours)
-    for arc in arcs_of(output, function):
+    for arc in pair_arcs(pair):
         sides = {}
         for side in ("ours", "kit"):
             readings = results[("arc", pair.ours, side, corner.name, arc.pin)]
             currents = results[("leakage", pair.ours, side, corner.name, "")]
-            points = POINTS if arc.pin == "A" else POINTS[:1]
-            figures = arc_figures(pair.ours, arc, readings, corner, currents, points) if arc.pin == "A" else {}
+            data = arc.pin == data_pin(pair)
+            points = POINTS if data else POINTS[:1]
+            figures = arc_figures(pair.ours, arc, readings, corner, currents, points) if data else {}
             caps = capacitance_figures(pair.ours, arc.pin, readings, corner)
             sides[side] = (figures, caps)
         for figure in ("cap_rise_ff", "cap_fall_ff"):
@@ -389,7 +443,7 @@ def rows_of(pairs, chosen, results, lef, run):
                                 results[("static", pair.ours, "kit", name, "")], run)
         for corner in chosen["arcs"].values():
             rows += arc_rows(pair, corner, results, run)
-        if pair.clamp is not None:
+        if pair.floats:
             for name in chosen["floating"]:
                 rows += floating_rows(pair, name, results[("floating", pair.ours, "ours", name, "")],
                                       results[("floating", pair.ours, "kit", name, "")], run)

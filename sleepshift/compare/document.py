@@ -19,13 +19,15 @@ FIGURES = (
     ("static_off_domain_max_pa", "pA", "largest VPWR plus VPB current with the input domain at 0 V"),
     ("static_pa", "pA", "VPWR plus VPB current in one state"),
     ("input_domain_pa", "pA", "current from the input domain in one state"),
-    ("delay_rise_ns, delay_fall_ns", "ns", "A to X delay by the edge of X"),
-    ("slew_rise_ns, slew_fall_ns", "ns", "20% to 80% time of X by its edge"),
+    ("delay_rise_ns, delay_fall_ns", "ns", "A to X delay (D to Q for a latch) by the edge of the output"),
+    ("slew_rise_ns, slew_fall_ns", "ns", "20% to 80% time of the output by its edge"),
     ("energy_rise_fj, energy_fall_fj", "fJ", "energy of one edge of X from every supply, less leakage and the "
                                              "load's CV2 on the rising edge"),
     ("cap_rise_ff, cap_fall_ff", "fF", "charge drawn from the source of a pin over its swing, by the pin's edge"),
-    ("floating_i_max_pa", "pA", "largest VPWR plus VPB current while A is swept with the input domain off"),
-    ("floating_x_error_v", "V", "largest distance of X from its clamp level in that sweep"),
+    ("floating_i_max_pa", "pA", "largest VPWR plus VPB current while A (D of a latch) is swept with the input "
+                                "domain off"),
+    ("floating_x_error_v", "V", "largest distance of X from its clamp level, or of Q from its stored level, in "
+                                "that sweep"),
     ("vpwrin_min_v", "V", "input floor with the kit's inv_1 driving A"),
     ("vpwrin_min_ideal_v", "V", "input floor with an ideal source on A"),
     ("vpwrin_min_worst_v", "V", "input floor with inv_1, worst of the corner's and the sf models"),
@@ -60,6 +62,14 @@ def having(rows, cell, figure, prefix=""):
 
 def short(cell):
     return cell.replace("sleepshift__", "").replace(kit.LIBRARY, "")
+
+
+def inner(nodes):
+    return ", ".join(node.split(".", 1)[1] for node in nodes)
+
+
+def latches(pairs):
+    return [pair for pair in pairs if pair.latch]
 
 
 # ----------------------------------------------------------------------------
@@ -99,6 +109,13 @@ def cells_section(rows, facts, pairs):
         "because its nfet bodies are tied to VGND, so VNB is left open in its wrapper. The kit pair that stands",
         "beside lsupiso0_1 is the kit shifter driving A of lpflow_inputiso0p_1, and its supply currents are the sum",
         "of both cells in the same state.",
+    ]
+    for pair in latches(pairs):
+        latch = pair.kit.latch
+        lines += ["", f"The benches set a stored value in {short(pair.kit_cell)} on its storage nodes "
+                      f"{inner(latch.follows)}, at the level", f"of {pair.kit.output}, and {inner(latch.inverts)}, "
+                      "at the opposite level."]
+    lines += [
         "",
         "Our figures are taken on the netlists that ``signoff extract signoff/sleepshift.toml`` writes with",
         "parasitics \"rc\", which are the netlists that sign-off simulates. The input floor of our shifters is",
@@ -142,7 +159,8 @@ def static_section(rows, pairs, conditions):
     lines = section(3, "Static current")
     lines += [
         "The static bench sets each input state on its own copy of the cell and reads the supply currents at",
-        "the operating point. A bistable pair is set by ``.nodeset`` and run from each of its states. The figure",
+        "the operating point. A bistable pair is set by ``.nodeset`` and run from each of its states, and a latch",
+        "that holds is run from each stored value, set by ``.nodeset`` on its storage nodes. The figure",
         "``static_max_pa`` is the largest VPWR plus VPB current over the states that the bench counts, which is",
         "the figure that sign-off judges. It includes the states with the input domain at 0 V and SLEEP",
         "asserted, so for the kit pair beside lsupiso0_1 it includes the kit shifter holding its state on",
@@ -178,8 +196,8 @@ def states_section(rows, pairs, conditions):
     lines = section(4, "Static current per state")
     lines += [
         "The VPWR plus VPB current of every state is shown below for each cell (pA). A state with the input",
-        "domain off is named by the level that the shifter stores. A state that only one side has is shown as",
-        "n/a on the other side.",
+        "domain off is named by the level that the shifter stores, and a state in which a latch holds by the",
+        "level of Q that it stores. A state that only one side has is shown as n/a on the other side.",
     ]
     for pair in pairs:
         lines += ["", f"The states of {short(pair.ours)} and {' + '.join(short(p.cell) for p in pair.parts)} "
@@ -200,8 +218,13 @@ def arcs_section(rows, pairs, corners):
         "grid, with the characteriser's thresholds (50% of each swing) and a straight input ramp. The edge is",
         "that of X. Each figure is taken from the side state that gives the longest delay. Our figures come",
         "from the \"rc\" netlists and the kit's from the \"c\" extraction (ns).",
-        "",
     ]
+    for pair in latches(pairs):
+        latch, output = pair.kit.latch, pair.kit.output
+        lines += ["", f"For {short(pair.ours)} the delay is taken from {latch.data} to {output} with {latch.enable} "
+                      f"{'high' if latch.transparent else 'low'}, where the latch is", f"transparent, and the edge is "
+                      f"that of {output}."]
+    lines += [""]
     body = []
     for pair in pairs:
         for corner in corners:
@@ -245,8 +268,13 @@ def capacitance_section(rows, pairs, corners):
         "at the shortest transition and the lightest load (0.01 ns, 0.5 fF), as the characteriser takes it.",
         "A of a shifter swings to VPWRIN. Our figures come from the \"rc\" netlists and the kit's from the \"c\"",
         "extraction (fF).",
-        "",
     ]
+    for pair in latches(pairs):
+        latch = pair.kit.latch
+        lines += ["", f"Only {latch.data} of {short(pair.ours)} is measured, with {latch.enable} "
+                      f"{'high' if latch.transparent else 'low'}. Its {latch.enable} is left out, because",
+                  "with the latch holding, the run would start from a stored value that no input sets."]
+    lines += [""]
     body = []
     for pair in pairs:
         for corner in corners:
@@ -262,23 +290,27 @@ def capacitance_section(rows, pairs, corners):
 def floating_section(rows, pairs, conditions):
     lines = section(8, "Floating input")
     lines += [
-        "The floating bench holds SLEEP high and the input domain at 0 V and sweeps A from 0 V to VPWR and",
-        "back, and from VPWR to 0 V and back, in steps of at most 10 mV. A bistable pair is started from each",
-        "of its states by ``.ic``. The largest VPWR plus VPB current (pA) and the largest distance of X from",
-        "its clamp level (V) over the sweeps are shown below.",
-        "",
+        "The floating bench holds the enable at its asserted level and the input domain at 0 V and sweeps A",
+        "from 0 V to VPWR and back, and from VPWR to 0 V and back, in steps of at most 10 mV. A bistable pair is",
+        "started from each of its states by ``.ic``. The largest VPWR plus VPB current (pA) and the largest",
+        "distance of X from its clamp level (V) over the sweeps are shown below.",
     ]
+    for pair in latches(pairs):
+        latch, output = pair.kit.latch, pair.kit.output
+        lines += ["", f"{short(pair.ours)} is swept on {latch.data} with {latch.enable} "
+                      f"{'low' if latch.transparent else 'high'}, from each stored value set by ``.ic`` on its",
+                  f"storage nodes, and its error is the largest distance of {output} from the stored level."]
+    lines += [""]
     body = []
     for pair in pairs:
-        if pair.clamp is None:
+        if not pair.floats:
             continue
         for condition in conditions:
             current = pick(rows, pair.ours, "floating_i_max_pa", condition)
             error = pick(rows, pair.ours, "floating_x_error_v", condition)
             body.append((short(pair.ours), condition, shown(current.ours), shown(current.kit), ratio_text(current),
                          f"{error.ours:.2g}", f"{error.kit:.2g}"))
-    lines += table(["cell", "condition", "current ours", "current kit", "ratio", "X error ours", "X error kit"],
-                   body)
+    lines += table(["cell", "condition", "current ours", "current kit", "ratio", "error ours", "error kit"], body)
     return lines
 
 
@@ -317,7 +349,7 @@ def figures_section():
     return lines
 
 
-def not_run_section(facts):
+def not_run_section(facts, pairs=kit.PAIRS):
     lines = section(11, "What was not run")
     lines += [
         "The run covers only the figures above. The following were not run.",
@@ -332,6 +364,10 @@ def not_run_section(facts):
         "* The floating bench was not run on the shifter without enable (lsup_1) or on the kit shifter alone.",
         "* No corner other than those of section 2 was run, and no mismatch sample was drawn.",
     ]
+    for pair in latches(pairs):
+        latch = pair.kit.latch
+        lines += [f"* The setup, hold and minimum pulse width of {short(pair.ours)}, its delay from {latch.enable} "
+                  f"and the", f"  capacitance of {latch.enable} were not compared."]
     return lines
 
 
@@ -352,5 +388,5 @@ def rst(rows, facts, chosen, pairs=kit.PAIRS):
     lines += floating_section(rows, pairs, list(chosen["floating"]))
     lines += floor_section(rows, pairs, list(chosen["floor"]))
     lines += figures_section()
-    lines += not_run_section(facts)
+    lines += not_run_section(facts, pairs)
     return "\n".join(lines) + "\n"

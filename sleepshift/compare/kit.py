@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """Kit cells wrapped in the ports of the cells that replace them."""
 
+import dataclasses
 import re
 import subprocess
 from dataclasses import dataclass
@@ -23,6 +24,9 @@ TIME_LIMIT_S = 600
 
 # the kit shifter's pair: a_620_911 follows A and a_714_58 is its complement
 KIT_PAIR = ("x1.a_620_911", "x1.a_714_58")
+
+# storage nodes of each kit latch at the level of Q and at the opposite level
+KIT_LATCH = {LIBRARY + "lpflow_inputisolatch_1": (("x1.a_629_21",), ("x1.a_476_47",))}
 
 CLAMP_PORTS   = ("A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X")
 SHIFTER_PORTS = ("A", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X")
@@ -62,19 +66,39 @@ class Pair:
     def shifter(self):
         return bool(self.kit.input_supply)
 
+    @property
+    def latch(self):
+        return self.kit.latch is not None
+
+    @property
+    def floats(self):
+        """True for a cell that the floating bench sweeps: a clamp, or a latch that holds."""
+        return self.clamp is not None or self.latch
+
 
 def same_nets(ports):
     return tuple((port, port) for port in ports)
 
 
+def kit_latch(found):
+    """The kit latch of a record as the benches see it, with the kit's storage nodes and our stored states."""
+    if found.kit[0] not in KIT_LATCH:
+        raise KitError(f"{found.kit[0]}: the storage nodes of this kit latch are not known")
+    follows, inverts = KIT_LATCH[found.kit[0]]
+    ours = static.from_record(found)
+    return static.Cell(inputs=found.inputs, internal=follows + inverts, output=found.output,
+                       latch=dataclasses.replace(found.latch, follows=follows, inverts=inverts), stored=ours.stored)
+
+
 def clamp_pair(found):
-    """A clamp beside the one kit cell of its record, port for port."""
+    """A clamp or latch beside the one kit cell of its record, port for port."""
     short = found.name.removeprefix("sleepshift__")
+    cell = kit_latch(found) if found.latch is not None else static.Cell(inputs=found.inputs)
     return Pair(found.name, f"kit__{short}", (Part(found.kit[0], same_nets(found.port_names)),), found.port_names,
-                static.Cell(inputs=found.inputs), clamp=found.clamp())
+                cell, clamp=found.clamp())
 
 
-# clamps with one kit cell of the same ports come from their records
+# clamps and latches with one kit cell of the same ports come from their records
 CLAMP_PAIRS = tuple(clamp_pair(found) for found in record.library().values()
                     if not found.input_supply and len(found.kit) == 1)
 
