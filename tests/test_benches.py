@@ -599,3 +599,12 @@ def test_latch_that_does_not_hold_stops_the_bench(tmp_path):
     netlist.write_text(text)
     with pytest.raises(static.BenchError, match="did not hold"):
         latch_run(tmp_path / "run", netlist)
+
+
+def test_latch_holds_each_stored_value_on_the_extracted_cell(tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{LATCH}.spice"
+    assert netlist.is_file(), f"{netlist}: no extracted netlist (signoff extract writes it)"
+    _, _, results = latch_run(tmp_path, netlist)
+    held = {result.state.stored: result.output for result in results if result.state.stored is not None}
+    assert held == pytest.approx({0: 0.0, 1: 1.8}, abs=0.01)
+    assert len(results) == 6

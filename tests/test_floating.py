@@ -399,3 +399,11 @@ def test_latch_that_does_not_hold_stops_the_sweep(tmp_path):
     netlist.write_text(text)
     with pytest.raises(static.BenchError, match="did not hold"):
         latch_run(tmp_path / "run", netlist)
+
+
+def test_latch_bench_on_the_extracted_cell(tmp_path):
+    netlist = EXTRACT / f"{LATCH}.spice"
+    assert netlist.is_file(), f"{netlist}: no extracted netlist (signoff extract writes it)"
+    _, sweeps = latch_run(tmp_path, netlist)
+    assert [sweep.held for sweep in sweeps] == [0, 1, 0, 1]
+    assert all(sweep.error < 0.05 for sweep in sweeps)
