@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_datasheet.py  datasheet readers, figures and generation
 # ----------------------------------------------------------------------------
+import re
 import shutil
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from sleepshift.views.datasheet import DatasheetError, SpecRow
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "datasheet"
 SMALL   = CASES / "small.lib"
+LATCH   = CASES / "latch.lib"
 TT_LIB  = ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}
 
@@ -248,7 +250,8 @@ def test_rows_of_each_cell_come_from_the_configuration():
     assert sorted(names) == sorted(datasheet.CELLS)
     assert "iso0p_1_static_tt25" in names["sleepshift__iso0p_1"]
     assert "iso0p_2_static_tt25" in names["sleepshift__iso0p_2"]
-    assert not any(name.startswith("isolatch_1") for found in names.values() for name in found)
+    assert "isolatch_1_static_tt25" in names["sleepshift__isolatch_1"]
+    assert not any(name.startswith("lsup_2") for found in names.values() for name in found)
     assert all(entry.layout for entry in rows["sleepshift__lsup_1"] if "rcheck" in entry.name)
 
 
@@ -351,6 +354,214 @@ def test_off_domain_log_without_figure_fails(tmp_path):
     log.write_text(log.read_text().replace("i_off_domain_pa = 10.9000\n", ""))
     with pytest.raises(DatasheetError, match="no single i_off_domain_pa"):
         datasheet.off_domain_currents(values.parent, "sleepshift__lsup_1")
+
+
+# ----------------------------------------------------------------------------
+# The latch
+# ----------------------------------------------------------------------------
+ISOLATCH = "sleepshift__isolatch_1"
+
+
+def latch_cells(path=LATCH):
+    """The case latch as both corners, each with its library."""
+    cells = {}
+    for corner in ("tt", "ss"):
+        library = datasheet.read_liberty(path)
+        cells[corner] = library.cells[ISOLATCH]
+        cells[corner].library = library
+    return cells
+
+
+def gate_of(cells):
+    return datasheet.latch_of(cells["tt"])
+
+
+def test_latch_liberty_reads():
+    cell = datasheet.read_liberty(LATCH).cells[ISOLATCH]
+    assert cell.latch == datasheet.LatchGroup("IQ", "IQ_N", "D", "SLEEP_B")
+    assert sorted(cell.checks) == [("D", "hold_falling"), ("D", "setup_falling"), ("SLEEP_B", "min_pulse_width")]
+    assert cell.arcs["SLEEP_B"].kind == "rising_edge" and cell.arcs["D"].kind == "combinational"
+    related, constrained, rows = cell.checks[("D", "setup_falling")].tables["fall"]
+    assert related == constrained == [0.01, 0.2, 1.5] and rows[0] == [0.15, 0.17, 0.30]
+    related, constrained, rows = cell.checks[("SLEEP_B", "min_pulse_width")].tables["rise"]
+    assert constrained is None and rows == [[0.20, 0.31, 1.12]]
+
+
+def test_latch_function_section():
+    cells = latch_cells()
+    text = "\n".join(datasheet._latch_function_section(1, cells, gate_of(cells)))
+    assert "While SLEEP_B is high, the latch is transparent and Q follows D." in text
+    assert "The stored value is the level of D when SLEEP_B fell." in text
+    assert "0  0        stored value" in text and "1  1        1" in text and "0  1        0" in text
+
+
+def test_latch_timing_section():
+    cells = latch_cells()
+    text = "\n".join(datasheet._timing_section(4, cells, gate_of(cells)))
+    # grid points of the case, so no interpolation
+    assert "D rises        Q rises  0.2000   0.0300  0.2700   0.0700  1.6000   1.2000" in text
+    assert "SLEEP_B rises  Q rises  0.3000" in text and "SLEEP_B rises  Q falls  0.2800" in text
+    assert "at the rising edge of SLEEP_B, which opens the latch" in text
+
+
+def test_latch_checks_section():
+    cells = latch_cells()
+    text = "\n".join(datasheet._checks_section(5, cells, gate_of(cells)))
+    assert "setup  D falls  0.01          0.1500     0.1700    0.3000" in text
+    assert "hold   D rises  1.5           0.1100     0.0900    -0.0300" in text
+    assert "setup  tt      0.3000        D falls  0.01          1.5" in text
+    assert "hold   ss      0.1100        D rises  1.5           0.01" in text
+    assert "1.5           1.1200  1.1200" in text
+
+
+def test_latch_leakage_section_has_both_stored_values():
+    cells = latch_cells()
+    text = "\n".join(datasheet._latch_leakage_section(6, cells, gate_of(cells)))
+    # !D&Q&!SLEEP_B: 0.0009 nW and 0.0072 nW over 1.80 V
+    assert "0  0        1, stored  0.500  4.000  4.500" in text
+    assert "0  0        0, stored  1.500  1.000  2.500" in text
+    assert "1  1        1          0.500  3.000  3.500" in text
+
+
+def test_latch_leakage_without_a_stored_state_fails():
+    cells = latch_cells()
+    cell = cells["tt"]
+    cell.leakage = [entry for entry in cell.leakage if entry[0] != "!D&Q&!SLEEP_B"]
+    with pytest.raises(DatasheetError, match=r"no leakage_power for !D&Q&!SLEEP_B"):
+        datasheet.leakage_currents(cell.library, cell)
+
+
+def test_latch_without_latch_group_fails(tmp_path):
+    case = edited(tmp_path, LATCH, 'latch ("IQ", "IQ_N") {\n            data_in : "D";\n            enable : "SLEEP_B";\n'
+                                   '        }\n', "")
+    with pytest.raises(DatasheetError, match="the record holds a latch on D and the Liberty has no latch group"):
+        datasheet.latch_of(datasheet.read_liberty(case).cells[ISOLATCH])
+
+
+def test_latch_enabled_the_other_way_fails(tmp_path):
+    case = edited(tmp_path, LATCH, 'enable : "SLEEP_B";', 'enable : "!SLEEP_B";')
+    with pytest.raises(DatasheetError, match="enabled by !SLEEP_B, the record D enabled by SLEEP_B"):
+        datasheet.latch_of(datasheet.read_liberty(case).cells[ISOLATCH])
+
+
+def test_latch_group_on_a_cell_without_state_fails(tmp_path):
+    case = edited(tmp_path, SMALL, "pg_pin (\"VGND\")", 'latch ("IQ", "IQ_N") { data_in : "A"; enable : "SLEEP"; }\n'
+                                                          '        pg_pin ("VGND")')
+    with pytest.raises(DatasheetError, match="a latch group and the cell has no record"):
+        datasheet.latch_of(datasheet.read_liberty(case).cells["small__iso0p_1"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('timing_type : "setup_falling";', 'timing_type : "setup_rising";', "pin D has no setup_falling group"),
+    ('timing_type : "min_pulse_width";\n                rise_constraint', 'timing_type : "min_pulse_width";\n'
+     '                fall_constraint', "pin SLEEP_B min_pulse_width has no rise_constraint table"),
+    ('related_pin : "SLEEP_B";\n                timing_type : "hold_falling";',
+     'related_pin : "D";\n                timing_type : "hold_falling";', "hold_falling is related to D, not SLEEP_B"),
+], ids=["setup-edge", "width-edge", "hold-related"])
+def test_latch_missing_check_fails(tmp_path, old, new, message):
+    cells = latch_cells(edited(tmp_path, LATCH, old, new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet._checks_section(5, cells, gate_of(cells))
+
+
+def test_latch_hold_without_a_data_edge_fails(tmp_path):
+    text = LATCH.read_text()
+    start = text.index('timing_type : "hold_falling";')
+    table = text.index("fall_constraint", start)
+    end = text.index("}", table) + 1
+    case = tmp_path / "case.lib"
+    case.write_text(text[:table] + text[end:])
+    cells = latch_cells(case)
+    with pytest.raises(DatasheetError, match="pin D hold_falling has no fall_constraint table"):
+        datasheet._checks_section(5, cells, gate_of(cells))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('variable_2 : "constrained_pin_transition";', 'variable_2 : "total_output_net_capacitance";', "has variables"),
+    ('"0.20, 0.31, 1.12"', '"0.20, 0.31"', "not one row of 3"),
+    ('"0.11, 0.09, -0.03"', '"0.11, 0.09"', "not 3 by 3"),
+    ('"0.11, 0.09, -0.03"', '"0.11, 0.09, -0.03x"', "'-0.03x' is not a number"),
+    ('timing_type : "hold_falling";', 'timing_type : "recovery_falling";', "none of setup_rising"),
+    ('timing_type : "rising_edge";', 'timing_type : "three_state_enable";', "timing_type three_state_enable"),
+    ('timing_type : "hold_falling";\n                rise_constraint', 'timing_type : "hold_falling";\n'
+     '                fall_constraint', "2 fall_constraint tables"),
+], ids=["variables", "width-row", "short-row", "garbled", "unknown-check", "unknown-arc", "hold-twice"])
+def test_garbled_latch_liberty_fails(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_liberty(edited(tmp_path, LATCH, old, new))
+
+
+def check(rise, fall):
+    slews = [0.01, 0.2]
+    return datasheet.Check("D", "SLEEP_B", "setup_falling", {"rise": (slews, slews, rise), "fall": (slews, slews, fall)})
+
+
+@pytest.mark.parametrize("rise, fall, found", [
+    ([[0.1, 0.4], [0.2, 0.3]], [[0.1, 0.2], [0.3, 0.1]], (0.4, "rise", 0.01, 0.2)),
+    ([[0.1, 0.2], [0.3, 0.1]], [[0.1, 0.4], [0.2, 0.3]], (0.4, "fall", 0.01, 0.2)),
+    ([[-0.1, -0.3], [-0.2, -0.4]], [[-0.5, -0.6], [-0.7, -0.8]], (-0.1, "rise", 0.01, 0.01)),
+    ([[-0.5, -0.6], [-0.7, -0.8]], [[-0.4, -0.3], [-0.2, -0.1]], (-0.1, "fall", 0.2, 0.2)),
+], ids=["rise-first", "fall-first", "negative-first", "negative-last"])
+def test_largest_check_in_both_orders(rise, fall, found):
+    assert datasheet.largest_check(check(rise, fall)) == found
+
+
+def test_pulse_widths_on_other_grids_fail(tmp_path):
+    cells = latch_cells()
+    other = latch_cells(edited(tmp_path, LATCH, 'index_1 ("0.01, 0.2, 1.5");\n    }\n    cell',
+                               'index_1 ("0.01, 0.3, 1.5");\n    }\n    cell'))
+    cells["ss"] = other["ss"]
+    with pytest.raises(DatasheetError, match="pulse width tables of the corners have other SLEEP_B transitions"):
+        datasheet._checks_section(5, cells, gate_of(cells))
+
+
+def test_comparison_without_a_row_of_the_cell_is_said():
+    assert datasheet.read_comparison(CASES / "comparison.csv", ISOLATCH) is None
+    sources = datasheet.Sources(*[None] * 9, CASES / "comparison.csv", None)
+    text = "\n".join(datasheet._kit_section(8, ISOLATCH, sources))
+    assert "holds no row of this cell, so the cell is not compared here with " \
+           "sky130_fd_sc_hd__lpflow_inputisolatch_1" in text
+    assert "ratio" not in text
+
+
+def latch_folder(tmp_path):
+    """The case latch at both corners under the file names of the library."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    text = LATCH.read_text()
+    (folder / "sleepshift__tt_025C_1v80.lib").write_text(text)
+    for old, new in (("temperature : 25.0", "temperature : 100.0"), ("voltage : 1.80", "voltage : 1.60"),
+                     ('"VPWR", 1.80', '"VPWR", 1.60'), ('"VPB", 1.80', '"VPB", 1.60')):
+        assert old in text
+        text = text.replace(old, new)
+    (folder / "sleepshift__ss_100C_1v60.lib").write_text(text)
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "pending").read_text() + "sleepshift:spec:isolatch_1_*  not in the case's run\n")
+    return folder, pending
+
+
+def test_latch_datasheet_is_written(tmp_path):
+    folder, pending = latch_folder(tmp_path)
+    assert datasheet.main(["--lib", str(folder), "--spec", str(copy_run(tmp_path)), "--comparison",
+                           str(CASES / "comparison.csv"), "--pending", str(pending), "--out", str(tmp_path / "cells"),
+                           ISOLATCH]) == 0
+    text = (tmp_path / "cells" / f"{ISOLATCH}.rst").read_text()
+    titles = [line for line in text.splitlines() if re.fullmatch(r"\d\. .*", line)]
+    assert titles == ["1. Function", "2. Pins", "3. Size and placement", "4. Timing", "5. Setup, hold and pulse width",
+                      "6. Static current", "7. Specification margins", "8. Comparison with the kit"]
+    assert "isolatch_1_static_tt25" in text and "not measured, pending" in text
+    assert "ss (1.60 V, 100 C)" in text
+
+
+def test_latch_datasheet_without_setup_fails(tmp_path, capsys):
+    folder, pending = latch_folder(tmp_path)
+    target = folder / "sleepshift__ss_100C_1v60.lib"
+    target.write_text(target.read_text().replace('timing_type : "setup_falling";', 'timing_type : "setup_rising";'))
+    assert datasheet.main(["--lib", str(folder), "--spec", str(copy_run(tmp_path)), "--comparison",
+                           str(CASES / "comparison.csv"), "--pending", str(pending), "--out", str(tmp_path / "cells"),
+                           ISOLATCH]) == 1
+    assert "pin D has no setup_falling group" in capsys.readouterr().err
+    assert not (tmp_path / "cells").exists()
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import bisect
 import csv
 import datetime
 import fnmatch
+import itertools
 import json
 import math
 import re
@@ -18,9 +19,10 @@ from pathlib import Path
 
 from sleepshift.char import sim
 from sleepshift.char.__main__ import CELLS, interpolate
+from sleepshift.char.latch import output_level
 from sleepshift import logic
 from sleepshift.logic import Function, LogicError
-from sleepshift.record import get as cell_record
+from sleepshift.record import get as cell_record, library as record_library
 from sleepshift.rules import ROOT
 
 LIBERTY = (("tt", ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"),
@@ -40,6 +42,9 @@ COMPARE_COLUMNS = ["cell", "kit_cell", "figure", "condition", "ours", "kit", "un
 KIT_CONDITIONS  = (("tt_25C", "tt, 25 C"), ("tt_100C", "tt, 100 C"), ("ss_100C", "ss, 100 C"),
                    ("ff_100C_1v95", "ff, 100 C, 1.95 V"))
 POWER_UNITS     = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3}
+ARC_KINDS       = ("combinational", "rising_edge", "falling_edge")
+CHECK_KINDS     = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
+WIDTH_KINDS     = ("min_pulse_width",)
 
 PG_WORDS = {
     "primary_power":  "power",
@@ -169,6 +174,23 @@ class Arc:
     pin:        str
     sense:      str
     tables:     dict
+    kind:       str = "combinational"
+
+
+@dataclass
+class Check:
+    pin:        str
+    related:    str
+    kind:       str
+    tables:     dict           # {'rise' or 'fall': (related slews, constrained slews or None, rows)}
+
+
+@dataclass
+class LatchGroup:
+    state:      str
+    inverted:   str
+    data_in:    str
+    enable:     str
 
 
 @dataclass
@@ -184,6 +206,8 @@ class Cell:
     shifter:    bool
     isolation:  bool
     library:    object = None
+    latch:      object = None
+    checks:     dict = field(default_factory=dict)
 
 
 @dataclass
@@ -216,6 +240,57 @@ def _table(group, templates, where):
     return slews, loads, rows
 
 
+def _constraint_table(group, templates, kind, where):
+    template = templates.get(group.args[0] if group.args else "")
+    if template is None:
+        raise DatasheetError(f"{where}: no template {group.args[0] if group.args else ''}")
+    variables = [template.simple.get(f"variable_{k}") for k in (1, 2)]
+    wanted = ["related_pin_transition", None if kind in WIDTH_KINDS else "constrained_pin_transition"]
+    if variables != wanted:
+        raise DatasheetError(f"{where}: template {group.args[0]} has variables {variables}, not {wanted}")
+    related = _index(group, template, "index_1", f"{where} index_1")
+    constrained = None if kind in WIDTH_KINDS else _index(group, template, "index_2", f"{where} index_2")
+    if "values" not in group.complex:
+        raise DatasheetError(f"{where}: no values")
+    rows = [_numbers(text, f"{where} values") for text in group.complex["values"][0]]
+    if constrained is None:
+        if len(rows) != 1 or len(rows[0]) != len(related):
+            raise DatasheetError(f"{where}: values are not one row of {len(related)}")
+    elif len(rows) != len(related) or any(len(row) != len(constrained) for row in rows):
+        raise DatasheetError(f"{where}: values are not {len(related)} by {len(constrained)}")
+    return related, constrained, rows
+
+
+def _check(group, templates, pin, where):
+    related = group.need("related_pin", f"{where} timing")
+    kind = group.need("timing_type", f"{where} timing from {related}")
+    where = f"{where} {kind} from {related}"
+    if kind not in CHECK_KINDS:
+        raise DatasheetError(f"{where}: a timing group of an input that is none of {', '.join(CHECK_KINDS)}")
+    tables = {}
+    for edge in ("rise", "fall"):
+        found = group.children(f"{edge}_constraint")
+        if len(found) > 1:
+            raise DatasheetError(f"{where}: {len(found)} {edge}_constraint tables")
+        if found:
+            tables[edge] = _constraint_table(found[0], templates, kind, f"{where} {edge}_constraint")
+    if not tables:
+        raise DatasheetError(f"{where}: no rise_constraint or fall_constraint table")
+    return Check(pin, related, kind, tables)
+
+
+def _latch_group(group, where):
+    found = group.children("latch")
+    if not found:
+        return None
+    if len(found) > 1:
+        raise DatasheetError(f"{where}: {len(found)} latch groups")
+    if len(found[0].args) != 2 or not all(found[0].args):
+        raise DatasheetError(f"{where}: a latch group without its two state names")
+    return LatchGroup(*found[0].args, found[0].need("data_in", f"{where} latch"),
+                      found[0].need("enable", f"{where} latch"))
+
+
 def _name(group, where):
     if len(group.args) != 1 or not group.args[0]:
         raise DatasheetError(f"{where}: a {group.name} group without one name")
@@ -225,7 +300,7 @@ def _name(group, where):
 def _cell(group, templates, scale, path):
     name = _name(group, path)
     where = f"{path}: cell {name}"
-    pins, output, function, arcs = {}, None, None, {}
+    pins, output, function, arcs, checks = {}, None, None, {}, {}
     for pin_group in group.children("pin"):
         pin_name = _name(pin_group, where)
         pin_where = f"{where} pin {pin_name}"
@@ -235,6 +310,11 @@ def _cell(group, templates, scale, path):
         if direction == "input":
             pin.rise_cap = _number(pin_group.need("rise_capacitance", pin_where), f"{pin_where} rise_capacitance")
             pin.fall_cap = _number(pin_group.need("fall_capacitance", pin_where), f"{pin_where} fall_capacitance")
+            for timing in pin_group.children("timing"):
+                check = _check(timing, templates, pin_name, pin_where)
+                if (pin_name, check.kind) in checks:
+                    raise DatasheetError(f"{pin_where}: two {check.kind} groups")
+                checks[(pin_name, check.kind)] = check
         elif direction == "output":
             if output:
                 raise DatasheetError(f"{where}: two outputs, {output} and {pin_name}")
@@ -249,7 +329,11 @@ def _cell(group, templates, scale, path):
                     tables[kind] = _table(found[0], templates, f"{pin_where} {related} {kind}")
                 if related in arcs:
                     raise DatasheetError(f"{pin_where}: two timing groups from {related}")
-                arcs[related] = Arc(related, timing.need("timing_sense", f"{pin_where} {related}"), tables)
+                kind = timing.simple.get("timing_type", "combinational")
+                if kind not in ARC_KINDS:
+                    raise DatasheetError(f"{pin_where} timing from {related}: timing_type {kind} is none of "
+                                         f"{', '.join(ARC_KINDS)}")
+                arcs[related] = Arc(related, timing.need("timing_sense", f"{pin_where} {related}"), tables, kind)
         pins[pin_name] = pin
     if not output:
         raise DatasheetError(f"{where}: no output pin")
@@ -265,7 +349,7 @@ def _cell(group, templates, scale, path):
         raise DatasheetError(f"{where}: no leakage_power groups")
     return Cell(name, _number(group.need("area", where), f"{where} area"), output, function, pins, pg_pins,
                 leakage, arcs, group.simple.get("is_level_shifter") == "true",
-                group.simple.get("is_isolation_cell") == "true")
+                group.simple.get("is_isolation_cell") == "true", latch=_latch_group(group, where), checks=checks)
 
 
 def read_liberty(path):
@@ -315,6 +399,50 @@ def function_of(cell):
         raise DatasheetError(f"{cell.name}: function '{cell.function}': {error}") from None
 
 
+def latch_of(cell):
+    """The record's latch of a cell whose Liberty latch group agrees with it, or None for a cell without state."""
+    where = f"cell {cell.name}"
+    if cell.name not in record_library():
+        if cell.latch is not None:
+            raise DatasheetError(f"{where}: the Liberty has a latch group and the cell has no record")
+        return None
+    gate = cell_record(cell.name).latch
+    if gate is None:
+        if cell.latch is not None:
+            raise DatasheetError(f"{where}: the Liberty has a latch group and the record holds no latch")
+        return None
+    if cell.latch is None:
+        raise DatasheetError(f"{where}: the record holds a latch on {gate.data} and the Liberty has no latch group")
+    enable = gate.enable if gate.transparent else f"!{gate.enable}"
+    if (cell.latch.data_in, cell.latch.enable) != (gate.data, enable):
+        raise DatasheetError(f"{where}: the Liberty latch takes {cell.latch.data_in} enabled by {cell.latch.enable}, "
+                             f"the record {gate.data} enabled by {enable}")
+    if cell.function.strip("() ") != cell.latch.state:
+        raise DatasheetError(f"{where}: output function '{cell.function}' is not the latch state {cell.latch.state}")
+    return gate
+
+
+def latch_states(cell, gate):
+    """(state of the record, Liberty condition with the output) of each state with the domain on."""
+    found = cell_record(cell.name)
+    return [(state, logic.when({**state.levels, cell.output: output_level(gate, state)}))
+            for state in found.states if state.domain]
+
+
+def conditions(cell):
+    """Liberty conditions of the states that a cell's leakage must cover."""
+    gate = latch_of(cell)
+    if gate is None:
+        return [logic.when(state) for state in function_of(cell).states()]
+    return [condition for _, condition in latch_states(cell, gate)]
+
+
+def cell_inputs(cell):
+    """Inputs that must have a timing arc to the output."""
+    gate = latch_of(cell)
+    return function_of(cell).inputs if gate is None else [gate.data, gate.enable]
+
+
 def leakage_currents(library, cell):
     """{when: {pg pin: pA}} from leakage power over the pin's voltage."""
     states = {}
@@ -328,7 +456,7 @@ def leakage_currents(library, cell):
         if pg in currents:
             raise DatasheetError(f"{library.path}: cell {cell.name}: two leakage_power groups for {condition} on {pg}")
         currents[pg] = nanowatts / volts * 1000
-    missing = [logic.when(state) for state in function_of(cell).states() if logic.when(state) not in states]
+    missing = [condition for condition in conditions(cell) if condition not in states]
     if missing:
         raise DatasheetError(f"{library.path}: cell {cell.name}: no leakage_power for {', '.join(missing)}")
     return states
@@ -342,6 +470,38 @@ def timing_point(library, cell, pin, kind, slew, load):
         return interpolate(table, slews, loads, slew, load)
     except sim.CharError as error:
         raise DatasheetError(f"{library.path}: cell {cell.name} {pin} {kind}: {error}") from None
+
+
+def closing_edge(gate):
+    return "falling" if gate.transparent else "rising"
+
+
+def latch_check(cell, gate, kind):
+    """The setup, hold or pulse width of a latch, with the tables it needs."""
+    where = f"cell {cell.name}"
+    if kind == "width":
+        pin, timing_type, edges = gate.enable, "min_pulse_width", ("rise" if gate.transparent else "fall",)
+    else:
+        pin, timing_type, edges = gate.data, f"{kind}_{closing_edge(gate)}", ("rise", "fall")
+    check = cell.checks.get((pin, timing_type))
+    if check is None:
+        raise DatasheetError(f"{where}: pin {pin} has no {timing_type} group")
+    if check.related != gate.enable:
+        raise DatasheetError(f"{where}: pin {pin} {timing_type} is related to {check.related}, not {gate.enable}")
+    missing = [edge for edge in edges if edge not in check.tables]
+    if missing:
+        raise DatasheetError(f"{where}: pin {pin} {timing_type} has no {missing[0]}_constraint table")
+    return check
+
+
+def largest_check(check):
+    """(ns, data edge, related slew, constrained slew) of the largest entry over both edges and the grid."""
+    found = []
+    for edge, (related, constrained, rows) in sorted(check.tables.items(), reverse=True):
+        for i, row in enumerate(rows):
+            for j, value in enumerate(row):
+                found.append((value, edge, related[i], None if constrained is None else constrained[j]))
+    return max(found, key=lambda entry: entry[0])
 
 
 # ----------------------------------------------------------------------------
@@ -552,7 +712,10 @@ def margins(rows, values, pending, corners):
 # Comparison with the kit and input load
 # ----------------------------------------------------------------------------
 def read_comparison(path, cell):
-    """(kit cell, {(figure, condition): (ours, kit, unit, run)}) of the rows a datasheet needs."""
+    """(kit cell, {(figure, condition): (ours, kit, unit, run)}) of the rows a datasheet needs.
+
+    None when the comparison holds no row of the cell at all.
+    """
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no comparison with the kit; run the comparison generator first")
@@ -568,6 +731,8 @@ def read_comparison(path, cell):
             entry = dict(zip(COMPARE_COLUMNS, record))
             if entry["cell"] == cell:
                 rows[(entry["figure"], entry["condition"])] = entry
+    if not rows:
+        return None
     wanted = [("area_um2", "")] + [("static_max_pa", condition) for condition, _ in KIT_CONDITIONS]
     found, kits = {}, set()
     for key in wanted:
@@ -654,8 +819,16 @@ def _point(slew, load):
 
 
 def _edge(arc, output_edge):
+    if arc.kind != "combinational":
+        return f"{arc.pin} {'rises' if arc.kind == 'rising_edge' else 'falls'}"
+    if arc.sense not in ("positive_unate", "negative_unate"):
+        raise DatasheetError(f"arc from {arc.pin}: a combinational arc that is {arc.sense}")
     rises = (arc.sense == "positive_unate") == (output_edge == "rise")
     return f"{arc.pin} {'rises' if rises else 'falls'}"
+
+
+def _level(gate):
+    return "high" if gate.transparent else "low"
 
 
 # ----------------------------------------------------------------------------
@@ -693,6 +866,28 @@ def _function_section(number, cells):
     lines += ["", "The truth table is given below.", ""]
     rows = [[*(str(state[name]) for name in function.inputs), str(function(state))] for state in function.states()]
     return lines + table([*function.inputs, tt.output], rows)
+
+
+def _latch_function_section(number, cells, gate):
+    tt = cells["tt"]
+    output, data, enable = tt.output, gate.data, gate.enable
+    closed, closing = ("low", "fell") if gate.transparent else ("high", "rose")
+    lines = heading(number, "Function")
+    lines += ["The cell is an isolation latch with every signal on VPWR.",
+              f"While {enable} is {_level(gate)}, the latch is transparent and {output} follows {data}.",
+              f"While {enable} is {closed}, {output} holds the stored value whatever the level of {data}.",
+              f"The stored value is the level of {data} when {enable} {closing}.",
+              f"Before the domain that drives {data} powers down, {enable} must be driven {closed} with the setup "
+              f"and hold of section 5 met, and it must stay {closed} until {data} is valid again.",
+              f"The Liberty models the cell with a latch group ({tt.latch.state}, data_in {tt.latch.data_in}, enable "
+              f"{tt.latch.enable}) whose state drives {output}.", "",
+              "The function table is given below.", ""]
+    rows = []
+    for levels in itertools.product((0, 1), repeat=2):
+        state = dict(zip((data, enable), levels))
+        held = state[enable] != gate.transparent
+        rows.append([str(state[data]), str(state[enable]), "stored value" if held else str(state[data])])
+    return lines + table([data, enable, output], rows)
 
 
 def _pin_section(number, cells, abstract):
@@ -746,16 +941,23 @@ def _size_section(number, name, abstract, template):
     return lines + [""]
 
 
-def _timing_section(number, cells):
+def _timing_section(number, cells, gate=None):
     lines = heading(number, "Timing")
     points = ", ".join(f"({k + 1}) {_point(*point)}" for k, point in enumerate(POINTS))
     lines += [f"Delays and output transitions are read from the committed Liberty (written by ``make lib``) at "
               f"three points of input transition and load: {points}.",
               "Point 2 lies between grid points and is interpolated bilinearly, and it is the point at which the "
               "Verilog specify delays are taken.",
-              "Delays are taken at 50% of each swing and transitions from 20% to 80%.", ""]
+              "Delays are taken at 50% of each swing and transitions from 20% to 80%."]
+    if gate is not None:
+        output, opening = cells["tt"].output, "rising" if gate.transparent else "falling"
+        lines += [f"{gate.data} to {output} is taken with {gate.enable} {_level(gate)}.",
+                  f"{gate.enable} to {output} is taken at the {opening} edge of {gate.enable}, which opens the latch, "
+                  f"after {gate.data} has moved to the other level while the latch held, so that {output} turns at "
+                  f"that edge."]
+    lines.append("")
     for corner, cell in cells.items():
-        missing = sorted(set(function_of(cell).inputs) - set(cell.arcs))
+        missing = sorted(set(cell_inputs(cell)) - set(cell.arcs))
         if missing:
             raise DatasheetError(f"{cell.library.path}: cell {cell.name}: no timing from {', '.join(missing)}")
         lines += [f"The figures at {corner} ({_corner_words(cell)}) are given below in ns.", ""]
@@ -766,10 +968,63 @@ def _timing_section(number, cells):
                 for point in POINTS:
                     figures += [f"{timing_point(cell.library, cell, pin, delay, *point):.4f}",
                                 f"{timing_point(cell.library, cell, pin, slew, *point):.4f}"]
-                rows.append([_edge(arc, edge), f"X {edge}s", *figures])
+                rows.append([_edge(arc, edge), f"{cell.output} {edge}s", *figures])
         header = ["input", "output"] + [f"{word} {k + 1}" for k in range(len(POINTS)) for word in ("delay", "slew")]
         lines += table(header, rows)
     return lines
+
+
+def _checks_section(number, cells, gate):
+    closing, opening = closing_edge(gate), "rising" if gate.transparent else "falling"
+    data, enable, output = gate.data, gate.enable, cells["tt"].output
+    lines = heading(number, "Setup, hold and pulse width")
+    lines += [f"Setup and hold of {data} are taken against the {closing} edge of {enable}, which closes the latch, "
+              f"and are read from the committed Liberty (written by ``make lib``) at every point of its constraint "
+              f"grid ({data} setup_{closing} and hold_{closing}).",
+              f"Setup is the least time from the 50% point of {data} to that of {enable} for which {output} ends at "
+              f"the new level of {data}.",
+              f"Hold is the least time from the 50% point of {enable} to that of {data} for which {output} keeps the "
+              f"held level.",
+              f"A negative setup or hold lets {data} move that long after or before the edge.", ""]
+    largest = []
+    for corner, cell in cells.items():
+        lines += [f"The setup and hold at {corner} ({_corner_words(cell)}) are given below in ns, by the edge of "
+                  f"{data} and the transitions of {enable} and {data}.", ""]
+        rows, columns = [], None
+        for kind in ("setup", "hold"):
+            check = latch_check(cell, gate, kind)
+            value, edge, related, constrained = largest_check(check)
+            largest.append([kind, corner, f"{value:.4f}", f"{data} {edge}s", f"{related:g}", f"{constrained:g}"])
+            for edge in ("rise", "fall"):
+                related, constrained, table_rows = check.tables[edge]
+                if columns not in (None, constrained):
+                    raise DatasheetError(f"cell {cell.name}: the setup and hold tables of {data} differ in their "
+                                         f"{data} transitions")
+                columns = constrained
+                for slew, row in zip(related, table_rows):
+                    rows.append([kind, f"{data} {edge}s", f"{slew:g}", *(f"{entry:.4f}" for entry in row)])
+        header = ["check", f"{data} edge", f"{enable} (ns)", *(f"{data} {slew:g} ns" for slew in columns)]
+        lines += table(header, rows)
+    lines += [f"The largest setup and hold over the grid and both edges of {data} are given below, with the point at "
+              f"which they occur.", ""]
+    lines += table(["check", "corner", "largest (ns)", f"{data} edge", f"{enable} (ns)", f"{data} (ns)"], largest)
+
+    widths = {}
+    for corner, cell in cells.items():
+        check = latch_check(cell, gate, "width")
+        related, _, (row,) = check.tables["rise" if gate.transparent else "fall"]
+        widths[corner] = dict(zip(related, row))
+    slews = list(widths["tt"])
+    if any(list(found) != slews for found in widths.values()):
+        raise DatasheetError(f"cell {cells['tt'].name}: the pulse width tables of the corners have other "
+                             f"{enable} transitions")
+    lines += [f"The minimum width of a {_level(gate)} pulse of {enable}, from its {opening} to its {closing} 50% "
+              f"point, for which {output} takes the new level of {data}, is given below in ns by the transition of "
+              f"{enable}.",
+              f"The Liberty holds one width for both edges of {data}, the larger of the two that the characteriser "
+              f"finds.", ""]
+    rows = [[f"{slew:g}", *(f"{widths[corner][slew]:.4f}" for corner in cells)] for slew in slews]
+    return lines + table([f"{enable} (ns)", *cells], rows)
 
 
 def _corner_words(cell):
@@ -777,6 +1032,31 @@ def _corner_words(cell):
     if "VPWRIN" in cell.pg_pins:
         words += f", VPWRIN {cell.library.voltages['VPWRIN']:.2f} V"
     return words
+
+
+def _latch_leakage_section(number, cells, gate):
+    output = cells["tt"].output
+    lines = heading(number, "Static current")
+    lines += ["The current drawn from each supply pin in each state is the leakage power of that pin in the "
+              "committed Liberty (written by ``make lib``) divided by the pin's voltage.",
+              f"While {gate.enable} is {'low' if gate.transparent else 'high'}, each input state is given with both "
+              f"stored values of {output}.",
+              "The column VPWR + VPB is the sum that the static bench of sign-off judges at its largest over the "
+              "states.", ""]
+    for corner, cell in cells.items():
+        currents = leakage_currents(cell.library, cell)
+        lines += [f"The currents at {corner} ({_corner_words(cell)}) are given below in pA.", ""]
+        rows = []
+        for state, condition in latch_states(cell, gate):
+            found = currents[condition]
+            if not {"VPWR", "VPB"} <= found.keys():
+                raise DatasheetError(f"{cell.library.path}: cell {cell.name}: state {condition} lacks VPWR or VPB")
+            level = output_level(gate, state)
+            rows.append([str(state.levels[gate.data]), str(state.levels[gate.enable]),
+                         f"{level}, stored" if state.stored is not None else str(level),
+                         _pA(found["VPWR"]), _pA(found["VPB"]), _pA(found["VPWR"] + found["VPB"])])
+        lines += table([gate.data, gate.enable, output, "VPWR", "VPB", "VPWR + VPB"], rows)
+    return lines
 
 
 def _leakage_section(number, cells):
@@ -836,9 +1116,15 @@ def _margin_row(margin):
 
 
 def _kit_section(number, name, sources):
-    kit, figures = read_comparison(sources.comparison, name)
-    runs = sorted({figure[3] for figure in figures.values()})
+    found = read_comparison(sources.comparison, name)
     lines = heading(number, "Comparison with the kit")
+    if found is None:
+        kit = " + ".join(cell_record(name).kit)
+        print(f"note: {sources.comparison} holds no row of {name}, so its datasheet has no comparison", file=sys.stderr)
+        return lines + [f"``doc/comparison.csv`` holds no row of this cell, so the cell is not compared here with "
+                        f"{kit}, the kit cell that its record names.", ""]
+    kit, figures = found
+    runs = sorted({figure[3] for figure in figures.values()})
     lines += [f"The cell is compared below with {kit}, from ``doc/comparison.csv`` (run {', '.join(runs)}).",
               "A ratio below 1 is in favour of this cell.", ""]
     rows = []
@@ -920,13 +1206,24 @@ def datasheet(name, sources):
     abstract = read_lef(sources.lef / f"{name}.lef", name)
     lines = [f".. Generated by sleepshift.views.datasheet from the Liberty, LEF, sign-off values and "
              f"doc/comparison.csv; do not edit.", "", "=" * len(name), name, "=" * len(name), ""]
-    sections = [lambda n: _function_section(n, cells),
-                lambda n: _pin_section(n, cells, abstract),
-                lambda n: _size_section(n, name, abstract, sources.template),
-                lambda n: _timing_section(n, cells),
-                lambda n: _leakage_section(n, cells),
-                lambda n: _margin_section(n, name, sources),
-                lambda n: _kit_section(n, name, sources)]
+    gate = latch_of(cells["tt"])
+    if gate is not None:
+        sections = [lambda n: _latch_function_section(n, cells, gate),
+                    lambda n: _pin_section(n, cells, abstract),
+                    lambda n: _size_section(n, name, abstract, sources.template),
+                    lambda n: _timing_section(n, cells, gate),
+                    lambda n: _checks_section(n, cells, gate),
+                    lambda n: _latch_leakage_section(n, cells, gate),
+                    lambda n: _margin_section(n, name, sources),
+                    lambda n: _kit_section(n, name, sources)]
+    else:
+        sections = [lambda n: _function_section(n, cells),
+                    lambda n: _pin_section(n, cells, abstract),
+                    lambda n: _size_section(n, name, abstract, sources.template),
+                    lambda n: _timing_section(n, cells),
+                    lambda n: _leakage_section(n, cells),
+                    lambda n: _margin_section(n, name, sources),
+                    lambda n: _kit_section(n, name, sources)]
     if cells["tt"].shifter:
         sections += [lambda n: _input_load_section(n, name, sources), lambda n: _power_down_section(n, name, cells, sources)]
     for number, section in enumerate(sections, start=1):
@@ -943,14 +1240,15 @@ def main(argv=None):
     parser.add_argument("--comparison", default=str(COMPARE), help="comparison with the kit (CSV)")
     parser.add_argument("--pending", default=str(PENDING), help="pending list")
     parser.add_argument("--input-load", default=str(LOADS), help="input load table (reStructuredText)")
+    parser.add_argument("--lib", default=str(LIBERTY[0][1].parent), help="folder of Liberty views")
     parser.add_argument("--lef", default=str(ROOT / "lef"), help="folder of LEF views")
     parser.add_argument("--out", default=str(OUT), help="folder of datasheets")
     parser.add_argument("cells", nargs="*", help="cells (default: every cell with a record)")
     args = parser.parse_args(argv)
 
     try:
-        sources = Sources([(corner, read_liberty(path)) for corner, path in LIBERTY], Path(args.lef),
-                          read_template(), *spec_rows(), Path(args.spec), read_values(args.spec), read_run(args.spec),
+        libraries = [(corner, read_liberty(Path(args.lib) / path.name)) for corner, path in LIBERTY]
+        sources = Sources(libraries, Path(args.lef), read_template(), *spec_rows(), Path(args.spec), read_values(args.spec), read_run(args.spec),
                           read_pending(args.pending), Path(args.comparison), Path(args.input_load))
         texts = {name: datasheet(name, sources) for name in args.cells or CELLS}
     except DatasheetError as error:
