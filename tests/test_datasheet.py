@@ -515,6 +515,17 @@ def test_pulse_widths_on_other_grids_fail(tmp_path):
         datasheet._checks_section(5, cells, gate_of(cells))
 
 
+@pytest.mark.parametrize("width, marked", [(0.333667, True), (0.333676, True), (0.333678, False),
+                                           (0.333655, False)], ids=["floor", "within", "past", "below"])
+def test_width_at_the_floor_of_the_search_is_marked(tmp_path, width, marked):
+    # the floor at 0.2 ns is 1.001 x 0.2 / 0.6 ns, its edges' full ramp
+    assert datasheet.width_floor(0.2) == pytest.approx(0.3336667, abs=1e-7)
+    cells = latch_cells(edited(tmp_path, LATCH, '"0.20, 0.31, 1.12"', f'"0.20, {width}, 1.12"'))
+    text = "\n".join(datasheet._checks_section(5, cells, gate_of(cells)))
+    assert ("0.2           0.3337, floor  0.3337, floor" in text) == marked
+    assert ("A width marked floor" in text) == marked
+
+
 def test_comparison_without_a_row_of_the_cell_is_said():
     assert datasheet.read_comparison(CASES / "comparison.csv", ISOLATCH) is None
     sources = datasheet.Sources(*[None] * 9, CASES / "comparison.csv", None)
@@ -551,6 +562,22 @@ def test_latch_datasheet_is_written(tmp_path):
                       "6. Static current", "7. Specification margins", "8. Comparison with the kit"]
     assert "isolatch_1_static_tt25" in text and "not measured, pending" in text
     assert "ss (1.60 V, 100 C)" in text
+
+
+def test_latch_datasheet_with_its_comparison(tmp_path):
+    folder, pending = latch_folder(tmp_path)
+    kit = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    rows = [f"{ISOLATCH},{kit},area_um2,,17.5168,20.0192,um2,test case"]
+    rows += [f"{ISOLATCH},{kit},static_max_pa,{condition},2.0,4.0,pA,test case"
+             for condition in ("tt_25C", "tt_100C", "ss_100C", "ff_100C_1v95")]
+    comparison = tmp_path / "comparison.csv"
+    comparison.write_text((CASES / "comparison.csv").read_text() + "\n".join(rows) + "\n")
+    assert datasheet.main(["--lib", str(folder), "--spec", str(copy_run(tmp_path)), "--comparison", str(comparison),
+                           "--pending", str(pending), "--out", str(tmp_path / "cells"), ISOLATCH]) == 0
+    text = (tmp_path / "cells" / f"{ISOLATCH}.rst").read_text()
+    assert f"The cell is compared below with {kit}" in text
+    assert re.search(r"^area +17.52 um2  20.02 um2  0.875$", text, re.M)
+    assert "static current, VPWR + VPB  ss, 100 C          2 pA       4 pA       0.500" in text
 
 
 def test_latch_datasheet_without_setup_fails(tmp_path, capsys):

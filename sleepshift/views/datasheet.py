@@ -19,7 +19,7 @@ from pathlib import Path
 
 from sleepshift.char import sim
 from sleepshift.char.__main__ import CELLS, interpolate
-from sleepshift.char.latch import output_level
+from sleepshift.char.latch import QUICK_NS, bracket, output_level
 from sleepshift import logic
 from sleepshift.logic import Function, LogicError
 from sleepshift.record import get as cell_record, library as record_library
@@ -42,6 +42,7 @@ COMPARE_COLUMNS = ["cell", "kit_cell", "figure", "condition", "ours", "kit", "un
 KIT_CONDITIONS  = (("tt_25C", "tt, 25 C"), ("tt_100C", "tt, 100 C"), ("ss_100C", "ss, 100 C"),
                    ("ff_100C_1v95", "ff, 100 C, 1.95 V"))
 POWER_UNITS     = {"1pW": 1e-3, "1nW": 1.0, "1uW": 1e3}
+FLOOR_NS        = 1e-5         # Liberty values carry six decimals
 ARC_KINDS       = ("combinational", "rising_edge", "falling_edge")
 CHECK_KINDS     = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
 WIDTH_KINDS     = ("min_pulse_width",)
@@ -492,6 +493,15 @@ def latch_check(cell, gate, kind):
     if missing:
         raise DatasheetError(f"{where}: pin {pin} {timing_type} has no {missing[0]}_constraint table")
     return check
+
+
+def width_floor(slew):
+    """The narrowest pulse (ns) that the characteriser's width search tries at an enable transition."""
+    return bracket("width", slew, QUICK_NS).low * 1e9
+
+
+def at_floor(width, slew):
+    return abs(width - width_floor(slew)) <= FLOOR_NS
 
 
 def largest_check(check):
@@ -1022,9 +1032,20 @@ def _checks_section(number, cells, gate):
               f"point, for which {output} takes the new level of {data}, is given below in ns by the transition of "
               f"{enable}.",
               f"The Liberty holds one width for both edges of {data}, the larger of the two that the characteriser "
-              f"finds.", ""]
-    rows = [[f"{slew:g}", *(f"{widths[corner][slew]:.4f}" for corner in cells)] for slew in slews]
-    return lines + table([f"{enable} (ns)", *cells], rows)
+              f"finds."]
+    rows, floors = [], False
+    for slew in slews:
+        row = [f"{slew:g}"]
+        for corner in cells:
+            width = widths[corner][slew]
+            row.append(f"{width:.4f}, floor" if at_floor(width, slew) else f"{width:.4f}")
+            floors |= at_floor(width, slew)
+        rows.append(row)
+    if floors:
+        lines.append("A width marked floor is the narrowest pulse that the characteriser tries at that transition, "
+                     f"whose edges just meet at full swing, and {output} took the new level of {data} even then, so "
+                     "the cell may take a narrower pulse.")
+    return lines + [""] + table([f"{enable} (ns)", *cells], rows)
 
 
 def _corner_words(cell):
