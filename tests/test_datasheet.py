@@ -526,13 +526,12 @@ def test_width_at_the_floor_of_the_search_is_marked(tmp_path, width, marked):
     assert ("A width marked floor" in text) == marked
 
 
-def test_comparison_without_a_row_of_the_cell_is_said():
-    assert datasheet.read_comparison(CASES / "comparison.csv", ISOLATCH) is None
-    sources = datasheet.Sources(*[None] * 9, CASES / "comparison.csv", None)
-    text = "\n".join(datasheet._kit_section(8, ISOLATCH, sources))
-    assert "holds no row of this cell, so the cell is not compared here with " \
-           "sky130_fd_sc_hd__lpflow_inputisolatch_1" in text
-    assert "ratio" not in text
+def test_comparison_without_a_row_of_the_cell_fails(tmp_path):
+    lines = (CASES / "comparison.csv").read_text().splitlines(keepends=True)
+    path = tmp_path / "comparison.csv"
+    path.write_text("".join(line for line in lines if not line.startswith(ISOLATCH)))
+    with pytest.raises(datasheet.DatasheetError, match=f"no row of {ISOLATCH}; run the comparison generator"):
+        datasheet.read_comparison(path, ISOLATCH)
 
 
 def latch_folder(tmp_path):

@@ -722,10 +722,7 @@ def margins(rows, values, pending, corners):
 # Comparison with the kit and input load
 # ----------------------------------------------------------------------------
 def read_comparison(path, cell):
-    """(kit cell, {(figure, condition): (ours, kit, unit, run)}) of the rows a datasheet needs.
-
-    None when the comparison holds no row of the cell at all.
-    """
+    """(kit cell, {(figure, condition): (ours, kit, unit, run)}) of the rows a datasheet needs."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no comparison with the kit; run the comparison generator first")
@@ -742,7 +739,7 @@ def read_comparison(path, cell):
             if entry["cell"] == cell:
                 rows[(entry["figure"], entry["condition"])] = entry
     if not rows:
-        return None
+        raise DatasheetError(f"{path}: no row of {cell}; run the comparison generator first")
     wanted = [("area_um2", "")] + [("static_max_pa", condition) for condition, _ in KIT_CONDITIONS]
     found, kits = {}, set()
     for key in wanted:
@@ -1139,11 +1136,6 @@ def _margin_row(margin):
 def _kit_section(number, name, sources):
     found = read_comparison(sources.comparison, name)
     lines = heading(number, "Comparison with the kit")
-    if found is None:
-        kit = " + ".join(cell_record(name).kit)
-        print(f"note: {sources.comparison} holds no row of {name}, so its datasheet has no comparison", file=sys.stderr)
-        return lines + [f"``doc/comparison.csv`` holds no row of this cell, so the cell is not compared here with "
-                        f"{kit}, the kit cell that its record names.", ""]
     kit, figures = found
     runs = sorted({figure[3] for figure in figures.values()})
     lines += [f"The cell is compared below with {kit}, from ``doc/comparison.csv`` (run {', '.join(runs)}).",
