@@ -135,3 +135,60 @@ def test_stripe_clearance(shape, gap, verdict):
     assert len(lines) == 1 and lines[0].startswith(f"stripe: {verdict}"), lines
     if verdict == "FAIL":
         assert "VDD has met2 from x = " in lines[0] and "within 0.140 um of the stripe" in lines[0]
+
+
+# ----------------------------------------------------------------------------
+# Isolation latches: the timer checks D against the enable's clock
+# ----------------------------------------------------------------------------
+LATCHES = ROOT / "block" / "latches.py"
+SDC = ROOT / "block" / "constraint.sdc"
+OUR_LIB = ROOT / "lib" / "sleepshift__tt_025C_1v80.lib"
+
+
+def kit_lib():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    return os.path.join(root, os.environ.get("PDK", "sky130A"), "libs.ref", "sky130_fd_sc_hd", "lib",
+                        "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def latch_lines(sdc, libs):
+    assert ODB.is_file(), f"{ODB}: run make block first"
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not installed"
+    result = subprocess.run([binary, "-python", "-exit", str(LATCHES), str(ODB), str(sdc), *map(str, libs)],
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, [line for line in result.stdout.splitlines() if line.startswith("latches:")]
+
+
+def test_latches_are_timed():
+    code, lines = latch_lines(SDC, [kit_lib(), OUR_LIB])
+    assert (code, lines) == (0, ["latches: PASS"])
+
+
+def test_latches_without_their_clock_fail(tmp_path):
+    text = SDC.read_text()
+    assert text.count("create_clock -name hold_clock") == 1
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text("\n".join(line for line in text.splitlines() if "hold_clock" not in line) + "\n")
+    code, lines = latch_lines(sdc, [kit_lib(), OUR_LIB])
+    assert code == 1 and lines[-1] == "latches: FAIL"
+    assert sum("no setup check against a latch clock" in line for line in lines) == 2
+    assert sum("no timed path from SLEEP_B" in line for line in lines) == 2
+
+
+def test_latches_without_their_liberty_fail(tmp_path):
+    code, lines = latch_lines(SDC, [kit_lib(), tmp_path / "absent.lib"])
+    assert (code, lines) == (1, [f"latches: {tmp_path / 'absent.lib'}: no Liberty", "latches: FAIL"])
+    code, lines = latch_lines(tmp_path / "absent.sdc", [kit_lib(), OUR_LIB])
+    assert (code, lines) == (1, [f"latches: {tmp_path / 'absent.sdc'}: no constraints", "latches: FAIL"])
+
+
+def test_latch_closing_on_the_wrong_edge_fails(tmp_path):
+    text = OUR_LIB.read_text()
+    assert text.count("setup_falling") == 1 and text.count("hold_falling") == 1
+    lib = tmp_path / "rising.lib"
+    lib.write_text(text.replace("setup_falling", "setup_rising").replace("hold_falling", "hold_rising"))
+    code, lines = latch_lines(SDC, [kit_lib(), lib])
+    assert code == 1 and lines[-1] == "latches: FAIL"
+    assert sum("the timer reads a negative latch, the record a positive one" in line for line in lines) == 2
