@@ -698,9 +698,14 @@ off wrongly or make a later cell bypass the record.
        duplicates, and nothing names the latch's enable, data pin or the edge
        that setup and hold refer to.
      - Serious
-     - A state key for stored values and a table for the sequential cell,
-       with uniqueness over vector, stored value and pair together.
-     - None yet (pending row review:record_latch).
+     - Fixed. A ``latch`` table names the data pin, the enable, the level at
+       which the latch is transparent and the storage nodes, and a state's
+       ``stored`` key gives the held output. States are unique over vector,
+       domain, pair and stored value, and each holding vector is listed with
+       both stored values.
+     - ``tests/test_record.py`` (the latch cases); the static, floating and
+       characterisation runs of isolatch_1 start each held state from the
+       record's storage nodes.
    * - D3
      - lsupiso0_1's record lists xh as floating with the input domain off,
        but its one off state names no undriven node, so the same fact is held
@@ -770,8 +775,8 @@ agree with 0.9 times the kit table.
 8. Found while building release 2
 ---------------------------------
 
-These faults were found by building and routing the release-2 clamps and by
-the schematic study of lsdn_1.
+These faults were found by building and routing the release-2 clamps and
+isolatch_1, and by the schematic study of lsdn_1.
 
 .. list-table::
    :header-rows: 1
@@ -847,9 +852,11 @@ the schematic study of lsdn_1.
        reads 1.98 pA in schematic simulation. The cost is a setup of 174 ps
        and 216 ps against the kit's -8 ps and 168 ps.
      - The final step of ``study/isolatch_1_sizing``
-       (``doc/isolatch_1_sizing.rst``); the extracted figure comes with
-       static_isolatch_1 (pending rows release2:isolatch_1:cell and
-       release2:isolatch_1:setup).
+       (``doc/isolatch_1_sizing.rst``). On the extracted cell the worst
+       states read 1.971, 11.81 and 8.291 pA at tt 25 C, tt 100 C and
+       ss 100 C (static_isolatch_1, sign-off run of 2026-12-20), against
+       4.1, 35.6 and 12.3 pA. The setup in the Liberty of the extracted
+       cell is 231 ps and 325 ps at tt, 0.1 ns edges.
    * - W9
      - ``make block`` after the wrapper gained iso0p_2 and iso0n_1 reran the
        flow in the old work folder, and the routed GDS held overlapping
@@ -858,3 +865,136 @@ the schematic study of lsdn_1.
      - Moderate
      - The block rule empties its work folder before the flow starts.
      - The routed check after ``make block`` on the same tree passes 9 of 9.
+
+   * - W10
+     - The two clocked inverters of isolatch_1 gate their nfet and pfet from
+       different nets (SLEEP_B and sleep), so no column order of the row
+       template lines up both stacks.
+     - Serious
+     - A column may carry its own p gate. The poly is cut between the halves,
+       the p half's contact sits above the n half's, and psdm and npc step
+       round it. The rules licon.15, npc.2, npc.4, psd.1 and psd.2 joined the
+       rule table. The six earlier cells are drawn as before.
+     - ``tests/test_split.py``; drc and lvs of isolatch_1 in sign-off.
+   * - W11
+     - The router found no access point on SLEEP_B of isolatch_1. The net's
+       own met1 over its li1 pin was written to the LEF as an obstruction,
+       while the access test took a net's own metal as open.
+     - Serious
+     - A signal port's own metal on every routing layer is written in its
+       LEF port. Only the LEF of isolatch_1 changed.
+     - ``tests/test_lef.py``; the routed gcd block with two isolatch_1.
+   * - W12
+     - With the two latches in the gcd block the resizer's buffers no longer
+       fitted, and detailed placement failed after global routing.
+     - Moderate
+     - The core was widened from 74.52 um to 80.96 um.
+     - ``make block``; the routed check of sign-off.
+   * - W13
+     - The extracted isolatch_1 is slower than its schematic study. D to Q
+       falls in 0.620 ns against the kit cell's 0.365 ns (tt 25 C, 0.08 ns,
+       6 fF, ``make compare`` of 2026-12-20), against a ratio of about 1.5 in
+       the study. SLEEP_B loads its driver with 5.63 fF against the kit's
+       1.65 fF, from the long pfets XMP0 and XMP6 and its met1 route.
+     - Moderate
+     - None yet. No locked row bounds the latch's delay or its enable
+       capacitance. A wider output nfet and a shorter enable route are the
+       next step.
+     - ``doc/comparison.rst``; the Liberty of the extracted cell.
+   * - W14
+     - The minimum SLEEP_B high pulse at 0.2 ns and 1.5 ns edges equals the
+       narrowest pulse the characteriser tries (the edges' own ramp), so
+       those entries are bounds, not searched figures. Sign-off simulates
+       one point of each 3 x 3 constraint table.
+     - Minor
+     - The datasheet marks such entries as a floor.
+     - ``tests/test_datasheet.py`` (the floor cases); arcs in sign-off.
+   * - W15
+     - LVS of isolatch_1 first failed on the order of its ports, because the
+       LEF lists pins sorted and the schematic does not.
+     - Moderate
+     - The configuration generator writes a ``[[cell]]`` entry with the
+       schematic's port order for a cell whose ports are not sorted.
+     - ``tests/test_config.py``; lvs in sign-off.
+   * - W16
+     - A latch's enable from a block port is not timed unless a clock
+       reaches it, and the block's least counts would still pass.
+     - Moderate
+     - ``hold_b`` is declared a clock of the core's period. ``block/latches.py``
+       requires a setup check of each latch's D against a latch clock of the
+       record's sense and a timed path from its enable.
+     - ``tests/test_block.py`` (the latch cases, including the constraints
+       without the clock and a Liberty that closes on the rising edge).
+
+
+
+9. Review of the isolatch_1 changes
+-----------------------------------
+
+The changes made for isolatch_1 (the record's latch table, split gate columns,
+a signal's own metal in its LEF port, the latches of the routed block and their
+timing, and the latch's characterisation) were reviewed by one reviewer who saw
+only the plan and the changed documents and code. The findings are listed
+below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R16-1
+     - The record's use table says the floating bench judges the clamp
+       level, which a latch does not have, and a record with its storage
+       nodes swapped might pass unnoticed.
+     - Serious
+     - Partly fixed. Both benches start each held state from the record's
+       storage nodes and fail unless Q settles within 10% of VDD of the
+       stored value, and the floating figure is the largest move of Q from
+       it, so swapped nodes fail. The static bench does not yet check Q in
+       the transparent states.
+     - ``tests/test_benches.py`` and ``tests/test_floating.py`` (a wrong
+       start, patched into a copy of the record, fails).
+   * - R16-2
+     - A retention clamp that isolates on one pin and loads its value on
+       another cannot be written: the loader ties the isolation enable to
+       the latch enable and a cell with state to the family ``latches``.
+     - Moderate
+     - None yet. Release 3's isoret_1 is not designed; its record will need
+       an enable apart from the latch's.
+     - None (release-3 row release3:isoret_1:cell).
+   * - R16-3
+     - Widening the core could take the block below the plan's 55% core
+       utilisation, and nothing measured it.
+     - Moderate
+     - Fixed. ``block/utilisation.py`` measures the logic and library cells
+       (taps and fill left out) over the core after floorplan: 59.29%.
+     - ``tests/test_block.py`` (the bound, a bound just above the measured
+       figure, a missing database).
+   * - R16-4
+     - Split columns and the met1 loop of store near a cell side are not
+       kept from the side by a rule of the generator, so a mirrored
+       neighbour could break a spacing rule.
+     - Minor
+     - Sign-off's abutment check passes on isolatch_1. Whether it places the
+       cell beside its own mirror image was not read.
+     - The abutment check of sign-off.
+   * - R16-5
+     - The change named no test cases for the loader's new refusals and no
+       second simulation of a setup or hold figure.
+     - Minor
+     - Both exist: the latch cases of the record tests and a hand-written
+       deck of one setup figure.
+     - ``tests/test_record.py``, ``tests/test_second_sim.py``
+       (``tests/cases/second_sim/isolatch_1_setup.sp``).
+   * - R16-6
+     - Five 3 x 3 constraint tables by bisection could break the time
+       budget of characterisation.
+     - Minor
+     - Each table point is one ngspice run of 14 bisection steps, and the
+       runs share the cores. Characterisation of seven cells at both
+       corners took 58 runs.
+     - The wall time of ``make`` in the README.

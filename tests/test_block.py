@@ -192,3 +192,36 @@ def test_latch_closing_on_the_wrong_edge_fails(tmp_path):
     code, lines = latch_lines(SDC, [kit_lib(), lib])
     assert code == 1 and lines[-1] == "latches: FAIL"
     assert sum("the timer reads a negative latch, the record a positive one" in line for line in lines) == 2
+
+
+# ----------------------------------------------------------------------------
+# Core utilisation after floorplan, at least 55%
+# ----------------------------------------------------------------------------
+UTILISATION = ROOT / "block" / "utilisation.py"
+
+
+def utilisation_lines(odb, *least):
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not installed"
+    result = subprocess.run([binary, "-python", "-exit", str(UTILISATION), str(odb), *map(str, least)],
+                            capture_output=True, text=True, timeout=300)
+    return result.returncode, [line for line in result.stdout.splitlines() if line.startswith("utilisation:")]
+
+
+def test_floorplan_utilisation_is_at_least_55_percent():
+    assert FLOORPLAN.is_file(), f"{FLOORPLAN}: run make block first"
+    code, lines = utilisation_lines(FLOORPLAN)
+    assert code == 0 and lines[0].startswith("utilisation: PASS ") and lines[0].endswith("at least 55.00%"), lines
+
+
+def test_utilisation_just_past_its_bound_fails():
+    code, lines = utilisation_lines(FLOORPLAN)
+    found = float(re.search(r"PASS ([0-9.]+)%", lines[0]).group(1)) / 100
+    assert utilisation_lines(FLOORPLAN, round(found - 0.0001, 6))[0] == 0
+    code, lines = utilisation_lines(FLOORPLAN, round(found + 0.0001, 6))
+    assert code == 1 and lines[0].startswith("utilisation: FAIL ")
+
+
+def test_utilisation_of_a_missing_database_fails(tmp_path):
+    code, lines = utilisation_lines(tmp_path / "absent.odb")
+    assert (code, lines) == (1, [f"utilisation: FAIL {tmp_path / 'absent.odb'}: no database"])
