@@ -123,15 +123,22 @@ tool                               what it reads from the record
 ``sleepshift.generate``            the cell list and ``placement.draw`` of ``placement.family``
 ``sleepshift.logic``               ``function`` and ``output``
 ``sleepshift.char``                the cell list, the input supply and the inputs on it, ``char``, the
-                                   Liberty roles of each input, and ``enable`` (``is_isolation_cell``)
-``sleepshift.benches.static``      the inputs, their supplies, the pair, the internal nodes and the states
+                                   Liberty roles of each input, ``enable`` (``is_isolation_cell``), and
+                                   ``latch`` with the stored states (latch group, arcs and constraints)
+``sleepshift.benches.static``      the inputs, their supplies, the pair, the internal nodes and the states,
+                                   and a latch's storage nodes for each stored value
 ``sleepshift.benches.floating``    ``enable`` (the pin held at its asserted level), the clamp level and
-                                   ``bench.floating``
+                                   ``bench.floating``; for a latch, the data pin and the storage nodes
+                                   from which each sweep starts
 ``sleepshift.benches.rcheck``      the cell list
-``sleepshift.views.datasheet``     the cell list and ``kit``, compared with the comparison's kit cell
-``sleepshift.config``              the cell list, the input supply and the benches of each cell
+``sleepshift.views.datasheet``     the cell list and ``kit``, compared with the comparison's kit cell, and
+                                   ``latch``, compared with the Liberty's latch group
+``sleepshift.config``              the cell list, the input supply, the port order and the benches of each
+                                   cell
 ``Makefile``                       the cell list (the names of ``cells/*.toml``)
-``block/checks.py``                the clamps with an enable and the shifters with an input supply
+``block/checks.py``                the clamps with an enable, the shifters with an input supply, and the
+                                   data pin of each (its Liberty role)
+``block/latches.py``               the latches, their data pin, enable and transparent level
 =================================  =====================================================================
 
 ``python3 -m sleepshift.config`` writes ``signoff/sleepshift.toml`` and ``block/cells.mk`` from the records.
