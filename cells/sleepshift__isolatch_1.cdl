@@ -9,8 +9,8 @@ XMP0 sleep SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.65
 * input clocked inverter
 XMN2 pd D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMN3 store SLEEP_B pd VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMP2 pu D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XMP3 store sleep pu VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XMP2 pu D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP3 store sleep pu VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * feedback inverter
 XMN4 fb store VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XMP4 fb store VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.65

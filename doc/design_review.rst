@@ -925,6 +925,16 @@ isolatch_1, and by the schematic study of lsdn_1.
        record's sense and a timed path from its enable.
      - ``tests/test_block.py`` (the latch cases, including the constraints
        without the clock and a Liberty that closes on the rising edge).
+   * - W17
+     - The input stack pfets of isolatch_1 (hvt, 0.42/0.18) conduct more at
+       ss and sf and -40 C than the 0.42/0.15 of lsupiso0_1, and the
+       library's model screen failed. The study had screened its own
+       schematics alone.
+     - Moderate
+     - XMP2 and XMP3 are 0.42/0.15, a size the screen already passes. The
+       schematic's worst states rise from 2.048 to 2.370 pA at tt 25 C
+       (``doc/isolatch_1_sizing.rst``, section 13).
+     - ``tests/test_model_screen.py``.
 
 
 

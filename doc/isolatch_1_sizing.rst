@@ -18,8 +18,10 @@ drain low, and the gate-induced drain leakage of one 0.42 um pfet of short lengt
 of the input stack (XMP2, XMP3) are kept at 0.18 um, because their leakage does not set the worst state and their
 length sets the falling D to Q delay (section 6).
 
-The sizes of the chosen schematic are listed below beside the device of the kit cell in the same place (W/L in
-um). The schematic is ``study/isolatch_1_sizing/sleepshift__isolatch_1.cdl``.
+The sizes of the cell are listed below beside the device of the kit cell in the same place (W/L in um). The
+schematic of the study is ``study/isolatch_1_sizing/sleepshift__isolatch_1.cdl``, in which XMP2 and XMP3 are
+0.42/0.18. The cell's schematic ``cells/sleepshift__isolatch_1.cdl`` takes them at 0.42/0.15, because the model
+screen refused 0.18 um (section 13). Every other figure of sections 3 to 12 is that of the study's schematic.
 
 ======  =================================  =========  ========================
 device  function                           W/L        kit device, W/L
@@ -28,8 +30,8 @@ XMN0    enable inverter, n                 0.42/0.18  X12, 0.42/0.15
 XMP0    enable inverter, p                 0.42/0.65  X8, 0.55/0.15
 XMN2    input stack, n, gate D             0.42/0.18  X13, 0.42/0.15
 XMN3    input stack, n, gate SLEEP_B       0.42/0.18  X5, 0.36/0.15 (special)
-XMP2    input stack, p, gate D             0.42/0.18  X7, 0.64/0.15
-XMP3    input stack, p, gate sleep         0.42/0.18  X15, 0.42/0.15
+XMP2    input stack, p, gate D             0.42/0.15  X7, 0.64/0.15
+XMP3    input stack, p, gate sleep         0.42/0.15  X15, 0.42/0.15
 XMN4    feedback inverter, n               0.42/0.18  X10, 0.65/0.15
 XMP4    feedback inverter, p               0.42/0.65  X14, 1.00/0.15
 XMN5    hold stack, n, gate fb             0.42/0.18  X2, 0.36/0.15 (special)
@@ -395,7 +397,29 @@ the device lengths there. The hold states of section 7 also depend on the stack 
 the rail instead of at store, XMP3 would leak with its drain low in state 11, not XMP2. Each of the four devices
 of 0.42/0.65 widens the cell against a latch drawn at L = 0.15 um.
 
-13. What was not run
+13. Input stack length after the model screen
+---------------------------------------------
+
+The library's model screen (``tests/test_model_screen.py``) runs every size of ``cells/`` together, and so it
+compares the hvt pfet 0.42/0.18 of the input stack with the 0.42/0.15 of lsupiso0_1. At ss and sf and -40 C the
+longer device conducts more (41.23 uA against 40.95 uA at ss, 37.73 uA against 37.25 uA at sf), and the screen
+fails. The screen of section 11 had run the study's schematics alone, with no 0.15 um device of that width beside
+the 0.18 um one. XMP2 and XMP3 were therefore shortened to 0.42/0.15, a size that the screen already passes.
+
+The library's static bench on the cell's schematic, which has no junction areas
+(``signoff sim signoff/sleepshift.toml static_isolatch_1 --schematic``, 2026-12-20), reads the worst states shown
+below (pA).
+
+===================  =====  =====  =====
+XMP2 and XMP3        tt25   tt100  ss100
+===================  =====  =====  =====
+0.42/0.18            2.048  6.413  0.839
+0.42/0.15            2.370  7.874  0.952
+===================  =====  =====  =====
+
+The extracted figures of the cell are in its datasheet.
+
+14. What was not run
 --------------------
 
 No layout of isolatch_1 exists yet. No extracted figure, rcheck, cut census or contact budget was therefore

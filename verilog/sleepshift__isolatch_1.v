@@ -33,11 +33,11 @@ module sleepshift__isolatch_1 (
     assign Q = IQ;
 
     specify
-        (D => Q) = (0.250, 0.611);
-        (posedge SLEEP_B => (Q +: D)) = (0.253, 0.609);
-        $setuphold(negedge SLEEP_B, posedge D, 0.231, -0.150);
-        $setuphold(negedge SLEEP_B, negedge D, 0.325, -0.228);
-        $width(posedge SLEEP_B, 0.326);
+        (D => Q) = (0.249, 0.575);
+        (posedge SLEEP_B => (Q +: D)) = (0.253, 0.577);
+        $setuphold(negedge SLEEP_B, posedge D, 0.230, -0.149);
+        $setuphold(negedge SLEEP_B, negedge D, 0.291, -0.197);
+        $width(posedge SLEEP_B, 0.310);
     endspecify
 endmodule
 
