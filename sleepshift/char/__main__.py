@@ -358,7 +358,7 @@ def input_loads(cell, corner, shapes, results):
     return rows
 
 
-RULE = "======  ==========  ============  ============="
+RULE = "==========  ============  ============="
 
 
 def input_load_text(tables):
@@ -370,11 +370,13 @@ def input_load_text(tables):
              "on the netlists of ``signoff extract``. The Liberty capacitance is the first row of each pin.", ""]
     for (cell, corner), rows in sorted(tables.items()):
         title = f"{cell}, {corner}"
+        width = max([6] + [len(pin) for pin, *_ in rows])
+        rule = "=" * width + "  " + RULE
         lines += [title, "-" * len(title), "",
-                  RULE, "pin     slew (ns)   rising (fF)   falling (fF)", RULE]
+                  rule, f"{'pin':<{width}}  slew (ns)   rising (fF)   falling (fF)", rule]
         for pin, slew, rise, fall in rows:
-            lines.append(f"{pin:<6}  {slew:<10.4g}  {rise * 1000:<12.3f}  {fall * 1000:.3f}")
-        lines += [RULE, ""]
+            lines.append(f"{pin:<{width}}  {slew:<10.4g}  {rise * 1000:<12.3f}  {fall * 1000:.3f}")
+        lines += [rule, ""]
     return "\n".join(lines)
 
 
