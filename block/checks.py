@@ -30,7 +30,8 @@ USES = {
     "sleepshift__iso0p_2":    2,
     "sleepshift__iso1p_1":    2,
     "sleepshift__isolatch_1": 2,
-    "sleepshift__lsup_1":     8,
+    "sleepshift__lsup_1":     6,
+    "sleepshift__lsup_2":     2,
     "sleepshift__lsupiso0_1": 4,
 }
 

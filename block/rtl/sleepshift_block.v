@@ -22,10 +22,15 @@ module sleepshift_block (
 
     genvar k;
 
-    // up-shifters from the lower input domain on VPWRIN
+    // up-shifters from the lower input domain on VPWRIN, the last two of
+    // double drive
     generate
         for (k = 0; k < 8; k = k + 1) begin : shift
-            sleepshift__lsup_1 up (.A(lin[k]), .X(lifted[k]));
+            if (k < 6) begin : single
+                sleepshift__lsup_1 up (.A(lin[k]), .X(lifted[k]));
+            end else begin : double
+                sleepshift__lsup_2 up (.A(lin[k]), .X(lifted[k]));
+            end
         end
     endgenerate
 
