@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # shifters.py  placement and wiring of the level shifters
 # ----------------------------------------------------------------------------
-"""lsup_1 (X = A) and lsupiso0_1 (X = A & !SLEEP), A from the lower
-supply VPWRIN, both double height."""
+"""lsup_1 and lsup_2 (X = A) and lsupiso0_1 (X = A & !SLEEP), A from the
+lower supply VPWRIN, all double height."""
 
 from sleepshift.cells.clamps import gate_mcon, input_pin, output_pin, strip_mcon
+from sleepshift.draw.canvas import DrawError
 from sleepshift.draw.double import DoubleCell
 from sleepshift.draw.row import Column
 
@@ -94,6 +95,177 @@ def lsupiso0_1(subckt, rules, template, budget=None):
 
 
 # ----------------------------------------------------------------------------
+# lsup_2: output inverter and XR2 below, input stage and pair above
+# ----------------------------------------------------------------------------
+# Move the second output finger next to the one under XP2, and the pair
+# right so that the poly contact of XP1 clears the VPWRIN met1.
+LSUP_2_FINGER = 1.325    # um
+LSUP_2_PAIR   = 0.09     # um
+
+
+def lsup_2(subckt, rules, template, budget=None):
+    cell = DoubleCell(
+        subckt, rules, template,
+        lower=([Column("xb", n="XN3B", p="XP3B"),
+                Column("xb", n="XN3A", p="XP3A"),
+                Column("VGND", n=None, p="XR2")],
+               {"n": ["VGND", "X", "VGND", None], "p": ["VPWR", "X", "VPWR", "p2s"]},
+               {0: LSUP_2_FINGER}),
+        upper=([Column("VPWRIN", n="XN2", p=None),
+                Column("xh", n=None, p="XP1"),
+                Column("xb", n=None, p="XP2"),
+                Column("A", n="XN1A", p=None),
+                Column("A", n="XN1B", p=None),
+                Column("A", n="XN1C", p=None)],
+               {"n": ["A", "xh", None, "xb", "VGND", "xb", "VGND"],
+                "p": [None, "VPWR", ("xb", "xh"), "p2s", None, None, None]},
+               {1: LSUP_2_PAIR}),
+        align={1: 2}, bars={0: 1}, budget=budget)
+    low, up, r = cell.lower, cell.upper, rules
+    low.draw_devices()
+    up.draw_devices()
+    half = r["licon.1"] / 2
+    low_y = up.met1_floor + r["m1.4"] + half
+    high_y = up.met1_ceiling - r["m1.4"] - half
+
+    # lower half: output pin, both output gates on one poly bar, XR2's gate
+    # down to the VGND rail
+    finger_spine(low, 1, "X")
+    low.canvas.rect("poly", low.gate_c[0] - low.lengths[0] / 2, low.pc_y - r["poly.1a"] / 2,
+                    low.gate_c[1] + low.lengths[1] / 2, low.pc_y + r["poly.1a"] / 2, "xb")
+    ground = low.poly_contact(2, across=False)
+    low.li(ground.x0, 0.0, ground.x1, ground.y1, "VGND")
+
+    # VPWRIN's contact, mcon and via pad beside XN2
+    vpwrin = up.poly_contact(0, across=False)
+    x_track = met2_track(up, vpwrin.cx)
+    via_up = via_pad(up, x_track, vpwrin.cy, "VPWRIN")
+    contact = up.mcon(vpwrin.cx, vpwrin.cy, "VPWRIN", across=False)
+    up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
+
+    xh_pair(up, vpwrin, via_up, high_y)
+    xb_pair(up, low_y)
+    a_stage(up, low_y)
+    crossing = p2s_link(low, up, high_y)
+
+    vpwrin_pin(cell, 0, pad=(vpwrin, via_up))
+    via_link(cell, crossing, "p2s")
+    return cell
+
+
+def finger_spine(cell, slot, net):
+    """li1 spine over the drains between two fingers whose gates have no
+    contact of their own, as wide as the strips and over a track."""
+    half = cell.cut / 2
+    low = cell.contact("n", slot, net).strip
+    high = cell.contact("p", slot, net).strip
+    x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
+    track = cell.track_x((x0 + x1) / 2)
+    if track - half < x0 - 1e-9 or track + half > x1 + 1e-9:
+        raise DrawError(f"{cell.subckt.name}: pin {net} has no track over its drains")
+    spine = cell.li(x0, low.y0, x1, high.y1, net)
+    cell.canvas.pin(net, "li1", spine)
+    return spine
+
+
+def xh_pair(up, vpwrin, via_up, high_y):
+    """XN2's drain to XP1's gate in li1, XP2's drain to it in met1."""
+    r = up.rules
+    half = up.cut / 2
+    reach = half + r["m1.4"]
+    x = max(up.gate_c[1], via_up.x1 + r["m1.2"] + reach)
+    pad = up.poly_contact(1, x=x, across=False)
+    gate = up.mcon(pad.cx, pad.cy, "xh", across=False)
+    drain_n = up.contact("n", 1).strip
+    left = vpwrin.x1 + r["li.3"]
+    if left > drain_n.x1 - 1e-9:
+        raise DrawError(f"{up.subckt.name}: no room for xh beside the VPWRIN contact")
+    up.li(left, drain_n.y0, max(drain_n.x1, left + r["li.1"]), pad.y1, "xh")
+    up.li(left, pad.y0, pad.x1, pad.y1, "xh")
+    drain_p = strip_mcon(up, up.contact("p", 2, "xh").strip, "xh", high_y)
+    up.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "xh")
+    up.met1(gate.x0, drain_p.y0, drain_p.x1, drain_p.y1, "xh")
+    return pad
+
+
+def xb_pair(up, low_y):
+    """XP1's drain and the first N1 drain to XP2's gate in li1 along the
+    poly contact row; the second N1 drain joins on met1."""
+    r = up.rules
+    pad = up.poly_contact(2, across=True)
+    xh_pad = next(shape for shape in up.canvas.on("li1", "xh") if abs(shape.cy - up.pc_y) < 1e-9
+                  and shape.height > up.cut)
+    drain_p = up.contact("p", 2, "xb").strip
+    right_of_xh = up.contact("p", 2, "xh").strip.x0 - r["li.3"]
+    x0 = max(xh_pad.x1 + r["li.3"], drain_p.x0)
+    x1 = min(right_of_xh, max(drain_p.x1, x0 + r["li.1"]))
+    if x1 - x0 < r["li.1"] - 1e-9:
+        raise DrawError(f"{up.subckt.name}: no room for xb between the contacts of xh")
+    up.li(x0, pad.y0, x1, drain_p.y1, "xb")
+    drain_n = up.contact("n", 3, "xb").strip
+    a_pad_x0 = up.gate_c[3] - up.cut / 2
+    n_x1 = a_pad_x0 - r["li.3"]
+    n_x0 = min(drain_n.x0, n_x1 - r["li.1"])
+    up.li(n_x0, drain_n.y0, n_x1, pad.y1, "xb")
+    up.li(x0, pad.y0, n_x1, pad.y1, "xb")
+    first = strip_mcon(up, drain_n, "xb", low_y)
+    second = strip_mcon(up, up.contact("n", 5, "xb").strip, "xb", low_y)
+    up.met1(first.x0, first.y0, second.x1, first.y1, "xb")
+    return first
+
+
+def a_stage(up, low_y):
+    """The three N1 gates on one li1 bar, XN2's source as the A pin, and
+    met1 from the pin under the pair to the bar."""
+    r = up.rules
+    half = up.cut / 2
+    pads = [up.poly_contact(column, across=False) for column in (3, 4, 5)]
+    up.li(pads[0].x0, up.pc_y - half, pads[-1].x1, up.pc_y + half, "A")
+    source = up.contact("n", 0, "A").strip
+    track = up.track_x(source.cx)
+    row_y = up.track_y(low_y)
+    pin = up.li(min(source.x0, track - half), min(source.y0, row_y - half),
+                max(source.x1, track + half), max(source.y1, row_y + half), "A")
+    up.canvas.pin("A", "li1", pin)
+    start = up.mcon(source.cx, low_y, "A", across=True)
+    bar = up.mcon(pads[0].cx, pads[0].cy, "A", across=False)
+    xb_first = next(shape for shape in up.canvas.on("met1", "xb"))
+    x1 = xb_first.x0 - r["m1.2"]
+    up.met1(start.x0, start.y0, x1, start.y1, "A")
+    up.met1(x1 - r["m1.1"], start.y0, x1, bar.y1, "A")
+    up.met1(x1 - r["m1.1"], bar.y0, bar.x1, bar.y1, "A")
+
+
+def p2s_link(low, up, high_y):
+    """XP2's source along the upper met1 row to a via over XR2's drain."""
+    r = up.rules
+    upper = strip_mcon(up, up.contact("p", 3, "p2s").strip, "p2s", high_y)
+    lower_strip = low.contact("p", 3, "p2s").strip
+    x_track = met2_track(low, lower_strip.cx)
+    narrow = r["via.1a"] / 2 + r["via.4a"]
+    y = min(high_y, up.met1_ceiling - narrow)
+    via_up = via_pad(up, x_track, y, "p2s")
+    up.met1(upper.x0, upper.y0, via_up.x1, upper.y1, "p2s")
+    lower = strip_mcon(low, lower_strip, "p2s", high_y)
+    via_low = via_pad(low, x_track, y, "p2s")
+    low.met1(min(lower.x0, via_low.x0), min(lower.y0, via_low.y0), max(lower.x1, via_low.x1),
+             max(lower.y1, via_low.y1), "p2s")
+    return x_track, via_low.cy, via_up.cy
+
+
+def via_link(cell, crossing, net):
+    """Two via1 cuts and met2 across the middle rail (after the merge)."""
+    r = cell.rules
+    x, y_low, y_up = crossing
+    side = r["via.1a"] / 2
+    m2_half = side + r["m2.5"]
+    top = cell.mirror_y(y_up)
+    for y in (y_low, top):
+        cell.canvas.rect("via", x - side, y - side, x + side, y + side, net)
+    cell.canvas.rect("met2", x - m2_half, y_low - side - r["m2.4"], x + m2_half, top + side + r["m2.4"], net)
+
+
+# ----------------------------------------------------------------------------
 # Wiring shared by the shifters' upper halves
 # ----------------------------------------------------------------------------
 def core_start(cell):
@@ -141,20 +313,25 @@ def a_pin(up):
     up.canvas.pin("A", "li1", pin)
 
 
-def vpwrin_pin(cell, column):
+def vpwrin_pin(cell, column, pad=None):
     """VPWRIN from the upper gate of a column to one met2 pin and the diode.
 
+    pad gives the poly contact and via pad where the caller drew them.
     Draws the frame, merges the halves and joins the aligned gates on the way.
     """
     low, up, r = cell.lower, cell.upper, cell.rules
     half = r["licon.1"] / 2
     # the gate's poly contact, up through mcon and via to one met2 pin on a
     # met2 track, which runs down to the antenna diode in the lower half
-    pad = up.poly_contact(column, across=False)
-    x_track = met2_track(up, pad.cx)
-    contact = up.mcon(pad.cx, pad.cy, "VPWRIN", across=False)
-    via_up = via_pad(up, x_track, pad.cy, "VPWRIN")
-    up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
+    if pad is None:
+        pad = up.poly_contact(column, across=False)
+        x_track = met2_track(up, pad.cx)
+        contact = up.mcon(pad.cx, pad.cy, "VPWRIN", across=False)
+        via_up = via_pad(up, x_track, pad.cy, "VPWRIN")
+        up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
+    else:
+        pad, via_up = pad
+        x_track = round(via_up.cx, 4)
     diode_y = low.met1_floor + r["m1.5"] + half
     draw_diode(low, x_track, diode_y, "VPWRIN")
     via_low = via_pad(low, x_track, diode_y, "VPWRIN")

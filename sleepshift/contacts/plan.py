@@ -139,6 +139,9 @@ def build_double(cell, tech=None, budget=None):
         if low not in cell.lower.poly_cuts:
             # the lower gate reaches its poly contact through the middle
             cell.lower.poly_cuts[low] = [(x, cell.mirror_y(y)) for x, y in cell.upper.poly_cuts[up]]
+    for column, partner in cell.bars.items():
+        # a gate on a poly bar from an aligned column shares its contacts
+        cell.lower.poly_cuts.setdefault(column, list(cell.lower.poly_cuts[partner]))
     lower = build(cell.lower, tech, budget)
     upper = build(cell.upper, tech, budget)
     terminals = lower["terminals"] + [_mirror_terminal(t, cell.mirror_y) for t in upper["terminals"]]
@@ -158,7 +161,8 @@ def build_double(cell, tech=None, budget=None):
 
     # a lower gate through the middle runs on the poly of both halves
     through = {cell.lower.devices[getattr(cell.lower.columns[low], row)].name
-               for low in cell.align for row in ("n", "p") if getattr(cell.lower.columns[low], row)}
+               for low in list(cell.align) + list(cell.bars)
+               for row in ("n", "p") if getattr(cell.lower.columns[low], row)}
     for term in terminals[:len(lower["terminals"])]:
         if term["terminal"] == "g" and term["device"] in through:
             term["poly"] = [_rect(shape) for shape in canvas.on("poly", term["net"])]

@@ -28,7 +28,7 @@ def _devices(columns):
 class DoubleCell:
     """Two RowCell halves and the double-height frame around them."""
 
-    def __init__(self, subckt, rules, template, lower, upper, align, budget=None):
+    def __init__(self, subckt, rules, template, lower, upper, align, budget=None, bars=None):
         self.subckt, self.rules, self.template = subckt, rules, template
         self.height = template.double["height"]
         self.site = template.double["name"]
@@ -55,6 +55,10 @@ class DoubleCell:
         else:
             raise DrawError(f"{subckt.name}: aligned columns did not settle")
         self.align = align
+        self.bars = bars or {}
+        for column, partner in self.bars.items():
+            if partner not in align or self.lower.columns[column].gate != self.lower.columns[partner].gate:
+                raise DrawError(f"{subckt.name}: lower column {column} must share its gate with an aligned column")
         self.width = max(self.lower.width, self.upper.width)
         self.lower.width = self.upper.width = self.width
         self.canvas = Canvas(subckt.name, rules)
