@@ -120,32 +120,28 @@ def lsup_2(subckt, rules, template, budget=None):
                {"n": ["A", "xh", None, "xb", "VGND", "xb", "VGND"],
                 "p": [None, "VPWR", ("xb", "xh"), "p2s", None, None, None]},
                {1: LSUP_2_PAIR}),
-        align={1: 2}, bars={0: 1}, budget=budget)
+        align={1: 2}, bars={"lower": {0: 1}, "upper": {3: 5, 4: 5}}, budget=budget)
     low, up, r = cell.lower, cell.upper, rules
     low.draw_devices()
     up.draw_devices()
-    half = r["licon.1"] / 2
-    low_y = up.met1_floor + r["m1.4"] + half
-    high_y = up.met1_ceiling - r["m1.4"] - half
+    high_y = up.met1_ceiling - r["m1.4"] - up.cut / 2
 
     # lower half: output pin, both output gates on one poly bar, XR2's gate
     # down to the VGND rail
     finger_spine(low, 1, "X")
-    low.canvas.rect("poly", low.gate_c[0] - low.lengths[0] / 2, low.pc_y - r["poly.1a"] / 2,
-                    low.gate_c[1] + low.lengths[1] / 2, low.pc_y + r["poly.1a"] / 2, "xb")
+    poly_bar(low, 0, 1, "xb")
     ground = low.poly_contact(2, across=False)
     low.li(ground.x0, 0.0, ground.x1, ground.y1, "VGND")
 
-    # VPWRIN's contact, mcon and via pad beside XN2
+    # upper half: VPWRIN's contact, mcon and via pad beside XN2
     vpwrin = up.poly_contact(0, across=False)
-    x_track = met2_track(up, vpwrin.cx)
-    via_up = via_pad(up, x_track, vpwrin.cy, "VPWRIN")
+    via_up = via_pad(up, met2_track(up, vpwrin.cx), vpwrin.cy, "VPWRIN")
     contact = up.mcon(vpwrin.cx, vpwrin.cy, "VPWRIN", across=False)
     up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
 
-    xh_pair(up, vpwrin, via_up, high_y)
-    xb_pair(up, low_y)
-    a_stage(up, low_y)
+    xh_pad = xh_pair(up, vpwrin, via_up)
+    bar_end = xb_pair(up, xh_pad)
+    a_stage(up, bar_end)
     crossing = p2s_link(low, up, high_y)
 
     vpwrin_pin(cell, 0, pad=(vpwrin, via_up))
@@ -153,27 +149,42 @@ def lsup_2(subckt, rules, template, budget=None):
     return cell
 
 
+def poly_bar(cell, first, last, net):
+    """Poly across the contact row from one gate to another."""
+    r = cell.rules
+    return cell.canvas.rect("poly", cell.gate_c[first] - cell.lengths[first] / 2, cell.pc_y - r["poly.1a"] / 2,
+                            cell.gate_c[last] + cell.lengths[last] / 2, cell.pc_y + r["poly.1a"] / 2, net)
+
+
 def finger_spine(cell, slot, net):
     """li1 spine over the drains between two fingers whose gates have no
-    contact of their own, as wide as the strips and over a track."""
+    contact of their own; the pin is its part between the rows, over a track.
+
+    A pin's lower left corner is the port in Magic's network, so the pin
+    keeps that corner off both contact strips."""
+    r = cell.rules
     half = cell.cut / 2
     low = cell.contact("n", slot, net).strip
     high = cell.contact("p", slot, net).strip
     x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
     track = cell.track_x((x0 + x1) / 2)
+    row_y = cell.track_y(cell.pc_y)
     if track - half < x0 - 1e-9 or track + half > x1 + 1e-9:
         raise DrawError(f"{cell.subckt.name}: pin {net} has no track over its drains")
-    spine = cell.li(x0, low.y0, x1, high.y1, net)
-    cell.canvas.pin(net, "li1", spine)
-    return spine
+    if row_y - half < low.y1 - 1e-9 or row_y + half > high.y0 + 1e-9:
+        raise DrawError(f"{cell.subckt.name}: pin {net} has no track between its drains")
+    cell.li(x0, low.y0, x1, high.y1, net)
+    pin = cell.li(x0, row_y - half, x1, row_y + half, net)
+    cell.canvas.pin(net, "li1", pin)
+    return pin
 
 
-def xh_pair(up, vpwrin, via_up, high_y):
-    """XN2's drain to XP1's gate in li1, XP2's drain to it in met1."""
+def xh_pair(up, vpwrin, via_up):
+    """XN2's drain to XP1's gate in li1, XP2's drain to it in met1 below
+    the pfet row."""
     r = up.rules
     half = up.cut / 2
-    reach = half + r["m1.4"]
-    x = max(up.gate_c[1], via_up.x1 + r["m1.2"] + reach)
+    x = max(up.gate_c[1], via_up.x1 + r["m1.2"] + half + r["m1.4"])
     pad = up.poly_contact(1, x=x, across=False)
     gate = up.mcon(pad.cx, pad.cy, "xh", across=False)
     drain_n = up.contact("n", 1).strip
@@ -182,58 +193,60 @@ def xh_pair(up, vpwrin, via_up, high_y):
         raise DrawError(f"{up.subckt.name}: no room for xh beside the VPWRIN contact")
     up.li(left, drain_n.y0, max(drain_n.x1, left + r["li.1"]), pad.y1, "xh")
     up.li(left, pad.y0, pad.x1, pad.y1, "xh")
-    drain_p = strip_mcon(up, up.contact("p", 2, "xh").strip, "xh", high_y)
+    # the drain's mcon one li1 space above the xb bar of the contact row
+    strip = up.contact("p", 2, "xh").strip
+    y = up.pc_y + half + r["li.3"] + half
+    up.li(strip.x0, y - half, strip.x1, strip.y1, "xh")
+    drain_p = up.mcon(strip.cx, y, "xh", across=True)
     up.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "xh")
     up.met1(gate.x0, drain_p.y0, drain_p.x1, drain_p.y1, "xh")
     return pad
 
 
-def xb_pair(up, low_y):
-    """XP1's drain and the first N1 drain to XP2's gate in li1 along the
-    poly contact row; the second N1 drain joins on met1."""
-    r = up.rules
-    pad = up.poly_contact(2, across=True)
-    xh_pad = next(shape for shape in up.canvas.on("li1", "xh") if abs(shape.cy - up.pc_y) < 1e-9
-                  and shape.height > up.cut)
-    drain_p = up.contact("p", 2, "xb").strip
-    right_of_xh = up.contact("p", 2, "xh").strip.x0 - r["li.3"]
-    x0 = max(xh_pad.x1 + r["li.3"], drain_p.x0)
-    x1 = min(right_of_xh, max(drain_p.x1, x0 + r["li.1"]))
-    if x1 - x0 < r["li.1"] - 1e-9:
-        raise DrawError(f"{up.subckt.name}: no room for xb between the contacts of xh")
-    up.li(x0, pad.y0, x1, drain_p.y1, "xb")
-    drain_n = up.contact("n", 3, "xb").strip
-    a_pad_x0 = up.gate_c[3] - up.cut / 2
-    n_x1 = a_pad_x0 - r["li.3"]
-    n_x0 = min(drain_n.x0, n_x1 - r["li.1"])
-    up.li(n_x0, drain_n.y0, n_x1, pad.y1, "xb")
-    up.li(x0, pad.y0, n_x1, pad.y1, "xb")
-    first = strip_mcon(up, drain_n, "xb", low_y)
-    second = strip_mcon(up, up.contact("n", 5, "xb").strip, "xb", low_y)
-    up.met1(first.x0, first.y0, second.x1, first.y1, "xb")
-    return first
+def xb_pair(up, xh_pad):
+    """XP1's drain and both N1 drains on one li1 bar along the contact row,
+    over XP2's poly contact and the poly bar of the N1 gates.
 
-
-def a_stage(up, low_y):
-    """The three N1 gates on one li1 bar, XN2's source as the A pin, and
-    met1 from the pin under the pair to the bar."""
+    Returns the right end of the bar."""
     r = up.rules
     half = up.cut / 2
-    pads = [up.poly_contact(column, across=False) for column in (3, 4, 5)]
-    up.li(pads[0].x0, up.pc_y - half, pads[-1].x1, up.pc_y + half, "A")
-    source = up.contact("n", 0, "A").strip
-    track = up.track_x(source.cx)
-    row_y = up.track_y(low_y)
-    pin = up.li(min(source.x0, track - half), min(source.y0, row_y - half),
-                max(source.x1, track + half), max(source.y1, row_y + half), "A")
+    pad = up.poly_contact(2, across=True)
+    y0, y1 = up.pc_y - half, up.pc_y + half
+    drain_p = up.contact("p", 2, "xb").strip
+    x0 = max(xh_pad.x1 + r["li.3"], drain_p.x0)
+    x1 = min(up.contact("p", 2, "xh").strip.x0 - r["li.3"], max(drain_p.x1, x0 + r["li.1"]))
+    if x1 - x0 < r["li.1"] - 1e-9:
+        raise DrawError(f"{up.subckt.name}: no room for xb between the contacts of xh")
+    up.li(x0, y0, x1, drain_p.y1, "xb")
+    right = x0
+    for slot in (3, 5):
+        drain_n = up.contact("n", slot, "xb").strip
+        up.li(drain_n.x0, drain_n.y0, drain_n.x1, y1, "xb")
+        right = drain_n.x1
+    up.li(x0, y0, right, y1, "xb")
+    return right
+
+
+def a_stage(up, bar_end):
+    """The N1 gates on a poly bar with one contact right of the xb bar, and
+    met1 from it to XN2's source, whose top cut carries the A pin."""
+    r = up.rules
+    half = up.cut / 2
+    x = bar_end + r["li.3"] + half
+    pad = up.poly_contact(5, x=x, across=False)
+    poly_bar(up, 3, 5, "A")
+    bar = up.mcon(pad.cx, pad.cy, "A", across=False)
+
+    # the pin's lower left corner, after the mirror, sits at the top of the
+    # strip beside the mcon, so no path to it runs past a second cut
+    source = up.contact("n", 0, "A")
+    top = max(y for _, y in source.cuts)
+    pin = up.li(source.strip.x0, top - half, source.strip.x1, source.strip.y1, "A")
     up.canvas.pin("A", "li1", pin)
-    start = up.mcon(source.cx, low_y, "A", across=True)
-    bar = up.mcon(pads[0].cx, pads[0].cy, "A", across=False)
-    xb_first = next(shape for shape in up.canvas.on("met1", "xb"))
-    x1 = xb_first.x0 - r["m1.2"]
-    up.met1(start.x0, start.y0, x1, start.y1, "A")
-    up.met1(x1 - r["m1.1"], start.y0, x1, bar.y1, "A")
-    up.met1(x1 - r["m1.1"], bar.y0, bar.x1, bar.y1, "A")
+    start = up.mcon(source.strip.cx, top, "A", across=True)
+    wire_y1 = start.y0 + r["m1.1"]
+    up.met1(start.x0, start.y0, bar.x1, wire_y1, "A")
+    up.met1(bar.x0, start.y0, bar.x1, bar.y1, "A")
 
 
 def p2s_link(low, up, high_y):

@@ -139,9 +139,10 @@ def build_double(cell, tech=None, budget=None):
         if low not in cell.lower.poly_cuts:
             # the lower gate reaches its poly contact through the middle
             cell.lower.poly_cuts[low] = [(x, cell.mirror_y(y)) for x, y in cell.upper.poly_cuts[up]]
-    for column, partner in cell.bars.items():
-        # a gate on a poly bar from an aligned column shares its contacts
-        cell.lower.poly_cuts.setdefault(column, list(cell.lower.poly_cuts[partner]))
+    for side, half in (("lower", cell.lower), ("upper", cell.upper)):
+        for column, partner in cell.bars[side].items():
+            # a gate on a poly bar shares the contacts of its partner
+            half.poly_cuts.setdefault(column, list(half.poly_cuts[partner]))
     lower = build(cell.lower, tech, budget)
     upper = build(cell.upper, tech, budget)
     terminals = lower["terminals"] + [_mirror_terminal(t, cell.mirror_y) for t in upper["terminals"]]
@@ -159,16 +160,21 @@ def build_double(cell, tech=None, budget=None):
             continue
         term["reaches"] = _destination_of(cell.subckt, term["net"])
 
-    # a lower gate through the middle runs on the poly of both halves
-    through = {cell.lower.devices[getattr(cell.lower.columns[low], row)].name
-               for low in list(cell.align) + list(cell.bars)
-               for row in ("n", "p") if getattr(cell.lower.columns[low], row)}
-    for term in terminals[:len(lower["terminals"])]:
+    # a lower gate through the middle, or a gate on a bar, runs on the poly
+    # of its net
+    through = _devices_of(cell.lower, list(cell.align) + list(cell.bars["lower"]))
+    through |= _devices_of(cell.upper, [c for pair in cell.bars["upper"].items() for c in pair])
+    for term in terminals:
         if term["terminal"] == "g" and term["device"] in through:
             term["poly"] = [_rect(shape) for shape in canvas.on("poly", term["net"])]
     diodes = lower["diodes"] + [_mirror_terminal(d, cell.mirror_y) for d in upper["diodes"]]
     return {"cell": cell.subckt.name, "width": cell.width, "height": cell.height,
             "terminals": terminals, "nets": nets, "pins": pins, "diodes": diodes}
+
+
+def _devices_of(half, columns):
+    return {half.devices[getattr(half.columns[c], row)].name
+            for c in columns for row in ("n", "p") if getattr(half.columns[c], row)}
 
 
 def _destination_of(subckt, net):

@@ -55,10 +55,13 @@ class DoubleCell:
         else:
             raise DrawError(f"{subckt.name}: aligned columns did not settle")
         self.align = align
-        self.bars = bars or {}
-        for column, partner in self.bars.items():
-            if partner not in align or self.lower.columns[column].gate != self.lower.columns[partner].gate:
-                raise DrawError(f"{subckt.name}: lower column {column} must share its gate with an aligned column")
+        self.bars = {"lower": {}, "upper": {}, **(bars or {})}
+        for side, half in (("lower", self.lower), ("upper", self.upper)):
+            for column, partner in self.bars[side].items():
+                if half.columns[column].gate != half.columns[partner].gate or \
+                        (side == "lower" and partner not in align):
+                    raise DrawError(f"{subckt.name}: {side} column {column} must share its gate with "
+                                    f"{'an aligned' if side == 'lower' else 'a contacted'} column")
         self.width = max(self.lower.width, self.upper.width)
         self.lower.width = self.upper.width = self.width
         self.canvas = Canvas(subckt.name, rules)
