@@ -97,10 +97,8 @@ def lsupiso0_1(subckt, rules, template, budget=None):
 # ----------------------------------------------------------------------------
 # lsup_2: output inverter and XR2 below, input stage and pair above
 # ----------------------------------------------------------------------------
-# Move the second output finger next to the one under XP2, and the pair
-# right so that the poly contact of XP1 clears the VPWRIN met1.
-LSUP_2_FINGER = 1.325    # um
-LSUP_2_PAIR   = 0.09     # um
+# Move the second output finger next to the one under XP2
+LSUP_2_FINGER = 0.735    # um
 
 
 def lsup_2(subckt, rules, template, budget=None):
@@ -111,16 +109,15 @@ def lsup_2(subckt, rules, template, budget=None):
                 Column("VGND", n=None, p="XR2")],
                {"n": ["VGND", "X", "VGND", None], "p": ["VPWR", "X", "VPWR", "p2s"]},
                {0: LSUP_2_FINGER}),
-        upper=([Column("VPWRIN", n="XN2", p=None),
-                Column("xh", n=None, p="XP1"),
+        upper=([Column("xh", n=None, p="XP1"),
                 Column("xb", n=None, p="XP2"),
                 Column("A", n="XN1A", p=None),
                 Column("A", n="XN1B", p=None),
-                Column("A", n="XN1C", p=None)],
-               {"n": ["A", "xh", None, "xb", "VGND", "xb", "VGND"],
-                "p": [None, "VPWR", ("xb", "xh"), "p2s", None, None, None]},
-               {1: LSUP_2_PAIR}),
-        align={1: 2}, bars={"lower": {0: 1}, "upper": {3: 5, 4: 5}}, budget=budget)
+                Column("A", n="XN1C", p=None),
+                Column("VPWRIN", n="XN2", p=None)],
+               {"n": [None, None, "xb", "VGND", "xb", ("VGND", "A"), "xh"],
+                "p": ["VPWR", ("xb", "xh"), "p2s", None, None, None, None]}),
+        align={1: 1}, bars={"lower": {0: 1}, "upper": {2: 4, 3: 4}}, budget=budget)
     low, up, r = cell.lower, cell.upper, rules
     low.draw_devices()
     up.draw_devices()
@@ -133,18 +130,18 @@ def lsup_2(subckt, rules, template, budget=None):
     ground = low.poly_contact(2, across=False)
     low.li(ground.x0, 0.0, ground.x1, ground.y1, "VGND")
 
-    # upper half: VPWRIN's contact, mcon and via pad beside XN2
-    vpwrin = up.poly_contact(0, across=False)
+    # upper half
+    xh_pad = up.poly_contact(0, across=False)
+    bar_end = xb_pair(up, xh_pad)
+    a_pad = a_stage(up, bar_end)
+    vpwrin = up.poly_contact(5, x=max(up.gate_c[5], a_pad.x1 + r["li.3"] + up.cut / 2), across=False)
     via_up = via_pad(up, met2_track(up, vpwrin.cx), vpwrin.cy, "VPWRIN")
     contact = up.mcon(vpwrin.cx, vpwrin.cy, "VPWRIN", across=False)
     up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
-
-    xh_pad = xh_pair(up, vpwrin, via_up)
-    bar_end = xb_pair(up, xh_pad)
-    a_stage(up, bar_end)
+    xh_wiring_2(up, xh_pad, a_pad, (contact, via_up))
     crossing = p2s_link(low, up, high_y)
 
-    vpwrin_pin(cell, 0, pad=(vpwrin, via_up))
+    vpwrin_pin(cell, 5, pad=(vpwrin, via_up))
     via_link(cell, crossing, "p2s")
     return cell
 
@@ -158,7 +155,8 @@ def poly_bar(cell, first, last, net):
 
 def finger_spine(cell, slot, net):
     """li1 spine over the drains between two fingers whose gates have no
-    contact of their own; the pin is its part between the rows, over a track.
+    contact of their own; the pin is its part between the rows, grown over
+    the nearest track.
 
     A pin's lower left corner is the port in Magic's network, so the pin
     keeps that corner off both contact strips."""
@@ -169,38 +167,12 @@ def finger_spine(cell, slot, net):
     x0, x1 = max(low.x0, high.x0), min(low.x1, high.x1)
     track = cell.track_x((x0 + x1) / 2)
     row_y = cell.track_y(cell.pc_y)
-    if track - half < x0 - 1e-9 or track + half > x1 + 1e-9:
-        raise DrawError(f"{cell.subckt.name}: pin {net} has no track over its drains")
-    if row_y - half < low.y1 - 1e-9 or row_y + half > high.y0 + 1e-9:
+    if row_y - half < low.y1 + r["li.3"] - 1e-9 or row_y + half > high.y0 - r["li.3"] + 1e-9:
         raise DrawError(f"{cell.subckt.name}: pin {net} has no track between its drains")
     cell.li(x0, low.y0, x1, high.y1, net)
-    pin = cell.li(x0, row_y - half, x1, row_y + half, net)
+    pin = cell.li(min(x0, track - half), row_y - half, max(x1, track + half), row_y + half, net)
     cell.canvas.pin(net, "li1", pin)
     return pin
-
-
-def xh_pair(up, vpwrin, via_up):
-    """XN2's drain to XP1's gate in li1, XP2's drain to it in met1 below
-    the pfet row."""
-    r = up.rules
-    half = up.cut / 2
-    x = max(up.gate_c[1], via_up.x1 + r["m1.2"] + half + r["m1.4"])
-    pad = up.poly_contact(1, x=x, across=False)
-    gate = up.mcon(pad.cx, pad.cy, "xh", across=False)
-    drain_n = up.contact("n", 1).strip
-    left = vpwrin.x1 + r["li.3"]
-    if left > drain_n.x1 - 1e-9:
-        raise DrawError(f"{up.subckt.name}: no room for xh beside the VPWRIN contact")
-    up.li(left, drain_n.y0, max(drain_n.x1, left + r["li.1"]), pad.y1, "xh")
-    up.li(left, pad.y0, pad.x1, pad.y1, "xh")
-    # the drain's mcon one li1 space above the xb bar of the contact row
-    strip = up.contact("p", 2, "xh").strip
-    y = up.pc_y + half + r["li.3"] + half
-    up.li(strip.x0, y - half, strip.x1, strip.y1, "xh")
-    drain_p = up.mcon(strip.cx, y, "xh", across=True)
-    up.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "xh")
-    up.met1(gate.x0, drain_p.y0, drain_p.x1, drain_p.y1, "xh")
-    return pad
 
 
 def xb_pair(up, xh_pad):
@@ -210,16 +182,16 @@ def xb_pair(up, xh_pad):
     Returns the right end of the bar."""
     r = up.rules
     half = up.cut / 2
-    pad = up.poly_contact(2, across=True)
+    pad = up.poly_contact(1, across=True)
     y0, y1 = up.pc_y - half, up.pc_y + half
-    drain_p = up.contact("p", 2, "xb").strip
+    drain_p = up.contact("p", 1, "xb").strip
     x0 = max(xh_pad.x1 + r["li.3"], drain_p.x0)
-    x1 = min(up.contact("p", 2, "xh").strip.x0 - r["li.3"], max(drain_p.x1, x0 + r["li.1"]))
+    x1 = min(up.contact("p", 1, "xh").strip.x0 - r["li.3"], max(drain_p.x1, x0 + r["li.1"]))
     if x1 - x0 < r["li.1"] - 1e-9:
         raise DrawError(f"{up.subckt.name}: no room for xb between the contacts of xh")
     up.li(x0, y0, x1, drain_p.y1, "xb")
-    right = x0
-    for slot in (3, 5):
+    right = pad.x1
+    for slot in (2, 4):
         drain_n = up.contact("n", slot, "xb").strip
         up.li(drain_n.x0, drain_n.y0, drain_n.x1, y1, "xb")
         right = drain_n.x1
@@ -228,32 +200,50 @@ def xb_pair(up, xh_pad):
 
 
 def a_stage(up, bar_end):
-    """The N1 gates on a poly bar with one contact right of the xb bar, and
-    met1 from it to XN2's source, whose top cut carries the A pin."""
+    """The N1 gates on a poly bar with one contact right of the xb bar,
+    joined in li1 to XN2's source beside it; the contact is the A pin.
+
+    Magic takes the pin's corner as the port, and no path to the pad runs
+    past a second cut."""
     r = up.rules
     half = up.cut / 2
-    x = bar_end + r["li.3"] + half
-    pad = up.poly_contact(5, x=x, across=False)
-    poly_bar(up, 3, 5, "A")
-    bar = up.mcon(pad.cx, pad.cy, "A", across=False)
+    pad = up.poly_contact(4, x=bar_end + r["li.3"] + half, across=False)
+    poly_bar(up, 2, 4, "A")
+    source = up.contact("n", 5, "A").strip
+    x1 = source.x0 + r["li.1"]
+    up.li(pad.x0, up.pc_y - half, x1, up.pc_y + half, "A")
+    up.li(source.x0, source.y0, x1, up.pc_y + half, "A")
+    up.canvas.pin("A", "li1", pad)
+    return up.li(pad.x0, pad.y0, x1, pad.y1, "A")
 
-    # the pin's lower left corner, after the mirror, sits at the top of the
-    # strip beside the mcon, so no path to it runs past a second cut
-    source = up.contact("n", 0, "A")
-    top = max(y for _, y in source.cuts)
-    pin = up.li(source.strip.x0, top - half, source.strip.x1, source.strip.y1, "A")
-    up.canvas.pin("A", "li1", pin)
-    start = up.mcon(source.strip.cx, top, "A", across=True)
-    wire_y1 = start.y0 + r["m1.1"]
-    up.met1(start.x0, start.y0, bar.x1, wire_y1, "A")
-    up.met1(bar.x0, start.y0, bar.x1, bar.y1, "A")
+
+def xh_wiring_2(up, pad, a_pad, vpwrin):
+    """XP1's gate, XP2's drain and XN2's drain at the far end on met1, one
+    met1 space above the mcon pads of the contact row."""
+    r = up.rules
+    half = up.cut / 2
+    gate = up.mcon(pad.cx, pad.cy, "xh", across=False)
+    y = a_pad.cy + half + r["m1.5"] + r["m1.2"] + half + r["m1.4"]
+    strip = up.contact("p", 1, "xh").strip
+    if y - half < up.pc_y + half + r["li.3"] - 1e-9:
+        raise DrawError(f"{up.subckt.name}: the mcon of xh comes too near the xb bar")
+    up.li(strip.x0, y - half, strip.x1, strip.y1, "xh")
+    drain_p = up.mcon(strip.cx, y, "xh", across=True)
+    far = up.contact("n", 6, "xh")
+    top = max(y for _, y in far.cuts)
+    drain_n = up.mcon(far.strip.cx, top, "xh", across=True)
+    x = max(drain_n.x0, max(shape.x1 for shape in vpwrin) + r["m1.2"])
+    up.met1(gate.x0, gate.y0, gate.x1, drain_p.y1, "xh")
+    up.met1(gate.x0, drain_p.y0, x + r["m1.1"], drain_p.y1, "xh")
+    up.met1(x, drain_n.y0, max(drain_n.x1, x + r["m1.1"]), drain_p.y1, "xh")
+    up.met1(drain_n.x0, drain_n.y0, x + r["m1.1"], drain_n.y1, "xh")
 
 
 def p2s_link(low, up, high_y):
     """XP2's source along the upper met1 row to a via over XR2's drain."""
     r = up.rules
-    upper = strip_mcon(up, up.contact("p", 3, "p2s").strip, "p2s", high_y)
-    lower_strip = low.contact("p", 3, "p2s").strip
+    upper = strip_mcon(up, next(c for c in up.contacts["p"] if c.net == "p2s").strip, "p2s", high_y)
+    lower_strip = next(c for c in low.contacts["p"] if c.net == "p2s").strip
     x_track = met2_track(low, lower_strip.cx)
     narrow = r["via.1a"] / 2 + r["via.4a"]
     y = min(high_y, up.met1_ceiling - narrow)
