@@ -29,6 +29,7 @@ def table():
     ("sleepshift__isolatch_1", "D"),
     ("sleepshift__isolatch_1", "SLEEP_B"),
     pytest.param("sleepshift__lsup_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
+    ("sleepshift__lsup_2", "A"),
     pytest.param("sleepshift__lsupiso0_1", "A", marks=pytest.mark.xfail(strict=True, reason=SHIFTER_A)),
     ("sleepshift__lsupiso0_1", "SLEEP"),
 ])

@@ -138,7 +138,7 @@ def lsup_2(subckt, rules, template, budget=None):
     via_up = via_pad(up, met2_track(up, vpwrin.cx), vpwrin.cy, "VPWRIN")
     contact = up.mcon(vpwrin.cx, vpwrin.cy, "VPWRIN", across=False)
     up.met1(min(contact.x0, via_up.x0), via_up.y0, max(contact.x1, via_up.x1), via_up.y1, "VPWRIN")
-    xh_wiring_2(up, xh_pad, a_pad, (contact, via_up))
+    xh_met1(up, xh_pad, a_pad, (contact, via_up))
     crossing = p2s_link(low, up, high_y)
 
     vpwrin_pin(cell, 5, pad=(vpwrin, via_up))
@@ -217,7 +217,7 @@ def a_stage(up, bar_end):
     return up.li(pad.x0, pad.y0, x1, pad.y1, "A")
 
 
-def xh_wiring_2(up, pad, a_pad, vpwrin):
+def xh_met1(up, pad, a_pad, vpwrin):
     """XP1's gate, XP2's drain and XN2's drain at the far end on met1, one
     met1 space above the mcon pads of the contact row."""
     r = up.rules
