@@ -58,7 +58,8 @@ def test_benches_follow_the_record():
     data = tomllib.loads((ROOT / config.CONFIG).read_text())
     assert data["library"]["cells"] == list(records)
     assert [entry["name"] for entry in data["cell"]] == ["sleepshift__isolatch_1", "sleepshift__lsup_1",
-                                                         "sleepshift__lsupiso0_1"]
+                                                         "sleepshift__lsup_2", "sleepshift__lsupiso0_1"]
+    assert names["sleepshift__lsup_2"] == ["static_lsup_2", "vpwrin_min_lsup_2", "rcheck_lsup_2"]
     assert data["cell"][0]["ports"] == "D SLEEP_B VGND VNB VPB VPWR Q"
 
 

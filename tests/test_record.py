@@ -21,6 +21,7 @@ TOY_CDL = CASES / "sleepshift__toy.cdl"
 RELEASE = ("sleepshift__iso0p_1", "sleepshift__iso1p_1", "sleepshift__lsup_1", "sleepshift__lsupiso0_1")
 NEW     = ("sleepshift__iso0p_2", "sleepshift__iso0n_1")
 LATCHES = ("sleepshift__isolatch_1",)
+DOUBLE  = ("sleepshift__lsup_2",)
 LATCH   = ROOT / "cells" / "sleepshift__isolatch_1.toml"
 
 
@@ -42,7 +43,7 @@ def swap(text, old, new):
 # ----------------------------------------------------------------------------
 def test_every_schematic_has_a_record():
     records = record.load_all()
-    assert sorted(records) == sorted(RELEASE + NEW + LATCHES)
+    assert sorted(records) == sorted(RELEASE + NEW + LATCHES + DOUBLE)
 
 
 def test_new_clamps():
