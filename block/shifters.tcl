@@ -27,10 +27,39 @@ foreach name [lsort -dictionary [dict keys $named]] {
   lappend shifters [dict get $named $name]
 }
 
+# left edge of each master's VPWRIN pin; a master whose pin lies further
+# left is moved right by whole sites, so that every pin meets the stripe
+proc vpwrin_x {master} {
+  set mterm [$master findMTerm VPWRIN]
+  if {$mterm eq "NULL" || $mterm eq ""} {
+    error "shifters.tcl: [$master getName] has no VPWRIN pin"
+  }
+  set x ""
+  foreach mpin [$mterm getMPins] {
+    foreach box [$mpin getGeometry] {
+      set x [expr {$x eq "" ? [$box xMin] : min($x, [$box xMin])}]
+    }
+  }
+  if {$x eq ""} {
+    error "shifters.tcl: [$master getName] has no VPWRIN pin shape"
+  }
+  return $x
+}
+set pin_x 0
+foreach inst $shifters {
+  set pin_x [expr {max($pin_x, [vpwrin_x [$inst getMaster]])}]
+}
+set offset {}
 set w 0
 set h 0
 foreach inst $shifters {
-  set w [expr {max($w, [[$inst getMaster] getWidth])}]
+  set shift [expr {$pin_x - [vpwrin_x [$inst getMaster]]}]
+  if {$shift % $site_w != 0} {
+    error [format "shifters.tcl: the VPWRIN pin of %s is %.3f um from the others, not a whole number of sites" \
+      [[$inst getMaster] getName] [expr {$shift / double($dbu)}]]
+  }
+  dict set offset $inst $shift
+  set w [expr {max($w, $shift + [[$inst getMaster] getWidth])}]
   set h [expr {$h + [[$inst getMaster] getHeight]}]
 }
 
@@ -72,9 +101,10 @@ if {$x0 eq ""} {
 # two rows per shifter, stacked
 set y $y0
 foreach inst $shifters {
+  set x [expr {$x0 + [dict get $offset $inst]}]
   $inst setOrient R0
-  $inst setLocation $x0 $y
+  $inst setLocation $x $y
   $inst setPlacementStatus FIRM
-  puts "shifters.tcl: [$inst getName] at [expr {$x0 / double($dbu)}] [expr {$y / double($dbu)}]"
+  puts "shifters.tcl: [$inst getName] at [expr {$x / double($dbu)}] [expr {$y / double($dbu)}]"
   set y [expr {$y + [[$inst getMaster] getHeight]}]
 }

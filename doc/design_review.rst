@@ -837,11 +837,15 @@ isolatch_1, and by the schematic study of lsdn_1.
        each fF on XB and 18 ps for each fF on XH, against a 21 ps lead over
        the kit's lsbuf_lh_isowell_tap_2 at tt, 0.1 ns and 20 fF.
      - Moderate
-     - None yet. The placement must keep XB and XH short and share the N1
-       drains.
-     - The wiring step of ``study/lsup_2_sizing`` (``doc/lsup_2_sizing.rst``);
-       pending row release2:lsup_2:delay_vs_kit until the extracted cell is
-       compared.
+     - Fixed in the layout. XP2 sits over the output pfet so that XB
+       crosses between the halves on poly, XB is one li1 bar over the shared
+       N1 drains with no met1, and XH runs on met1. The extraction holds
+       1.695 fF on XB and 1.466 fF on XH. A to X at tt, 0.1 ns and 20 fF is
+       193.5 ps rising and 488.9 ps falling against 303.2 ps and 538.9 ps for
+       the kit's tap_2 on a C-only extraction (``make compare`` of
+       2026-12-20 on commit bdbe7ba876).
+     - The study's wiring step; ``doc/comparison.rst``; the second
+       simulation of lsup_2's delays in ``tests/test_second_sim.py``.
    * - W8
      - A latch of clocked inverters has about three off hvt pfets with their
        drain low in each state, each 1.4 pA to 2.3 pA at tt and 25 C at
@@ -1008,3 +1012,38 @@ below with what was done.
        runs share the cores. Characterisation of seven cells at both
        corners took 58 runs.
      - The wall time of ``make`` in the README.
+   * - W18
+     - The first layouts of lsup_2 read an input floor of 1.03 V with the
+       kit's inv_1 as driver, against 1.02 V. At ss and -40 C the inv_1
+       pull-up is subthreshold, so A's rise against the 20 ns window sets the
+       floor, and a 4 um met1 run from XN2's source to the N1 gates loaded A
+       with 1.34 fF.
+     - Serious
+     - XN2 sits beside the N1 gates, and A carries 0.78 fF. The floor reads
+       1.02 V at VPWR 1.60 V and 1.95 V, on the limit with no margin.
+     - vpwrin_min_lsup_2 in sign-off.
+   * - W19
+     - Magic places a port at the lower-left corner of its pin box, while the
+       contact calculator takes any point inside the pin as the port. A pin
+       over a contact strip of several cuts failed rcheck with ratios of
+       about 5 on diffusion paths that the calculator does not model.
+     - Moderate
+     - lsup_2's pins are kept clear of the contact strips. The calculator
+       was not changed.
+     - rcheck_lsup_2 in sign-off (0.671).
+   * - W20
+     - A gate contact off the middle of XR2's 3 um gate read 315 ohm in the
+       calculator against Magic's 171 ohm.
+     - Minor
+     - The contact sits at the middle of the gate.
+     - rcheck_lsup_2 in sign-off.
+   * - W21
+     - lsup_2's VPWRIN pin lies one site left of lsup_1's, so the block's
+       column put the pins on two met2 tracks and ``vpwrin.tcl`` stopped.
+     - Moderate
+     - ``shifters.tcl`` moves each shifter right by whole sites until its
+       VPWRIN pin meets the others, and stops when the offset is not a whole
+       number of sites.
+     - ``make block`` with two lsup_2 in the column; the shifters check of
+       ``block/checks.py``.
+
