@@ -4,4 +4,3 @@
 # ----------------------------------------------------------------------------
 LIBRARY_CELLS := sleepshift__iso0n_1 sleepshift__iso0p_1 sleepshift__iso0p_2 sleepshift__iso1p_1 sleepshift__isolatch_1 sleepshift__lsup_1 sleepshift__lsup_2 sleepshift__lsupiso0_1
 SHIFTER_CELLS := sleepshift__lsup_1 sleepshift__lsup_2 sleepshift__lsupiso0_1
-LATCH_CELLS   := sleepshift__isolatch_1

@@ -21,8 +21,6 @@ export ADDITIONAL_LEFS = $(ROOT_DIR)/lef/sleepshift__site.lef $(LIBRARY_CELLS:%=
 export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/sleepshift__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(LIBRARY_CELLS:%=$(ROOT_DIR)/build/gds/%.gds)
 export SHIFTER_CELLS
-export LIBRARY_CELLS
-export LATCH_CELLS
 
 # Floorplan: the core starts on an even row edge (y = 2.72 k, k even) and is
 # tall enough for the shifter column

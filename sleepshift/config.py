@@ -119,11 +119,9 @@ def text(records, parts):
 def block_text(records):
     """Make variables of the routed block: every cell, and the shifters with VPWRIN."""
     shifters = [name for name, found in records.items() if found.input_supply == "VPWRIN"]
-    latches = [name for name, found in records.items() if found.sequential]
     return "\n".join([BLOCK_LINE, *title("cells.mk  library cells of the routed block"),
                       f"LIBRARY_CELLS := {' '.join(records)}",
-                      f"SHIFTER_CELLS := {' '.join(shifters)}",
-                      f"LATCH_CELLS   := {' '.join(latches)}", ""])
+                      f"SHIFTER_CELLS := {' '.join(shifters)}", ""])
 
 
 def main(argv=None):

@@ -138,9 +138,3 @@ def test_record_without_a_placement_stops_the_generator(copy, tmp_path):
     result = run(folder, "-m", "sleepshift.generate", "--build", "build", "--lef", "build/lef", NEW)
     assert result.returncode != 0
     assert "placement.draw: sleepshift/cells/clamps.py has no function iso0p_9" in result.stderr
-
-
-def test_block_lists_the_latches_apart():
-    text = config.block_text(record.load_all())
-    assert "LATCH_CELLS   := sleepshift__isolatch_1\n" in text
-    assert "SHIFTER_CELLS := sleepshift__lsup_1 sleepshift__lsup_2 sleepshift__lsupiso0_1\n" in text
