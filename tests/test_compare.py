@@ -159,11 +159,182 @@ def test_bad_grid_points_fail(points):
 
 
 # ----------------------------------------------------------------------------
+# Shifters' delay point off the grid
+# ----------------------------------------------------------------------------
+SHIFTER_POINT = "tt_25C ramp_0.1ns load_20fF"
+
+
+def test_grid_with_a_value_keeps_seven_rising_points():
+    assert compare.grid_with(sim.SLEWS, 0.06) == ((0.01, 0.03, 0.06, 0.08, 0.2, 0.45, 0.9), 2)
+    assert compare.grid_with(sim.LOADS, 0.02) == ((0.0005, 0.002, 0.006, 0.015, 0.02, 0.035, 0.075), 4)
+    assert compare.grid_with(sim.SLEWS, 0.08) == (sim.SLEWS, 2)
+    assert compare.grid_with(sim.SLEWS, 1.6)[0][-1] == 1.6
+    with pytest.raises(sim.CharError, match="outside"):
+        sim.check_grid(compare.grid_with(sim.SLEWS, 1.6)[0])
+
+
+def test_shifter_point_is_a_ramp_of_0_1_ns_into_20_ff(tmp_path):
+    assert report.SHIFTER_POINT == SHIFTER_POINT
+    slews, loads, (i, j) = compare.shifter_point()
+    assert slews[i] * sim.RAMP == pytest.approx(0.1) and loads[j] == pytest.approx(0.020)
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt kit__lsup_2 A VGND VNB VPB VPWR VPWRIN X\n.ends\n")
+    deck = sim.arc_deck("kit__lsup_2", list(kit.SHIFTER_PORTS), netlist, TT, "gmin=1e-15", "A", {}, slews, loads,
+                        levels={"A": "vpwrin"}, input_supply="VPWRIN", points=[(i, j)])
+    assert "alterparam ramp=1.000000e-10" in deck.splitlines()
+    assert "alterparam cl=2.000000e-14" in deck.splitlines()
+    assert sum(line.startswith('echo "point') for line in deck.splitlines()) == 1
+
+
+def test_shifter_pairs_plan_the_delay_point_and_clamps_do_not(tmp_path):
+    chosen = compare.conditions()
+    pairs = [PAIRS["sleepshift__lsup_2"], PAIRS["sleepshift__iso0p_1"]]
+    netlists = {(side, use): {name: tmp_path / f"{name}.spice" for pair in pairs for name in (pair.ours, pair.wrapper)}
+                for side in ("ours", "kit") for use in ("dc", "tran")}
+    jobs = compare.plan(pairs, netlists, tmp_path, "gmin=1e-15", chosen)
+    delays = [item for item in jobs if item.kind == "delay"]
+    assert [(item.pair.ours, item.side, item.condition, item.pin) for item in delays] == [
+        ("sleepshift__lsup_2", "ours", "tt_25C", "A"), ("sleepshift__lsup_2", "kit", "tt_25C", "A")]
+
+
+def test_shifter_point_without_its_corner_fails():
+    chosen = compare.conditions()
+    chosen["arcs"] = {name: corner for name, corner in chosen["arcs"].items() if name != "tt_25C"}
+    with pytest.raises(compare.CompareError, match="no arc corner tt_25C"):
+        compare.shifter_corner(chosen)
+
+
+def shifter_results(pair, ours, theirs):
+    """Delay job results of both sides with (rise, fall) delays in s, and their leakage."""
+    _, _, (i, j) = compare.shifter_point()
+    results = {}
+    for side, delays in (("ours", ours), ("kit", theirs)):
+        results[("delay", pair.ours, side, "tt_25C", "A")] = {(): ({}, {(i, j): point(*delays)})}
+        results[("leakage", pair.ours, side, "tt_25C", "")] = currents([{}])
+    return results
+
+
+@pytest.mark.parametrize("ours,theirs", [((0.17e-9, 0.38e-9), (0.24e-9, 0.40e-9)),
+                                         ((0.38e-9, 0.17e-9), (0.40e-9, 0.24e-9))])
+def test_shifter_rows_keep_each_edge(ours, theirs):
+    pair = PAIRS["sleepshift__lsup_2"]
+    tt = compare.shifter_corner(compare.conditions())
+    rows = compare.shifter_rows(pair, tt, shifter_results(pair, ours, theirs), RUN)
+    assert (row(rows, "delay_rise_ns", SHIFTER_POINT).ours, row(rows, "delay_rise_ns", SHIFTER_POINT).kit) == \
+        pytest.approx((ours[0] * 1e9, theirs[0] * 1e9))
+    assert (row(rows, "delay_fall_ns", SHIFTER_POINT).ours, row(rows, "delay_fall_ns", SHIFTER_POINT).kit) == \
+        pytest.approx((ours[1] * 1e9, theirs[1] * 1e9))
+    assert {item.kit_cell for item in rows} == {kit.SHIFTER2}
+    assert len(rows) == 4
+
+
+def test_shifter_rows_without_a_side_fail():
+    pair = PAIRS["sleepshift__lsup_2"]
+    tt = compare.shifter_corner(compare.conditions())
+    results = shifter_results(pair, (0.17e-9, 0.38e-9), (0.24e-9, 0.40e-9))
+    del results[("delay", pair.ours, "kit", "tt_25C", "A")]
+    with pytest.raises(compare.CompareError, match="no delay run of the kit side"):
+        compare.shifter_rows(pair, tt, results, RUN)
+
+
+def test_shifter_rows_of_an_edge_that_does_not_settle_fail():
+    pair = PAIRS["sleepshift__lsup_2"]
+    tt = compare.shifter_corner(compare.conditions())
+    results = shifter_results(pair, (0.17e-9, 0.38e-9), (0.24e-9, 0.40e-9))
+    _, _, (i, j) = compare.shifter_point()
+    results[("delay", pair.ours, "ours", "tt_25C", "A")] = {(): ({}, {(i, j): point(0.17e-9, 0.38e-9, (1.8, 0.9))})}
+    with pytest.raises(sim.CharError, match="ended at 0.900"):
+        compare.shifter_rows(pair, tt, results, RUN)
+
+
+def delay_rows(rise, fall):
+    return [report.Row("sleepshift__lsup_2", kit.SHIFTER2, f"delay_{edge}_ns", SHIFTER_POINT, *values, "ns", RUN)
+            for edge, values in (("rise", rise), ("fall", fall))]
+
+
+@pytest.mark.parametrize("rise,fall,edge", [((0.17, 0.24), (0.38, 0.40), "fall"),
+                                            ((0.38, 0.40), (0.17, 0.24), "rise"),
+                                            ((0.50, 0.40), (0.38, 0.40), "rise"),
+                                            ((0.38, 0.40), (0.50, 0.40), "fall")])
+def test_slowest_delay_in_both_orders(rise, fall, edge):
+    rows = delay_rows(rise, fall)
+    for order in (rows, rows[::-1]):
+        assert report.slowest_delay(order).figure == f"delay_{edge}_ns"
+
+
+@pytest.mark.parametrize("rows", [[], delay_rows((0.17, None), (0.38, 0.40)), delay_rows((0.17, 0.0), (0.38, 0.40))])
+def test_slowest_delay_of_nothing_or_no_ratio_fails(rows):
+    with pytest.raises(report.ReportError):
+        report.slowest_delay(rows)
+
+
+def shifter_table_rows(rise, fall):
+    """Delay and slew rows of lsup_1 and lsup_2 at the shifters' point, (ours, kit) in ns."""
+    rows = []
+    for cell in ("sleepshift__lsup_1", "sleepshift__lsup_2"):
+        for edge, values in (("rise", rise), ("fall", fall)):
+            for figure in ("delay", "slew"):
+                rows.append(report.Row(cell, PAIRS[cell].kit_cell, f"{figure}_{edge}_ns", SHIFTER_POINT, *values,
+                                       "ns", RUN))
+    return rows
+
+
+@pytest.mark.parametrize("rise,fall,edge,verdict", [
+    ((0.1678, 0.2430), (0.3745, 0.3955), "fall", "no slower on either edge"),
+    ((0.2430, 0.1678), (0.3745, 0.3955), "rise", "slower on this edge"),
+    ((0.1678, 0.2430), (0.3955, 0.3745), "fall", "slower on this edge"),
+])
+def test_document_names_the_slower_edge_of_each_shifter(rise, fall, edge, verdict):
+    pairs = [PAIRS["sleepshift__lsup_1"], PAIRS["sleepshift__lsup_2"]]
+    corner = compare.shifter_corner(compare.conditions())
+    text = "\n".join(document.shifter_delays(shifter_table_rows(rise, fall), pairs, corner))
+    assert "at tt and 25 C with VPWR at 1.80 V and VPWRIN at 1.20 V, a straight ramp on A of 0.1 ns from 0% to " \
+        "100% of its swing (0.06 ns from 20% to 80%) and 20 fF on X" in " ".join(text.split())
+    table = [line.split() for line in text.splitlines() if line.startswith("lsup_2 ") and "lpflow" in line]
+    assert [words[:5] for words in table] == [
+        ["lsup_2", "lpflow_lsbuf_lh_isowell_tap_2", edge_, f"{ours * 1000:.1f}", f"{theirs * 1000:.1f}"]
+        for edge_, (ours, theirs) in (("rise", rise), ("fall", fall))]
+    lines = [line for line in text.splitlines() if line.startswith("lsup_2 ") and "slower" in line]
+    assert len(lines) == 1 and lines[0].split()[1] == edge and lines[0].endswith(verdict)
+
+
+def test_document_without_a_shifter_delay_fails():
+    rows = [item for item in shifter_table_rows((0.17, 0.24), (0.37, 0.40))
+            if not (item.cell == "sleepshift__lsup_2" and item.figure == "delay_fall_ns")]
+    pairs = [PAIRS["sleepshift__lsup_1"], PAIRS["sleepshift__lsup_2"]]
+    with pytest.raises(report.ReportError, match="0 rows delay_fall_ns"):
+        document.shifter_delays(rows, pairs, compare.shifter_corner(compare.conditions()))
+    with pytest.raises(report.ReportError, match="no corner tt_25C"):
+        document.shifter_delays(shifter_table_rows((0.17, 0.24), (0.37, 0.40)), pairs, None)
+
+
+def test_wrapper_of_lsup_2_wires_the_double_drive_kit_shifter(tmp_path):
+    pair = PAIRS["sleepshift__lsup_2"]
+    assert pair.kit_cell == kit.SHIFTER2 and pair.shifter and not pair.floats
+    text = kit.wrapper_text(pair, {kit.SHIFTER2: CASES / "kit_shifter2.spice"})
+    assert ".subckt kit__lsup_2 A VGND VNB VPB VPWR VPWRIN X" in text.splitlines()
+    assert f"x1 A VPWRIN VGND VPB VPWR X {kit.SHIFTER2}" in text.splitlines()
+    # the node names of the single-drive kit shifter are not those of tap_2
+    renamed = tmp_path / "kit_shifter2.spice"
+    renamed.write_text((CASES / "kit_shifter2.spice").read_text().replace("a_714_47", "a_714_58"))
+    with pytest.raises(kit.KitError, match="no node a_714_47"):
+        kit.wrapper_text(pair, {kit.SHIFTER2: renamed})
+
+
+def test_lsup_2_states_are_named_as_those_of_lsup_1():
+    pair = PAIRS["sleepshift__lsup_2"]
+    rows = compare.static_rows(pair, "tt_25C", static_side(static.CELLS[pair.ours], [1.0, 1.0, 10.0, 20.0]),
+                               static_side(pair.kit, [1.0, 1.0, 30.0, 40.0]), RUN)
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_low").ours == pytest.approx(10.0)
+    assert row(rows, "static_pa", "tt_25C A_low domain_off stored_high").kit == pytest.approx(30.0)
+
+
+# ----------------------------------------------------------------------------
 # CSV
 # ----------------------------------------------------------------------------
 def test_csv_reads_and_writes_again(tmp_path):
     rows = report.read_csv(CASES / "good.csv")
-    assert len(rows) == 21
+    assert len(rows) == 25
     assert rows[-1].ours is None and rows[-1].kit == pytest.approx(5.91)
     path = tmp_path / "again.csv"
     path.write_text(report.csv_text(rows))
@@ -171,10 +342,20 @@ def test_csv_reads_and_writes_again(tmp_path):
     assert path.read_text().splitlines()[0] == "cell,kit_cell,figure,condition,ours,kit,unit,run"
 
 
-@pytest.mark.parametrize("name", ["garbled_number", "wrong_header", "missing_row", "one_side", "short_row",
-                                  "twice", "absent"])
-def test_bad_csv_fails(name):
-    with pytest.raises(report.ReportError):
+@pytest.mark.parametrize("name,message", [
+    ("garbled_number", "is not a number"),
+    ("wrong_header", "the header is not"),
+    ("missing_row", "no row static_max_pa ff_100C_1v95"),
+    ("one_side", "static_max_pa ss_100C lacks a side"),
+    ("short_row", "fields, not 8"),
+    ("twice", "given twice"),
+    ("absent", "no comparison CSV"),
+    ("no_delay", "lsup_1: no row delay_fall_ns tt_25C ramp_0.1ns load_20fF"),
+    ("delay_one_side", "lsup_1: row delay_rise_ns tt_25C ramp_0.1ns load_20fF lacks a side"),
+    ("no_record", "no record"),
+])
+def test_bad_csv_fails(name, message):
+    with pytest.raises(report.ReportError, match=message):
         report.read_csv(CASES / f"{name}.csv")
 
 

@@ -337,6 +337,69 @@ def test_garbled_comparison_figure_fails(tmp_path):
         datasheet.read_comparison(case, "sleepshift__iso0p_1")
 
 
+# the shifters' delay point and lsup_1's rows of the case at it
+POINT      = "tt_25C ramp_0.1ns load_20fF"
+LSUP_RISE  = f"delay_rise_ns,{POINT},0.4082,0.4089,"
+LSUP_FALL  = f"delay_fall_ns,{POINT},2.1333,0.5455,"
+
+
+def test_shifter_comparison_reads_its_delays():
+    _, figures = datasheet.read_comparison(CASES / "comparison.csv", "sleepshift__lsup_1")
+    assert figures[("delay_rise_ns", POINT)][:3] == (0.4082, 0.4089, "ns")
+    assert figures[("delay_fall_ns", POINT)][:3] == (2.1333, 0.5455, "ns")
+    _, clamp = datasheet.read_comparison(CASES / "comparison.csv", "sleepshift__iso0p_1")
+    assert not any(figure.startswith("delay") for figure, _ in clamp)
+
+
+@pytest.mark.parametrize("old", [LSUP_RISE, LSUP_FALL])
+def test_shifter_comparison_without_a_delay_fails(tmp_path, old):
+    lines = (CASES / "comparison.csv").read_text().splitlines()
+    kept = [line for line in lines if old not in line]
+    assert len(kept) == len(lines) - 1
+    (tmp_path / "comparison.csv").write_text("\n".join(kept) + "\n")
+    with pytest.raises(DatasheetError, match=f"no row of sleepshift__lsup_1 with figure {old.split(',')[0]}"):
+        datasheet.read_comparison(tmp_path / "comparison.csv", "sleepshift__lsup_1")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    (LSUP_FALL, LSUP_FALL.replace("2.1333", "2.1x"), "'2.1x' is not a number"),
+    (LSUP_RISE, LSUP_RISE.replace("0.4089,", ","), "'' is not a number"),
+    (LSUP_RISE, LSUP_RISE.replace("0.4089,", "0,"), "kit figure 0.0 gives no ratio"),
+])
+def test_garbled_shifter_delay_fails(tmp_path, old, new, message):
+    case = edited(tmp_path, CASES / "comparison.csv", old, new, "comparison.csv")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_comparison(case, "sleepshift__lsup_1")
+
+
+def lsup_sheet(tmp_path, comparison):
+    assert generate(tmp_path, copy_run(tmp_path), comparison) == 0
+    return " ".join((tmp_path / "cells" / "sleepshift__lsup_1.rst").read_text().split())
+
+
+@pytest.mark.parametrize("rise,fall,words", [
+    ("0.4082,0.4089", "2.1333,0.5455", "This cell is slower than the kit cell on the falling edge of X at that point."),
+    ("0.4089,0.4082", "0.5455,2.1333", "This cell is slower than the kit cell on the rising edge of X at that point."),
+    ("0.4089,0.4082", "2.1333,0.5455", "slower than the kit cell on the rising and falling edges of X"),
+    ("0.4082,0.4089", "0.5455,2.1333", "Neither edge of X of this cell is slower than that of the kit cell"),
+])
+def test_shifter_datasheet_names_its_slower_edges(tmp_path, rise, fall, words):
+    text = (CASES / "comparison.csv").read_text()
+    text = text.replace(LSUP_RISE, f"delay_rise_ns,{POINT},{rise},")
+    text = text.replace(LSUP_FALL, f"delay_fall_ns,{POINT},{fall},")
+    (tmp_path / "comparison.csv").write_text(text)
+    sheet = lsup_sheet(tmp_path, tmp_path / "comparison.csv")
+    assert words in sheet
+    ours, kit = (float(value) for value in rise.split(","))
+    assert f"delay A to X, X rising tt, 25 C, 0.1 ns, 20 fF {ours * 1000:.1f} ps {kit * 1000:.1f} ps" in sheet
+
+
+def test_shifter_delay_in_another_unit_fails(tmp_path, capsys):
+    case = edited(tmp_path, CASES / "comparison.csv", LSUP_FALL + "ns,", LSUP_FALL + "ps,", "comparison.csv")
+    assert generate(tmp_path, copy_run(tmp_path), case) == 1
+    assert "delay_fall_ns is in ps, not ns" in capsys.readouterr().err
+
+
 def test_input_load_of_a_shifter_reads():
     loads = datasheet.read_input_load(datasheet.LOADS, "sleepshift__lsup_1")
     assert sorted(loads) == ["ss", "tt"]
@@ -613,6 +676,9 @@ def test_every_datasheet_is_written(tmp_path):
     assert "tt, 1.80 V, 25 C   3900.0" in texts["sleepshift__lsup_1"]
     assert "SLEEP must be asserted" in texts["sleepshift__lsupiso0_1"]
     assert "lsup_1_vpwrin_min        1.04 V" in texts["sleepshift__lsup_1"]
+    for name in ("sleepshift__lsup_1", "sleepshift__lsupiso0_1"):
+        assert "delay A to X, X falling" in texts[name] and "delay A to X, X rising" in texts[name]
+    assert "delay A to X" not in texts["sleepshift__iso0p_1"]
 
 
 def test_generation_without_values_fails(tmp_path, capsys):

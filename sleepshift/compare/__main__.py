@@ -22,7 +22,7 @@ from sleepshift.char import __main__ as characteriser
 from sleepshift.char import corners as corner_data
 from sleepshift.char import sim
 from sleepshift.char.arcs import Arc, arcs_of, slowest
-from sleepshift.compare import document, kit
+from sleepshift.compare import document, kit, report
 from sleepshift.compare.report import ReportError, Row, csv_text, largest, paired
 from sleepshift.contacts import magic
 from sleepshift.rules import ROOT
@@ -133,6 +133,30 @@ def pair_arcs(pair):
             for arc in arcs]
 
 
+def grid_with(grid, value):
+    """A grid of as many points that holds value, and the index of value in it."""
+    if value in grid:
+        return tuple(grid), list(grid).index(value)
+    values = sorted(set(grid) | {value})
+    values.remove(values[-1] if values[-1] != value else values[0])
+    return tuple(values), values.index(value)
+
+
+def shifter_point():
+    """Slews, loads and the (i, j) of the shifters' delay point off the grid."""
+    slews, i = grid_with(sim.SLEWS, report.SHIFTER_RAMP_NS / sim.RAMP)
+    loads, j = grid_with(sim.LOADS, report.SHIFTER_LOAD_PF)
+    sim.check_grid(slews, loads)
+    return slews, loads, (i, j)
+
+
+def shifter_corner(chosen):
+    """The arc corner of the shifters' delay point."""
+    if report.SHIFTER_CORNER not in chosen["arcs"]:
+        raise CompareError(f"no arc corner {report.SHIFTER_CORNER} for the shifters' delay point")
+    return chosen["arcs"][report.SHIFTER_CORNER]
+
+
 def deck_ports(ports, output):
     """Ports as the characteriser's decks wire them, the output on their net x."""
     if output not in ports:
@@ -182,7 +206,16 @@ def floor_action(name, folder, header, netlist, corner, slow):
     return action
 
 
-def arc_action(name, ours, pin, sides, folder, netlist, corner, options, points):
+def delay_arc(pair):
+    """The arc from A of a shifter."""
+    found = [arc for arc in pair_arcs(pair) if arc.pin == data_pin(pair)]
+    if len(found) != 1:
+        raise CompareError(f"{pair.ours}: {len(found)} arcs from {data_pin(pair)}")
+    return found[0]
+
+
+def arc_action(name, ours, pin, sides, folder, netlist, corner, options, points, slews=sim.SLEWS,
+               loads=sim.LOADS):
     def action():
         ports = deck_ports(static.subckt_ports(netlist, name), static.CELLS[ours].output)
         supply = characteriser.INPUT_SUPPLY.get(ours)
@@ -190,12 +223,12 @@ def arc_action(name, ours, pin, sides, folder, netlist, corner, options, points)
         readings = {}
         for side in sides:
             tag = "_".join(f"{k}{v}" for k, v in sorted(side.items())) or "alone"
-            deck = sim.arc_deck(name, ports, netlist, corner, options, pin, side, levels=levels,
+            deck = sim.arc_deck(name, ports, netlist, corner, options, pin, side, slews, loads, levels=levels,
                                 input_supply=supply, settle_base=characteriser.SETTLE.get(ours, sim.SETTLE_NS),
                                 points=points)
             log = sim.run(deck, Path(folder) / f"{pin}_{tag}")
-            readings[tuple(sorted(side.items()))] = (side, sim.read_arc(log, corner, input_supply=supply,
-                                                                        chosen=points))
+            readings[tuple(sorted(side.items()))] = (side, sim.read_arc(log, corner, slews, loads,
+                                                                        input_supply=supply, chosen=points))
         return readings
     return action
 
@@ -265,6 +298,14 @@ def plan(pairs, netlists, work, options, chosen):
                                     arc_action(name, pair.ours, arc.pin, arc.sides, base / "arcs" / corner.name,
                                                tran, corner, options, points),
                                     runs=len(arc.sides), pin=arc.pin))
+            if pair.shifter:
+                corner = shifter_corner(chosen)
+                slews, loads, point = shifter_point()
+                arc = delay_arc(pair)
+                jobs.append(Job("delay", pair, side, corner.name,
+                                arc_action(name, pair.ours, arc.pin, arc.sides, base / "delay" / corner.name, tran,
+                                           corner, options, [point], slews, loads),
+                                runs=len(arc.sides), pin=arc.pin))
     return jobs
 
 
@@ -412,6 +453,28 @@ def arc_rows(pair, corner, results, run):
     return rows
 
 
+def shifter_rows(pair, corner, results, run):
+    """Delay and slew of both output edges at the shifters' delay point."""
+    arc = delay_arc(pair)
+    _, _, point = shifter_point()
+    sides = {}
+    for side in ("ours", "kit"):
+        for kind, pin in (("delay", arc.pin), ("leakage", "")):
+            if (kind, pair.ours, side, corner.name, pin) not in results:
+                raise CompareError(f"{pair.ours}: no {kind} run of the {side} side at {corner.name}")
+        readings = results[("delay", pair.ours, side, corner.name, arc.pin)]
+        currents = results[("leakage", pair.ours, side, corner.name, "")]
+        sides[side] = arc_figures(pair.ours, arc, readings, corner, currents, [point])
+    rows = []
+    for figure in ("delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns"):
+        key = (figure, *point)
+        if key not in sides["ours"] or key not in sides["kit"]:
+            raise CompareError(f"{pair.ours}: no {figure} at the shifters' delay point")
+        rows.append(Row(pair.ours, pair.kit_cell, figure, report.SHIFTER_POINT, sides["ours"][key],
+                        sides["kit"][key], "ns", run))
+    return rows
+
+
 def kit_area(cells):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -443,6 +506,8 @@ def rows_of(pairs, chosen, results, lef, run):
                                 results[("static", pair.ours, "kit", name, "")], run)
         for corner in chosen["arcs"].values():
             rows += arc_rows(pair, corner, results, run)
+        if pair.shifter:
+            rows += shifter_rows(pair, shifter_corner(chosen), results, run)
         if pair.floats:
             for name in chosen["floating"]:
                 rows += floating_rows(pair, name, results[("floating", pair.ours, "ours", name, "")],

@@ -16,14 +16,16 @@ from sleepshift.rules import ROOT
 # ----------------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------------
-LIBRARY = "sky130_fd_sc_hd__"
-SHIFTER = LIBRARY + "lpflow_lsbuf_lh_isowell_tap_1"
-CLAMP0  = LIBRARY + "lpflow_inputiso0p_1"
-CONFIG  = ROOT / "signoff" / "sleepshift.toml"
+LIBRARY  = "sky130_fd_sc_hd__"
+SHIFTER  = LIBRARY + "lpflow_lsbuf_lh_isowell_tap_1"
+SHIFTER2 = LIBRARY + "lpflow_lsbuf_lh_isowell_tap_2"
+CLAMP0   = LIBRARY + "lpflow_inputiso0p_1"
+CONFIG   = ROOT / "signoff" / "sleepshift.toml"
 TIME_LIMIT_S = 600
 
-# the kit shifter's pair: a_620_911 follows A and a_714_58 is its complement
-KIT_PAIR = ("x1.a_620_911", "x1.a_714_58")
+# each kit shifter's pair: a_620_911 follows A and the other node is its complement
+KIT_PAIR  = ("x1.a_620_911", "x1.a_714_58")
+KIT_PAIR2 = ("x1.a_620_911", "x1.a_714_47")
 
 # storage nodes of each kit latch at the level of Q and at the opposite level
 KIT_LATCH = {LIBRARY + "lpflow_inputisolatch_1": (("x1.a_629_21",), ("x1.a_476_47",))}
@@ -102,15 +104,22 @@ def clamp_pair(found):
 CLAMP_PAIRS = tuple(clamp_pair(found) for found in record.library().values()
                     if not found.input_supply and len(found.kit) == 1)
 
-SHIFTER_PAIRS = (
+
+def shifter_pair(ours, wrapper, cell, nodes):
+    """A shifter without enable beside one kit shifter, whose pair nodes are given."""
     # the kit shifter ties its nfet bodies to VGND, so the wrapper's VNB is left open
-    Pair("sleepshift__lsup_1", "kit__lsup_1",
-         (Part(SHIFTER, (("A", "A"), ("LOWLVPWR", "VPWRIN"), ("VGND", "VGND"), ("VPB", "VPB"), ("VPWR", "VPWR"),
-                         ("X", "X"))),),
-         SHIFTER_PORTS,
-         static.Cell(inputs=("A",), input_supply="VPWRIN", pair=KIT_PAIR, internal=KIT_PAIR,
-                     pair_high={(0,): False, (1,): True}),
-         first_high=(False, True)),
+    return Pair(ours, wrapper,
+                (Part(cell, (("A", "A"), ("LOWLVPWR", "VPWRIN"), ("VGND", "VGND"), ("VPB", "VPB"),
+                             ("VPWR", "VPWR"), ("X", "X"))),),
+                SHIFTER_PORTS,
+                static.Cell(inputs=("A",), input_supply="VPWRIN", pair=nodes, internal=nodes,
+                            pair_high={(0,): False, (1,): True}),
+                first_high=(False, True))
+
+
+SHIFTER_PAIRS = (
+    shifter_pair("sleepshift__lsup_1", "kit__lsup_1", SHIFTER, KIT_PAIR),
+    shifter_pair("sleepshift__lsup_2", "kit__lsup_2", SHIFTER2, KIT_PAIR2),
     # SLEEP reaches only the kit clamp, so the kit shifter keeps either state in sleep
     Pair("sleepshift__lsupiso0_1", "kit__lsupiso0_1",
          (Part(SHIFTER, (("A", "A"), ("LOWLVPWR", "VPWRIN"), ("VGND", "VGND"), ("VPB", "VPB"), ("VPWR", "VPWR"),

@@ -9,11 +9,21 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from sleepshift import record
+
 HEADER = ["cell", "kit_cell", "figure", "condition", "ours", "kit", "unit", "run"]
 
 # rows that the datasheets read, for every cell
 STATIC_CONDITIONS = ("tt_25C", "tt_100C", "ss_100C", "ff_100C_1v95")
 REQUIRED = [("area_um2", "")] + [("static_max_pa", condition) for condition in STATIC_CONDITIONS]
+
+# the shifters' delay point off the grid: a straight ramp of 0.1 ns from 0% to 100% into 20 fF at tt
+SHIFTER_RAMP_NS  = 0.1
+SHIFTER_LOAD_PF  = 0.020
+SHIFTER_CORNER   = "tt_25C"
+SHIFTER_POINT    = f"{SHIFTER_CORNER} ramp_{SHIFTER_RAMP_NS:g}ns load_{SHIFTER_LOAD_PF * 1000:g}fF"
+SHIFTER_DELAYS   = ("delay_rise_ns", "delay_fall_ns")
+SHIFTER_REQUIRED = [(figure, SHIFTER_POINT) for figure in SHIFTER_DELAYS]
 
 
 class ReportError(ValueError):
@@ -50,6 +60,16 @@ def largest(values):
             raise ReportError(f"{label}: no number ({value!r})")
     label = max(values, key=values.__getitem__)
     return label, values[label]
+
+
+def slowest_delay(rows):
+    """The delay row whose ratio of ours to the kit's is greatest; no row or a row without a ratio fails."""
+    if not rows:
+        raise ReportError("no delay row to pick the slowest from")
+    for row in rows:
+        if row.ratio is None or row.ratio <= 0:
+            raise ReportError(f"{row.cell} {row.figure} {row.condition}: no ratio of ours to the kit's")
+    return max(rows, key=lambda row: row.ratio)
 
 
 def paired(ours, kit):
@@ -103,6 +123,13 @@ def read_csv(path):
     return rows
 
 
+def is_shifter(cell):
+    try:
+        return bool(record.get(cell).input_supply)
+    except record.RecordError as error:
+        raise ReportError(str(error)) from None
+
+
 def check(rows):
     """Raise unless every row is once and every cell has the rows the datasheets read, on both sides."""
     seen = set()
@@ -120,7 +147,7 @@ def check(rows):
     if not cells:
         raise ReportError("no rows")
     for cell in cells:
-        for figure, condition in REQUIRED:
+        for figure, condition in REQUIRED + (SHIFTER_REQUIRED if is_shifter(cell) else []):
             found = [row for row in rows if (row.cell, row.figure, row.condition) == (cell, figure, condition)]
             if not found:
                 raise ReportError(f"{cell}: no row {figure} {condition}")

@@ -20,6 +20,7 @@ from pathlib import Path
 from sleepshift.char import sim
 from sleepshift.char.__main__ import CELLS, interpolate
 from sleepshift.char.latch import QUICK_NS, bracket, output_level
+from sleepshift.compare import report as comparison
 from sleepshift import logic
 from sleepshift.logic import Function, LogicError
 from sleepshift.record import get as cell_record, library as record_library
@@ -741,6 +742,8 @@ def read_comparison(path, cell):
     if not rows:
         raise DatasheetError(f"{path}: no row of {cell}; run the comparison generator first")
     wanted = [("area_um2", "")] + [("static_max_pa", condition) for condition, _ in KIT_CONDITIONS]
+    if cell_record(cell).input_supply:
+        wanted += [(figure, comparison.SHIFTER_POINT) for figure in comparison.SHIFTER_DELAYS]
     found, kits = {}, set()
     for key in wanted:
         if key not in rows:
@@ -1147,7 +1150,30 @@ def _kit_section(number, name, sources):
         ours, theirs, unit, _ = figures[("static_max_pa", condition)]
         rows.append(["static current, VPWR + VPB", words, f"{ours:.4g} {unit}", f"{theirs:.4g} {unit}",
                      f"{ours / theirs:.3f}"])
-    return lines + table(["figure", "condition", "this cell", "kit", "ratio"], rows)
+    delays = [(figure, figures[(figure, comparison.SHIFTER_POINT)]) for figure in comparison.SHIFTER_DELAYS
+              if (figure, comparison.SHIFTER_POINT) in figures]
+    point = f"tt, 25 C, {comparison.SHIFTER_RAMP_NS:g} ns, {comparison.SHIFTER_LOAD_PF * 1000:g} fF"
+    for figure, (ours, theirs, unit, _) in delays:
+        if unit != "ns":
+            raise DatasheetError(f"{sources.comparison}: {name} {figure} is in {unit}, not ns")
+        edge = "rising" if figure == "delay_rise_ns" else "falling"
+        rows.append([f"delay A to X, X {edge}", point, f"{ours * 1000:.1f} ps", f"{theirs * 1000:.1f} ps",
+                     f"{ours / theirs:.3f}"])
+    lines += table(["figure", "condition", "this cell", "kit", "ratio"], rows)
+    if delays:
+        slower = [figure.split("_")[1] for figure, (ours, theirs, _, _) in delays if ours > theirs]
+        words = {"rise": "rising", "fall": "falling"}
+        lines += [f"The delays are taken with a straight ramp on A of {comparison.SHIFTER_RAMP_NS:g} ns from 0% to "
+                  f"100% of VPWRIN, VPWR at 1.80 V and VPWRIN at 1.20 V, and from 50% of A to 50% of X.",
+                  "Those of this cell come from its sign-off extraction, on which its Liberty is characterised, and "
+                  "those of the kit cell from its extraction with capacitors only."]
+        if slower:
+            lines.append(f"This cell is slower than the kit cell on the {' and '.join(words[e] for e in slower)} "
+                         f"{'edge' if len(slower) == 1 else 'edges'} of X at that point.")
+        else:
+            lines.append("Neither edge of X of this cell is slower than that of the kit cell at that point.")
+        lines.append("")
+    return lines
 
 
 def _input_load_section(number, name, sources):
