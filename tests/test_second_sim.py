@@ -507,22 +507,32 @@ def test_kit_output_garbled_fails():
 
 
 # ----------------------------------------------------------------------------
-# Double-drive kit shifter's delays at the shifters' point against the CSV
+# lsup_2 and the double-drive kit shifter at the shifters' delay point
 # ----------------------------------------------------------------------------
-KIT2_DECK  = ROOT / "tests" / "cases" / "second_sim" / "kit_lsbuf2.sp"
-KIT2_OURS  = "sleepshift__lsup_2"
-KIT2_KEYS  = {"edges":  ["a_rise", "x_rise", "x_rise20", "x_rise80", "a_fall", "x_fall", "x_fall80", "x_fall20"],
-              "levels": ["start", "end_rise", "end_fall"]}
-KIT2_SWING = 1.2        # V, LOWLVPWR
-KIT2_RAMP  = 0.1        # ns, 0% to 100% of each edge of A
-KIT2_LOAD  = 20e-15     # F
+SHIFT_OURS   = "sleepshift__lsup_2"
+SHIFT_KEYS   = {"edges":  ["a_rise", "x_rise", "x_rise20", "x_rise80", "a_fall", "x_fall", "x_fall80", "x_fall20"],
+                "levels": ["start", "end_rise", "end_fall"]}
+SHIFT_SWING  = 1.2        # V, VPWRIN
+SHIFT_RAMP   = 0.1        # ns, 0% to 100% of each edge of A
+SHIFT_LOAD   = 20e-15     # F
+SHIFT_TIMES  = ["delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns"]
+SHIFT_DELAYS = ["delay_rise_ns", "delay_fall_ns"]
+
+# each side's deck, cell, instance line and comparison column
+SHIFT_DECKS = {
+    "kit":  (ROOT / "tests" / "cases" / "second_sim" / "kit_lsbuf2.sp", compare_kit.SHIFTER2,
+             r"xdut\s+a\s+low\s+0\s+power\s+power\s+x", KIT_PORTS),
+    "ours": (ROOT / "tests" / "cases" / "second_sim" / "lsup_2_delay.sp", SHIFT_OURS,
+             r"xdut\s+a\s+0\s+0\s+power\s+power\s+low\s+x", ["A", "VGND", "VNB", "VPB", "VPWR", "VPWRIN", "X"]),
+}
+SHIFT_NETLIST = ROOT / "build" / "extracted" / f"{SHIFT_OURS}.spice"
 
 
-def read_kit2_output(log):
-    return read_measure_lines(log, KIT2_KEYS)
+def read_shift_output(log):
+    return read_measure_lines(log, SHIFT_KEYS)
 
 
-def kit2_figures(values):
+def shift_figures(values):
     """Delays and 20% to 80% times of X in ns."""
     return {
         "delay_rise_ns": (values["x_rise"] - values["a_rise"]) * 1e9,
@@ -532,73 +542,96 @@ def kit2_figures(values):
     }
 
 
-def kit2_rows():
-    """The kit side of lsup_2's rows at the shifters' point: {figure: ns}."""
-    rows = read_csv(KIT_CSV)
-    found = {row.figure: row.kit for row in rows if row.cell == KIT2_OURS
-             and row.condition == compare_report.SHIFTER_POINT and row.kit_cell == compare_kit.SHIFTER2}
-    wanted = {"delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns"}
-    assert wanted <= set(found), sorted(wanted - set(found))
+def shift_rows(side):
+    """One side of lsup_2's rows at the shifters' point: {figure: ns}."""
+    found = {row.figure: row.kit if side == "kit" else row.ours for row in read_csv(KIT_CSV)
+             if row.cell == SHIFT_OURS and row.condition == compare_report.SHIFTER_POINT
+             and row.kit_cell == compare_kit.SHIFTER2}
+    assert set(SHIFT_TIMES) <= set(found), sorted(set(SHIFT_TIMES) - set(found))
     return found
 
 
-def test_kit2_deck_conditions_match_the_point():
-    text = KIT2_DECK.read_text()
+@pytest.mark.parametrize("side", sorted(SHIFT_DECKS))
+def test_shift_deck_conditions_match_the_point(side):
+    deck, cell, instance, _ = SHIFT_DECKS[side]
+    text = deck.read_text()
     edges = re.search(r"^va\s+a\s+0\s+pwl\(0 0 (\S+)n 0 (\S+)n (\S+) (\S+)n \S+ (\S+)n 0\)$", text, re.MULTILINE)
     assert edges, "no pwl source on A"
     rise, rise_end, swing, fall, fall_end = (float(value) for value in edges.groups())
-    assert (rise_end - rise, fall_end - fall) == pytest.approx((KIT2_RAMP, KIT2_RAMP))
-    assert swing == KIT2_SWING and KIT2_RAMP == compare_report.SHIFTER_RAMP_NS
+    assert (rise_end - rise, fall_end - fall) == pytest.approx((SHIFT_RAMP, SHIFT_RAMP))
+    assert swing == SHIFT_SWING and SHIFT_RAMP == compare_report.SHIFTER_RAMP_NS
+    assert re.search(r"^vlow\s+low\s+0\s+1.2$", text, re.MULTILINE)
+    assert re.search(r"^vpower\s+power\s+0\s+1.8$", text, re.MULTILINE)
     assert re.search(r"^cx\s+x\s+0\s+20f$", text, re.MULTILINE)
-    assert KIT2_LOAD == pytest.approx(compare_report.SHIFTER_LOAD_PF * 1e-12)
-    assert re.search(r"^xdut\s+a\s+low\s+0\s+power\s+power\s+x\s+" + compare_kit.SHIFTER2 + "$", text, re.MULTILINE)
+    assert SHIFT_LOAD == pytest.approx(compare_report.SHIFTER_LOAD_PF * 1e-12)
+    assert re.search(r"^" + instance + r"\s+" + cell + "$", text, re.MULTILINE)
     assert ".lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt" in text and ".temp    25" in text
 
 
-@pytest.fixture(scope="module")
-def kit2_deck(tmp_path_factory, kit_netlists):
-    work = tmp_path_factory.mktemp("kit_lsbuf2")
-    netlist = kit_netlists[compare_kit.SHIFTER2]
-    ports = re.search(r"^\.subckt\s+" + compare_kit.SHIFTER2 + r"\s+(.*)$", netlist.read_text(), re.MULTILINE)
-    assert ports and ports.group(1).split() == KIT_PORTS, "the deck's instance line assumes another port order"
-    assert compare_kit.resistors(netlist) == 0, f"{netlist} is not a capacitor-only extraction"
-    values = read_kit2_output(run_deck(work, kit_folder(), KIT2_DECK, netlist))
+def shift_run(work, side, netlist):
+    deck, cell, _, ports = SHIFT_DECKS[side]
+    found = re.search(r"^\.subckt\s+" + cell + r"\s+(.*)$", netlist.read_text(), re.MULTILINE | re.IGNORECASE)
+    assert found and found.group(1).split() == ports, "the deck's instance line assumes another port order"
+    values = read_shift_output(run_deck(work, kit_folder(), deck, netlist))
     assert values["start"] < SHARE * KIT_VDD and values["end_fall"] < SHARE * KIT_VDD, values
     assert values["end_rise"] > (1 - SHARE) * KIT_VDD, values
-    return kit2_figures(values)
+    return shift_figures(values)
 
 
-@pytest.mark.parametrize("figure", ["delay_rise_ns", "delay_fall_ns", "slew_rise_ns", "slew_fall_ns"])
-def test_kit2_times_match(kit2_deck, figure):
-    theirs = kit2_rows()[figure]
-    print(f"{compare_kit.SHIFTER2} {figure} at {compare_report.SHIFTER_POINT}: deck {kit2_deck[figure]:.6g}, "
-          f"comparison {theirs:.6g}")
-    assert kit2_deck[figure] == pytest.approx(theirs, rel=TIME_SHARE)
+@pytest.fixture(scope="module")
+def shift_deck(tmp_path_factory, kit_netlists):
+    """Figures of one side's deck, run once: the kit's on its capacitor-only extraction, ours on the sign-off
+    extraction."""
+    found = {}
+
+    def figures(side):
+        if side not in found:
+            if side == "kit":
+                netlist = kit_netlists[compare_kit.SHIFTER2]
+                assert compare_kit.resistors(netlist) == 0, f"{netlist} is not a capacitor-only extraction"
+            else:
+                netlist = SHIFT_NETLIST
+                assert netlist.is_file(), f"{netlist}: no extracted netlist (make lib writes it)"
+            found[side] = shift_run(tmp_path_factory.mktemp(f"shift_{side}"), side, netlist)
+        return found[side]
+
+    return figures
 
 
+@pytest.mark.parametrize("side", sorted(SHIFT_DECKS))
+@pytest.mark.parametrize("figure", SHIFT_TIMES)
+def test_shift_times_match(shift_deck, side, figure):
+    theirs = shift_rows(side)[figure]
+    ours = shift_deck(side)[figure]
+    print(f"{SHIFT_DECKS[side][1]} {figure} at {compare_report.SHIFTER_POINT}: deck {ours:.6g}, comparison {theirs:.6g}")
+    assert ours == pytest.approx(theirs, rel=TIME_SHARE)
+
+
+@pytest.mark.parametrize("side", sorted(SHIFT_DECKS))
 @pytest.mark.parametrize("change", [lambda rows: {edge: 2 * value for edge, value in rows.items()},
                                     lambda rows: {edge: value / 2 for edge, value in rows.items()},
                                     lambda rows: {"delay_rise_ns": rows["delay_fall_ns"],
                                                   "delay_fall_ns": rows["delay_rise_ns"]}],
                          ids=["doubled", "halved", "swapped"])
-def test_kit2_wrong_delays_would_be_caught(kit2_deck, change):
-    rows = kit2_rows()
-    wrong = change({figure: rows[figure] for figure in ("delay_rise_ns", "delay_fall_ns")})
+def test_shift_wrong_delays_would_be_caught(shift_deck, side, change):
+    rows = shift_rows(side)
+    wrong = change({figure: rows[figure] for figure in SHIFT_DELAYS})
     for figure, value in wrong.items():
-        assert kit2_deck[figure] != pytest.approx(value, rel=TIME_SHARE), (figure, value)
+        assert shift_deck(side)[figure] != pytest.approx(value, rel=TIME_SHARE), (figure, value)
 
 
-def test_kit2_output_garbled_fails():
+def test_shift_output_garbled_fails():
     good = ("edges a_rise=2.05e-9 x_rise=2.35e-9 x_rise20=2.30e-9 x_rise80=2.42e-9 a_fall=1.205e-8 x_fall=1.259e-8 "
             "x_fall80=1.256e-8 x_fall20=1.262e-8\n"
             "levels start=2e-9 end_rise=1.8 end_fall=2e-9\n")
-    assert kit2_figures(read_kit2_output(good))["delay_rise_ns"] == pytest.approx(0.3)
+    assert shift_figures(read_shift_output(good))["delay_rise_ns"] == pytest.approx(0.3)
+    assert shift_figures(read_shift_output(good))["delay_fall_ns"] == pytest.approx(0.54)
     with pytest.raises(ValueError):
-        read_kit2_output(good.replace("x_fall=1.259e-8", "x_fall=failed"))
+        read_shift_output(good.replace("x_fall=1.259e-8", "x_fall=failed"))
     with pytest.raises(ValueError):
-        read_kit2_output(good.replace("levels start=2e-9 end_rise=1.8 end_fall=2e-9\n", ""))
+        read_shift_output(good.replace("levels start=2e-9 end_rise=1.8 end_fall=2e-9\n", ""))
     with pytest.raises(ValueError):
-        read_kit2_output(good + "edges a_rise=2.05e-9\n")
+        read_shift_output(good + "edges a_rise=2.05e-9\n")
 
 
 # ----------------------------------------------------------------------------
