@@ -28,7 +28,7 @@ def _devices(columns):
 class DoubleCell:
     """Two RowCell halves and the double-height frame around them."""
 
-    def __init__(self, subckt, rules, template, lower, upper, align, budget=None):
+    def __init__(self, subckt, rules, template, lower, upper, align, budget=None, bars=None):
         self.subckt, self.rules, self.template = subckt, rules, template
         self.height = template.double["height"]
         self.site = template.double["name"]
@@ -55,6 +55,13 @@ class DoubleCell:
         else:
             raise DrawError(f"{subckt.name}: aligned columns did not settle")
         self.align = align
+        self.bars = {"lower": {}, "upper": {}, **(bars or {})}
+        for side, half in (("lower", self.lower), ("upper", self.upper)):
+            for column, partner in self.bars[side].items():
+                if half.columns[column].gate != half.columns[partner].gate or \
+                        (side == "lower" and partner not in align):
+                    raise DrawError(f"{subckt.name}: {side} column {column} must share its gate with "
+                                    f"{'an aligned' if side == 'lower' else 'a contacted'} column")
         self.width = max(self.lower.width, self.upper.width)
         self.lower.width = self.upper.width = self.width
         self.canvas = Canvas(subckt.name, rules)
