@@ -251,7 +251,9 @@ def test_rows_of_each_cell_come_from_the_configuration():
     assert "iso0p_1_static_tt25" in names["sleepshift__iso0p_1"]
     assert "iso0p_2_static_tt25" in names["sleepshift__iso0p_2"]
     assert "isolatch_1_static_tt25" in names["sleepshift__isolatch_1"]
-    assert not any(name.startswith("lsup_2") for found in names.values() for name in found)
+    assert "lsup_2_static_tt25" in names["sleepshift__lsup_2"] and "lsup_2_vpwrin_min" in names["sleepshift__lsup_2"]
+    assert not any(name.startswith("lsup_2") for cell, found in names.items() if cell != "sleepshift__lsup_2"
+                   for name in found)
     assert all(entry.layout for entry in rows["sleepshift__lsup_1"] if "rcheck" in entry.name)
 
 
