@@ -429,6 +429,11 @@ both limits. For lsup_1 the sign-off run of 2026-12-20 on that extraction read 1
 -40 C, 10 mV above its figure on this bench (section 3), so lsup_2 with inv_1 may land on its limit after
 extraction.
 
+The layout and its comparison came later and are not part of this study. On the extracted cell, A to X at tt,
+0.1 ns and 20 fF reads 193.5 ps rising and 488.9 ps falling against 303.2 ps and 538.9 ps for the kit's tap_2 on
+its C-only extraction, both in ``make compare`` of 2026-12-20 (``doc/comparison.rst``), and the input floor with
+inv_1 reads 1.02 V, on its limit (sign-off run of 2026-12-20).
+
 The floors of scans 3 to 5 were run at -40 C only, those of scan 2 not at all, and those of scan 4 with the ideal
 source only. The delay was taken at tt and 25 C only, and the floor at sf at -40 C only. Mismatch and Monte Carlo
 models were not run, and no lvt device was tried.
