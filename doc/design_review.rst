@@ -1047,3 +1047,15 @@ below with what was done.
      - ``make block`` with two lsup_2 in the column; the shifters check of
        ``block/checks.py``.
 
+   * - W22
+     - With lsup_2 in the library, the floorplan step's timing repair turned
+       the six lsup_1 of the block into lsup_2. The flow sets
+       ``DONT_USE_CELLS`` only in later steps, and the least counts of
+       ``block/checks.py`` caught it.
+     - Serious
+     - ``dont_touch.tcl``, which runs before the floorplan step, sets
+       ``DONT_USE_CELLS`` too. Marking the library's instances dont_touch
+       was tried first and dropped: global connection then left the VPWRIN
+       pins off their net, and clock tree synthesis could not reach the
+       latches' enable.
+     - The cells check of ``block/checks.py`` on the routed block.
