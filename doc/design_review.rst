@@ -852,11 +852,11 @@ isolatch_1, and by the schematic study of lsdn_1.
        reads 1.98 pA in schematic simulation. The cost is a setup of 174 ps
        and 216 ps against the kit's -8 ps and 168 ps.
      - The final step of ``study/isolatch_1_sizing``
-       (``doc/isolatch_1_sizing.rst``). On the extracted cell the worst
-       states read 1.971, 11.81 and 8.291 pA at tt 25 C, tt 100 C and
-       ss 100 C (static_isolatch_1, sign-off run of 2026-12-20), against
-       4.1, 35.6 and 12.3 pA. The setup in the Liberty of the extracted
-       cell is 231 ps and 325 ps at tt, 0.1 ns edges.
+       (``doc/isolatch_1_sizing.rst``). On the extracted cell, with the
+       input stack at 0.42/0.15 (W17), the worst states read 2.305, 13.30
+       and 8.288 pA at tt 25 C, tt 100 C and ss 100 C (static_isolatch_1,
+       sign-off run of 2026-12-20), against 4.1, 35.6 and 12.3 pA. The setup
+       and hold of the extracted cell are in its datasheet.
    * - W9
      - ``make block`` after the wrapper gained iso0p_2 and iso0n_1 reran the
        flow in the old work folder, and the routed GDS held overlapping
@@ -892,10 +892,11 @@ isolatch_1, and by the schematic study of lsdn_1.
      - ``make block``; the routed check of sign-off.
    * - W13
      - The extracted isolatch_1 is slower than its schematic study. D to Q
-       falls in 0.620 ns against the kit cell's 0.365 ns (tt 25 C, 0.08 ns,
-       6 fF, ``make compare`` of 2026-12-20), against a ratio of about 1.5 in
-       the study. SLEEP_B loads its driver with 5.63 fF against the kit's
-       1.65 fF, from the long pfets XMP0 and XMP6 and its met1 route.
+       falls in 0.584 ns against the kit cell's 0.365 ns (tt 25 C, 0.08 ns,
+       6 fF, ``make compare`` of 2026-12-20 on commit e49be1f7a3), against a
+       ratio of about 1.5 in the study. SLEEP_B loads its driver with 5.62 fF
+       against the kit's 1.65 fF, from the long pfets XMP0 and XMP6 and its
+       met1 route.
      - Moderate
      - None yet. No locked row bounds the latch's delay or its enable
        capacitance. A wider output nfet and a shorter enable route are the

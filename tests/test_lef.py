@@ -131,3 +131,16 @@ def test_signal_met1_without_a_pin_shape_joins_the_port(table):
     canvas.rect("met1", 1.0, 0.0, 1.5, 0.3, "VPWR")
     assert lef._port_layers(canvas, "A", "SIGNAL") == ["li1", "met1"]
     assert lef._port_layers(canvas, "VPWR", "POWER") == []
+
+
+def test_latch_enable_mcons_are_obstructions(table):
+    text = built_lef(table, "sleepshift__isolatch_1")
+    cuts = layer_rects(text, "  OBS", "  END", "mcon")
+    pad = next(rect for rect in layer_rects(text, "  PIN SLEEP_B", "  END SLEEP_B", "li1")
+               if rect[0] <= 5.035 <= rect[2] and rect[1] <= 1.16 <= rect[3])
+    assert any(pad[0] <= (x0 + x1) / 2 <= pad[2] and pad[1] <= (y0 + y1) / 2 <= pad[3] for x0, y0, x1, y1 in cuts)
+
+
+def test_cells_without_signal_mcons_write_no_cut_obstruction(table):
+    text = built_lef(table, "sleepshift__iso0p_1")
+    assert "LAYER mcon" not in text

@@ -135,6 +135,13 @@ def cell_lef(cell, subckt):
         if shapes:
             lines.append(f"      LAYER {layer} ;")
             lines.extend(_rect(_box(s)) for s in shapes)
+
+    # A router may drop its own mcon on a signal pin's li1 and needs to keep
+    # mcon.2 from the cell's mcons there.
+    cuts = [s for port in signals for s in canvas.on("mcon", port)]
+    if cuts:
+        lines.append("      LAYER mcon ;")
+        lines.extend(_rect(_box(s)) for s in cuts)
     lines.append("  END")
 
     lines.append(f"END {subckt.name}")
