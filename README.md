@@ -27,7 +27,7 @@ The clamps' devices were sized for static current below 0.9 times the kit's lpfl
 The kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` is placed in the rows.
 Liberty is characterised at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) by the project's own ngspice runs on the netlists that `signoff extract` writes (`lib/`), and the Verilog models carry specify delays taken from the tt tables at 0.1 ns and 5 fF.
 Sign-off runs the project's own benches on the extracted cells (`sleepshift/benches/`): static current, floating input, input floor of the shifters, contact resistance and a census of every contact cut against the terminal plan.
-The routed block (`block/`) is the gcd design of OpenROAD-flow-scripts, read where the flow installs it, with 28 iso0p_1, 2 iso0p_2, 2 iso0n_1, 2 iso1p_1, 8 lsup_1 and 4 lsupiso0_1 at its inputs, at gcd's own 1.1 ns clock and 64% core utilisation after floorplan. Its gated and lower-domain inputs reach the clamps and shifters with no buffer between. The shifters stand in one column on double-height rows, and a met2 stripe from a block pin feeds VPWRIN over their pins. The LEF views carry antenna gate and diffusion areas measured on the drawn layout, and the block test fails on any antenna violation of a net that reaches one of the cells.
+The routed block (`block/`) is the gcd design of OpenROAD-flow-scripts, read where the flow installs it, with 26 iso0p_1, 2 iso0p_2, 2 iso0n_1, 2 isolatch_1, 2 iso1p_1, 8 lsup_1 and 4 lsupiso0_1 at its inputs, at gcd's own 1.1 ns clock and 59% core utilisation after floorplan. Its gated and lower-domain inputs reach the clamps and shifters with no buffer between. The shifters stand in one column on double-height rows, and a met2 stripe from a block pin feeds VPWRIN over their pins. The LEF views carry antenna gate and diffusion areas measured on the drawn layout, and the block test fails on any antenna violation of a net that reaches one of the cells.
 Each cell has a datasheet in `doc/cells/`, generated from the committed Liberty and LEF, the last sign-off run and the comparison with the kit (`make docs`).
 `doc/comparison.rst` sets each cell beside the kit cell it replaces, both extracted by `signoff extract` and run on the same benches in one run (`make compare`); it is a report, not a pass mark.
 The other cells of release 2 (lsup_2, lsdn_1) have schematic sizing studies only, and release 3 is not started. `signoff/pending` lists every item that is still open, with its reason.
