@@ -32,6 +32,10 @@ enable         table           optional  ``pin`` and ``asserted`` (0 or 1), the 
 char           table           optional  ``settle_ns``, the characteriser's settling time after an edge
                                          (left out for its default)
 latch          table           optional  the storage of a latch (section 5), left out for a cell without state
+shifter        table           optional  ``direction`` (``up`` or ``down``) and ``config``, the sign-off
+                                         configuration that judges the cell (``sleepshift`` or
+                                         ``sleepshift_dn``); required for a cell with VPWRIN, refused for
+                                         any other
 bench          table           yes       the nodes and states of the static and floating benches (section 4)
 =============  ==============  ========  ======================================================================
 
@@ -141,7 +145,8 @@ tool                               what it reads from the record
 ``block/latches.py``               the latches, their data pin, enable and transparent level
 =================================  =====================================================================
 
-``python3 -m sleepshift.config`` writes ``signoff/sleepshift.toml`` and ``block/cells.mk`` from the records.
+``python3 -m sleepshift.config`` writes ``signoff/sleepshift.toml`` and ``block/cells.mk`` from the records whose
+configuration is ``sleepshift``; a down-shifter names ``sleepshift_dn``, which has corners of its own.
 The configuration holds the ``[library]`` cell list, a ``[[cell]]`` entry for each cell with an input supply,
 and the benches of each cell (``static`` for every cell, ``floating`` for a cell with an enable, ``vpwrin_min``
 for a cell with an input supply and ``rcheck`` for every cell). The hand-written parts (``[spice]``,

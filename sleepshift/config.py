@@ -124,6 +124,11 @@ def block_text(records):
                       f"SHIFTER_CELLS := {' '.join(shifters)}", ""])
 
 
+def own_records(records, name="sleepshift"):
+    """The records that this configuration judges; a down-shifter has its own."""
+    return {cell: found for cell, found in records.items() if found.config == name}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="sleepshift.config")
     parser.add_argument("--root", default=str(ROOT), help="project folder")
@@ -131,7 +136,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path(args.root)
     try:
-        records = record.load_all(root / "cells")
+        records = own_records(record.load_all(root / "cells"))
         parts = (root / PARTS).read_text()
         fresh = {CONFIG: text(records, parts), BLOCK: block_text(records)}
         for path, content in fresh.items():

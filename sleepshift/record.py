@@ -29,11 +29,13 @@ TOP = {
     "enable":    (dict, False),
     "char":      (dict, False),
     "latch":     (dict, False),
+    "shifter":   (dict, False),
 }
 PORT      = {"name": (str, True), "role": (str, True), "supply": (str, False), "liberty": (list, False)}
 PLACEMENT = {"family": (str, True), "draw": (str, True)}
 ENABLE    = {"pin": (str, True), "asserted": (int, True)}
 CHAR      = {"settle_ns": (float, True)}
+SHIFTER   = {"direction": (str, True), "config": (str, True)}
 LATCH     = {"data": (str, True), "enable": (str, True), "transparent": (int, True),
              "follows": (list, True), "inverts": (list, True)}
 BENCH     = {"states": (list, True), "pair": (list, False), "internal": (list, False),
@@ -46,6 +48,8 @@ SUPPLIES  = ("VPWR", "VPWRIN", "VGND")
 DOMAINS   = ("VPWR", "VPWRIN")
 HEIGHTS   = ("single", "double")
 FAMILIES  = ("clamps", "shifters", "latches")
+DIRECTION = ("up", "down")
+CONFIGS   = ("sleepshift", "sleepshift_dn")
 LIBERTY   = ("isolation_cell_data_pin", "isolation_cell_enable_pin", "level_shifter_data_pin")
 PAIR      = {"set": True, "reset": False}
 PININFO   = {"input": "I", "output": "O", "power": "I", "ground": "I", "body": "I"}
@@ -111,6 +115,8 @@ class Record:
     floating:  tuple
     states:    tuple
     latch:     object = None   # Latch, or None for a cell without state
+    direction: str = ""        # a shifter's direction, up or down; '' for a cell on one supply
+    config:    str = "sleepshift"   # the sign-off configuration that judges the cell
 
     def port(self, name):
         for port in self.ports:
@@ -355,6 +361,7 @@ def parse(text, path, name):
     enable = _table(path, "enable", raw["enable"], ENABLE) if "enable" in raw else None
     char = _table(path, "char", raw["char"], CHAR) if "char" in raw else None
     latch = _table(path, "latch", raw["latch"], LATCH) if "latch" in raw else None
+    shifter = _table(path, "shifter", raw["shifter"], SHIFTER) if "shifter" in raw else None
 
     # ports and function
     ports = _ports(path, raw["ports"])
@@ -427,8 +434,17 @@ def parse(text, path, name):
             if node not in internal:
                 raise RecordError(f"{path}: latch: {node} is not in bench.internal")
 
+    direction, configuration = "", "sleepshift"
+    if ("VPWRIN" in names) != (shifter is not None):
+        raise RecordError(f"{path}: shifter: " + ("missing table (the cell has VPWRIN)" if shifter is None
+                                                   else "a cell without VPWRIN is not a shifter"))
+    if shifter is not None:
+        direction = _choice(path, "shifter.direction", shifter["direction"], DIRECTION)
+        configuration = _choice(path, "shifter.config", shifter["config"], CONFIGS)
+
     record = Record(name, Path(path), function, raw["output"], raw["drive"], height, kit, ports, family,
-                    placement["draw"], enable, settle, pair, internal, floating, states, latch)
+                    placement["draw"], enable, settle, pair, internal, floating, states, latch, direction,
+                    configuration)
     record.clamp()
     return record
 

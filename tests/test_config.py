@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_config.py  generated configuration and a sixth clamp from its record
 # ----------------------------------------------------------------------------
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -138,3 +139,13 @@ def test_record_without_a_placement_stops_the_generator(copy, tmp_path):
     result = run(folder, "-m", "sleepshift.generate", "--build", "build", "--lef", "build/lef", NEW)
     assert result.returncode != 0
     assert "placement.draw: sleepshift/cells/clamps.py has no function iso0p_9" in result.stderr
+
+
+def test_a_down_shifter_stays_out_of_the_library_configuration():
+    records = record.load_all()
+    down = dataclasses.replace(records["sleepshift__lsup_1"], name="sleepshift__lsdn_9", direction="down",
+                               config="sleepshift_dn")
+    mixed = {**records, down.name: down}
+    assert list(config.own_records(mixed)) == list(records)
+    assert list(config.own_records(mixed, "sleepshift_dn")) == ["sleepshift__lsdn_9"]
+

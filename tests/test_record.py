@@ -390,3 +390,32 @@ def test_a_clamp_cannot_hold_values():
                                                     "has no latch")):
         parse(text)
 
+
+# ----------------------------------------------------------------------------
+# Shifters: direction and configuration
+# ----------------------------------------------------------------------------
+def test_shifters_name_their_direction_and_configuration(records):
+    for name, found in records.items():
+        if found.input_supply:
+            assert (found.direction, found.config) == ("up", "sleepshift"), name
+        else:
+            assert (found.direction, found.config) == ("", "sleepshift"), name
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[shifter]\ndirection = "up"\nconfig    = "sleepshift"\n', '', "shifter: missing table (the cell has VPWRIN)"),
+    ('direction = "up"', 'direction = "sideways"', "shifter.direction: 'sideways' is not one of up, down"),
+    ('config    = "sleepshift"', 'config    = "nokit"', "shifter.config: 'nokit' is not one of"),
+    ('config    = "sleepshift"\n', '', "shifter.config: missing key"),
+])
+def test_broken_shifter_tables_fail(old, new, message):
+    text = (ROOT / "cells" / "sleepshift__lsup_1.toml").read_text()
+    with pytest.raises(RecordError, match=re.escape(message)):
+        record.parse(swap(text, old, new), "case.toml", "sleepshift__lsup_1")
+
+
+def test_a_clamp_is_no_shifter():
+    text = toy_text() + '\n[shifter]\ndirection = "up"\nconfig    = "sleepshift"\n'
+    with pytest.raises(RecordError, match=re.escape("shifter: a cell without VPWRIN is not a shifter")):
+        parse(text)
+
