@@ -719,9 +719,14 @@ off wrongly or make a later cell bypass the record.
        cell list built from the records would put lsdn_1 in the library's own
        configuration as an up-shifter.
      - Serious
-     - A shifter table with the direction and the configuration, refused
-       when a cell with VPWRIN lacks it.
-     - None yet (pending row review:record_direction).
+     - Partly fixed. A ``shifter`` table gives the direction and the
+       configuration, and the loader refuses a cell with VPWRIN without it
+       and a cell without VPWRIN with it. ``sleepshift.config`` writes only
+       the records of the library's configuration. The Makefile, the
+       characteriser and the benches still take every record.
+     - ``tests/test_record.py`` (the shifter cases) and
+       ``tests/test_config.py`` (a down-shifter left out of the library's
+       configuration); pending row review:record_direction for the rest.
    * - D5
      - The enable is stated three times (the enable table, the port's Liberty
        role and the function) and the three can disagree. iso0n_1 with
