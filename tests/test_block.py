@@ -81,11 +81,13 @@ def column(rows_short, site=12, loose=False):
 @pytest.mark.parametrize("site", [12, 40])
 def test_pin_exclusion_follows_the_column(site):
     lines = column(0, site)
-    places = [re.fullmatch(r"shifters.tcl: \S+ at ([0-9.]+) ([0-9.]+)", line) for line in lines[:-1]]
+    places = [re.fullmatch(r"shifters.tcl: (\S+) at ([0-9.]+) ([0-9.]+)", line) for line in lines[:-1]]
     assert len(places) == 12 and all(places), lines
-    xs = {float(place.group(1)) for place in places}
-    assert len(xs) == 1, lines
-    x = xs.pop()
+    x = min(float(place.group(2)) for place in places)
+    # lsup_2's VPWRIN pin lies one site left of the others', so it stands one site right
+    for place in places:
+        shift = 0.46 if ".double." in place.group(1) else 0.0
+        assert float(place.group(2)) == pytest.approx(x + shift), lines
     low, high = f"{x - PIN_CLEARANCE_UM:.2f}", f"{x + WIDEST_SHIFTER_UM + PIN_CLEARANCE_UM:.2f}"
     assert lines[-1] == f"column: args -exclude bottom:{low}-{high} -exclude top:{low}-{high}"
 
@@ -103,7 +105,7 @@ def test_column_one_row_over_the_core_top_stops():
 
 def test_pins_refuse_a_loose_shifter():
     lines = column(0, loose=True)
-    assert lines[-1] == "column: pins FAIL pins.tcl: shift\\[0\\].up is not fixed in the shifter column"
+    assert lines[-1] == "column: pins FAIL pins.tcl: shift\\[0\\].single.up is not fixed in the shifter column"
 
 
 # ----------------------------------------------------------------------------

@@ -12,7 +12,7 @@ set row_h [expr {round(2.72 * $dbu)}]
 # free the shifters and measure their column
 set h 0
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] in {sleepshift__lsup_1 sleepshift__lsupiso0_1}} {
+  if {[[$inst getMaster] getName] in $::env(SHIFTER_CELLS)} {
     $inst setPlacementStatus NONE
     set h [expr {$h + [[$inst getMaster] getHeight]}]
   }
