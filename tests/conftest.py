@@ -46,6 +46,23 @@ def generate_cell(folder, cell):
 
 
 
+def patched(text, old, new):
+    """A copy of text with one planted change."""
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def open_loop_latch(folder):
+    """isolatch_1's schematic with its feedback clocked inverter held off, so
+    that nothing holds store while SLEEP_B is low; returns the netlist path."""
+    text = (ROOT / "cells" / "sleepshift__isolatch_1.cdl").read_text()
+    text = patched(text, "XMN6 store sleep hd VNB", "XMN6 store VGND hd VNB")
+    text = patched(text, "XMP6 store SLEEP_B hu VPB", "XMP6 store VPWR hu VPB")
+    netlist = folder / "open_loop.cdl"
+    netlist.write_text(text)
+    return netlist
+
+
 def openroad(*args):
     """Run an OpenROAD Python script; returns its exit code and its checks: and plant: lines."""
     binary = shutil.which("openroad")

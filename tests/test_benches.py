@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import open_loop_latch, patched
 from sleepshift import ngspice, record
 from sleepshift.benches import static, vpwrin_min
 
@@ -442,12 +443,6 @@ STORED    = re.compile(r"(?m)^state (D_\w+ SLEEP_B_\w+ domain_on(?: stored_\w+)?
                        r"Q ([-0-9.]+) V$")
 
 
-def patched(text, old, new):
-    """A copy of text with one planted change."""
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
 def latch_cell(text=None):
     """The bench's view of isolatch_1 from its record, or from a patched copy of it."""
     text = LATCH_REC.read_text() if text is None else text
@@ -592,11 +587,7 @@ def test_wrong_start_stops_the_latch_bench(tmp_path):
 
 
 def test_latch_that_does_not_hold_stops_the_bench(tmp_path):
-    # the feedback clocked inverter is kept off, so nothing holds store while SLEEP_B is low
-    text = patched(LATCH_CDL.read_text(), "XMN6 store sleep hd VNB", "XMN6 store VGND hd VNB")
-    text = patched(text, "XMP6 store SLEEP_B hu VPB", "XMP6 store VPWR hu VPB")
-    netlist = tmp_path / "open_loop.cdl"
-    netlist.write_text(text)
+    netlist = open_loop_latch(tmp_path)
     with pytest.raises(static.BenchError, match="did not hold"):
         latch_run(tmp_path / "run", netlist)
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import open_loop_latch, patched
 from sleepshift import record
 from sleepshift.benches import floating, static
 
@@ -288,12 +289,6 @@ LATCH_REC = ROOT / "cells" / f"{LATCH}.toml"
 LATCH_PORTS = ["D", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
 
 
-def patched(text, old, new):
-    """A copy of text with one planted change."""
-    assert text.count(old) == 1, old
-    return text.replace(old, new)
-
-
 def latch_run(folder, netlist=LATCH_CDL, cell=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = Path(folder)
@@ -392,11 +387,7 @@ def test_wrong_start_stops_the_latch_sweep(tmp_path):
 
 
 def test_latch_that_does_not_hold_stops_the_sweep(tmp_path):
-    # the feedback clocked inverter is kept off, so nothing holds store while SLEEP_B is low
-    text = patched(LATCH_CDL.read_text(), "XMN6 store sleep hd VNB", "XMN6 store VGND hd VNB")
-    text = patched(text, "XMP6 store SLEEP_B hu VPB", "XMP6 store VPWR hu VPB")
-    netlist = tmp_path / "open_loop.cdl"
-    netlist.write_text(text)
+    netlist = open_loop_latch(tmp_path)
     with pytest.raises(static.BenchError, match="did not hold"):
         latch_run(tmp_path / "run", netlist)
 
