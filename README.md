@@ -55,6 +55,8 @@ The wall times below were measured on 2026-12-20 from clean clones with six cell
 | `make` (Python packages, generator, `signoff extract`, characterisation) | the characteriser runs one single-threaded ngspice per core | 2.5 min | 5.4 min |
 | `make check` from a clean clone, `make` included (block, tests, sign-off) | the block flow and `signoff run` use every core | 13.6 min | 21.2 min |
 
+With seven cells (isolatch_1 added) `.ci/run` on a clean clone took 30.9 min on 8 cores shared with other characterisation jobs (2026-12-20), of which the tests took 14.0 min and `make` about 4 min (`make views` on the same tree took 4.3 min). The characterisation of the latch's constraint tables and the block's tests are the larger shares.
+
 `make views` copies a fresh build of the LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`, which sign-off compares with every new build.
 
 ## 3. Tools
