@@ -1065,3 +1065,10 @@ below with what was done.
        pins off their net, and clock tree synthesis could not reach the
        latches' enable.
      - The cells check of ``block/checks.py`` on the routed block.
+   * - W23
+     - With VPWR off while VPWRIN and A are high, A feeds the VPWR well of
+       the up-shifters through XN2. The two Liberty corners do not bound
+       delay at -40 C.
+     - Moderate
+     - Stated in the README and the datasheets.
+     - None.

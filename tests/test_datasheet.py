@@ -467,6 +467,7 @@ def test_latch_timing_section():
     assert "D rises        Q rises  0.2000   0.0300  0.2700   0.0700  1.6000   1.2000" in text
     assert "SLEEP_B rises  Q rises  0.3000" in text and "SLEEP_B rises  Q falls  0.2800" in text
     assert "at the rising edge of SLEEP_B, which opens the latch" in text
+    assert "they do not bound the delays at -40 C" in text and "No cold corner is characterised." in text
 
 
 def test_latch_checks_section():
@@ -477,6 +478,7 @@ def test_latch_checks_section():
     assert "setup  tt      0.3000        D falls  0.01          1.5" in text
     assert "hold   ss      0.1100        D rises  1.5           0.01" in text
     assert "1.5           1.1200  1.1200" in text
+    assert "the two corners do not bound the setup and hold at -40 C, where the setup of D is larger" in text
 
 
 def test_latch_leakage_section_has_both_stored_values():
@@ -681,6 +683,13 @@ def test_every_datasheet_is_written(tmp_path):
     for name in ("sleepshift__lsup_1", "sleepshift__lsupiso0_1"):
         assert "delay A to X, X falling" in texts[name] and "delay A to X, X rising" in texts[name]
     assert "delay A to X" not in texts["sleepshift__iso0p_1"]
+    for name, text in texts.items():
+        assert "they do not bound the delays at -40 C" in text.split("5. ")[0], name
+    for name in ("sleepshift__lsup_1", "sleepshift__lsupiso0_1"):
+        section = texts[name].split("9. Supply order")[1]
+        assert "VPWR must be on whenever VPWRIN is on and A is high" in section
+    assert "SLEEP cannot block this path" in texts["sleepshift__lsupiso0_1"]
+    assert "VPWR must be on" not in texts["sleepshift__iso0p_1"]
 
 
 def test_generation_without_values_fails(tmp_path, capsys):

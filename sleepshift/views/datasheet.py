@@ -48,6 +48,13 @@ ARC_KINDS       = ("combinational", "rising_edge", "falling_edge")
 CHECK_KINDS     = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "min_pulse_width")
 WIDTH_KINDS     = ("min_pulse_width",)
 
+# Conditions outside the benches
+COLD_WORDS = ("The Liberty holds the tt and ss corners only, and they do not bound the delays at -40 C, where some "
+              "arcs of the cell are slower than in the ss tables. No cold corner is characterised.")
+VPWR_OFF_WORDS = ("VPWR must be on whenever VPWRIN is on and A is high, because A then drives current through XN2 "
+                  "and the drain of XP2 into the n-well of the VPWR domain. With A low there is no such path.")
+VPWR_OFF_RUN = "No bench of the project runs with VPWR off, so this current is neither characterised nor judged."
+
 PG_WORDS = {
     "primary_power":  "power",
     "primary_ground": "ground",
@@ -965,7 +972,7 @@ def _timing_section(number, cells, gate=None):
                   f"{gate.enable} to {output} is taken at the {opening} edge of {gate.enable}, which opens the latch, "
                   f"after {gate.data} has moved to the other level while the latch held, so that {output} turns at "
                   f"that edge."]
-    lines.append("")
+    lines += [COLD_WORDS, ""]
     for corner, cell in cells.items():
         missing = sorted(set(cell_inputs(cell)) - set(cell.arcs))
         if missing:
@@ -995,7 +1002,9 @@ def _checks_section(number, cells, gate):
               f"the new level of {data}.",
               f"Hold is the least time from the 50% point of {enable} to that of {data} for which {output} keeps the "
               f"held level.",
-              f"A negative setup or hold lets {data} move that long after or before the edge.", ""]
+              f"A negative setup or hold lets {data} move that long after or before the edge.",
+              f"As with the delays, the two corners do not bound the setup and hold at -40 C, where the setup of "
+              f"{data} is larger than in the ss tables.", ""]
     largest = []
     for corner, cell in cells.items():
         lines += [f"The setup and hold at {corner} ({_corner_words(cell)}) are given below in ns, by the edge of "
@@ -1216,12 +1225,15 @@ def off_domain_currents(spec_folder, name):
 
 
 def _power_down_section(number, name, cells, sources):
-    lines = heading(number, "Input domain power-down")
+    lines = heading(number, "Supply order")
     if "SLEEP" in cells["tt"].pins:
         lines.append("Before the input domain powers down, SLEEP must be asserted, so that the input path is cut, "
                      "the pair is set to its A-low state and X is held low.")
         lines.append("SLEEP must stay high until VPWRIN and A are valid again.")
         lines.append("The static figures of section 6 include the states with VPWRIN at 0 V and SLEEP high.")
+        lines += ["", VPWR_OFF_WORDS,
+                  "SLEEP cannot block this path, because it is driven from the VPWR domain and is low while VPWR is "
+                  "off.", VPWR_OFF_RUN]
         return lines + [""]
     currents = off_domain_currents(Path(sources.spec).parent, name)
     lines.append("With VPWRIN at 0 V the pair of this cell is held only by leakage, and its output stage can draw "
@@ -1233,7 +1245,7 @@ def _power_down_section(number, name, cells, sources):
               f"reported and not judged).", ""]
     rows = [[f"{corner}, {vdd:.2f} V, {temp:g} C", f"{value:.1f}"] for (corner, vdd, temp), value in
             sorted(currents.items())]
-    return lines + table(["condition", "VPWR + VPB (pA)"], rows)
+    return lines + table(["condition", "VPWR + VPB (pA)"], rows) + [VPWR_OFF_WORDS, VPWR_OFF_RUN, ""]
 
 
 def datasheet(name, sources):

@@ -24,9 +24,12 @@ The clamps' ports are `A SLEEP VGND VNB VPB VPWR X` (iso0n_1 has SLEEP_B in plac
 The isolation latch isolatch_1 has ports `D SLEEP_B VGND VNB VPB VPWR Q`. It is a latch of two clocked inverters whose n and p gates take SLEEP_B and its inverse in opposite order, drawn with split gate columns (`doc/isolatch_1_sizing.rst` for its sizes). Its Liberty has a `latch` group with setup and hold of D against the falling SLEEP_B, the minimum SLEEP_B high pulse and leakage in each state with both stored values.
 Each cell is described once, in a record beside its schematic (`cells/<cell>.toml`, `doc/cell_record.rst`), which the generator, the characteriser, the benches, the datasheets, the Makefile, the block and the generated sign-off configuration read.
 The up-shifters lsup_1 and lsup_2 have ports `A VGND VNB VPB VPWR VPWRIN X` and the shift-and-clamp lsupiso0_1 adds SLEEP; both span two rows on the double-height site `unithd_sleepshift_dbl`, take VPWRIN on met2 and carry a small n+ diode on VPWRIN.
+VPWR must be on whenever VPWRIN is on and A is high, because A then drives current through XN2 and the drain of XP2 into the n-well of the VPWR domain.
+This holds for lsupiso0_1 too, whose SLEEP is driven from VPWR and cannot be high while VPWR is off. With A low there is no such path, and no bench of the project runs with VPWR off.
 The clamps' devices were sized for static current below 0.9 times the kit's lpflow_inputiso cells (`doc/clamp_sizing.rst`), the shifters' devices for their static current and input floor (`doc/lsup_sizing.rst`, `doc/lsupiso0_1_sizing.rst`), and every device size passes the model screen (`python3 -m sleepshift.screen`), which simulates it at five process corners and three temperatures.
 The kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` is placed in the rows.
 Liberty is characterised at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) by the project's own ngspice runs on the netlists that `signoff extract` writes (`lib/`), and the Verilog models carry specify delays taken from the tt tables at 0.1 ns and 5 fF.
+The two corners do not bound the delays, or the latch's setup and hold, at -40 C, where some arcs are slower than in the ss tables. No cold corner is characterised.
 Sign-off runs the project's own benches on the extracted cells (`sleepshift/benches/`): static current, floating input, input floor of the shifters, contact resistance and a census of every contact cut against the terminal plan.
 The routed block (`block/`) is the gcd design of OpenROAD-flow-scripts, read where the flow installs it, with 26 iso0p_1, 2 iso0p_2, 2 iso0n_1, 2 isolatch_1, 2 iso1p_1, 6 lsup_1, 2 lsup_2 and 4 lsupiso0_1 at its inputs, at gcd's own 1.1 ns clock and 59% core utilisation after floorplan. Its gated and lower-domain inputs reach the clamps and shifters with no buffer between. The shifters stand in one column on double-height rows, and a met2 stripe from a block pin feeds VPWRIN over their pins. The LEF views carry antenna gate and diffusion areas measured on the drawn layout, and the block test fails on any antenna violation of a net that reaches one of the cells.
 Each cell has a datasheet in `doc/cells/`, generated from the committed Liberty and LEF, the last sign-off run and the comparison with the kit (`make docs`).
