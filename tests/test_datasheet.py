@@ -684,7 +684,7 @@ def test_every_datasheet_is_written(tmp_path):
         assert "delay A to X, X falling" in texts[name] and "delay A to X, X rising" in texts[name]
     assert "delay A to X" not in texts["sleepshift__iso0p_1"]
     for name, text in texts.items():
-        assert "they do not bound the delays at -40 C" in text.split("5. ")[0], name
+        assert "they do not bound the delays at -40 C" in text.split("\n5. ")[0], name
     for name in ("sleepshift__lsup_1", "sleepshift__lsupiso0_1"):
         section = texts[name].split("9. Supply order")[1]
         assert "VPWR must be on whenever VPWRIN is on and A is high" in section

@@ -1224,7 +1224,7 @@ def off_domain_currents(spec_folder, name):
     return found
 
 
-def _power_down_section(number, name, cells, sources):
+def _supply_order_section(number, name, cells, sources):
     lines = heading(number, "Supply order")
     if "SLEEP" in cells["tt"].pins:
         lines.append("Before the input domain powers down, SLEEP must be asserted, so that the input path is cut, "
@@ -1276,7 +1276,7 @@ def datasheet(name, sources):
                     lambda n: _margin_section(n, name, sources),
                     lambda n: _kit_section(n, name, sources)]
     if cells["tt"].shifter:
-        sections += [lambda n: _input_load_section(n, name, sources), lambda n: _power_down_section(n, name, cells, sources)]
+        sections += [lambda n: _input_load_section(n, name, sources), lambda n: _supply_order_section(n, name, cells, sources)]
     for number, section in enumerate(sections, start=1):
         lines += section(number)
     return "\n".join(lines).rstrip() + "\n"
